@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile    netlists, tests and sign-off of the readout channel
+# ----------------------------------------------------------------------------
+
+LEAVES   := csa conveyor opamp discriminator
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+JOBS     ?= 8
+
+NETLISTS := $(LEAVES:%=build/cells/%.spice)
+
+.PHONY: all setup netlists test signoff pulse check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+# xschem comments out the top cell's .subckt and .ends; they are restored, and
+# the cell's estimated wire loads go in just before .ends. Several xschem runs
+# started within one second can cut a netlist short unless undo is in memory.
+
+build/cells/%.spice: cells/%.sch cells/wires/%.spice
+	@mkdir -p build/cells/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/cells/xschem -N $*.spice $<
+	@grep -q '^\*\*\.ends' build/cells/xschem/$*.spice || \
+	    { echo "xschem wrote no complete netlist of $*"; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e '/^\*\*\.ends/,$$d' \
+	    build/cells/xschem/$*.spice > $@.tmp
+	printf '* estimated wire loads, from cells/wires/%s.spice\n' $* >> $@.tmp
+	grep -v '^\*' cells/wires/$*.spice >> $@.tmp
+	printf '.ends\n' >> $@.tmp
+	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+
+setup:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	@echo "put $(CURDIR)/build/venv/bin first in PATH"
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pulse: netlists
+	signoff sim signoff/channel.toml pulse --corner tt
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Every configuration is run whole; the pending list is printed either way.
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+check: netlists test signoff
+
+clean:
+	rm -rf build

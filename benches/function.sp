@@ -1,0 +1,36 @@
+* function.sp    discriminator decisions on a sequence of charges
+
+* ----------------------------------------------------------------------------
+* Channel on its board, threshold 3 fC, ihyst 1 uA
+* ----------------------------------------------------------------------------
+.include board.spice
+.param vdd = 3.3
+.param thr = 35m
+.param ihyst_a = 1u
+
+Vth       vth_board   0      {0.8 + thr}
+Rth       vth_board   vth    1k
+
+* ----------------------------------------------------------------------------
+* Charges 10 us apart from 10 us: 1 fC (below threshold), 4 fC (just above),
+* 5, 20, 60 fC, 20 fC over 105 ns, 1 pC, and 5 fC 10 us after the 1 pC
+* ----------------------------------------------------------------------------
+Iq1       in  vss  PULSE(0 {1f / 1n}      10u 0.1n 0.1n 0.9n   1)
+Iq4       in  vss  PULSE(0 {4f / 1n}      20u 0.1n 0.1n 0.9n   1)
+Iq5       in  vss  PULSE(0 {5f / 1n}      30u 0.1n 0.1n 0.9n   1)
+Iq20      in  vss  PULSE(0 {20f / 1n}     40u 0.1n 0.1n 0.9n   1)
+Iq60      in  vss  PULSE(0 {60f / 1n}     50u 0.1n 0.1n 0.9n   1)
+Iq20slow  in  vss  PULSE(0 {20f / 105n}   60u 0.1n 0.1n 104.9n 1)
+Iq1000    in  vss  PULSE(0 {1000f / 1n}   70u 0.1n 0.1n 0.9n   1)
+Iq5late   in  vss  PULSE(0 {5f / 1n}      80u 0.1n 0.1n 0.9n   1)
+
+.save v(aout) v(dout) v(vddd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 90u
+wrdata function.dat v(aout) v(dout) v(vddd)
+.endc
+
+.end

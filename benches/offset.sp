@@ -1,0 +1,26 @@
+* offset.sp    effective threshold at zero charge, for mismatch samples
+
+* ----------------------------------------------------------------------------
+* Channel on its board
+* ----------------------------------------------------------------------------
+.include board.spice
+.param vdd = 3.3
+
+* ----------------------------------------------------------------------------
+* 10 fC at 10 us for this sample's gain, then vth ramped down through the
+* baseline from vref + 30 mV to vref - 30 mV, 14 us to 30 us
+* ----------------------------------------------------------------------------
+Iq        in          vss    PULSE(0 {10f / 1n} 10u 0.1n 0.1n 0.9n 1)
+Vth       vth_board   0      DC 0.83 PWL(0 0.83 14u 0.83 30u 0.77)
+Rth       vth_board   vth    1k
+
+.save v(aout) v(dout) v(vth) v(vref)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 31u
+wrdata offset.dat v(aout) v(dout) v(vth) v(vref)
+.endc
+
+.end

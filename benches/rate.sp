@@ -1,0 +1,27 @@
+* rate.sp    baseline shift under 16 fC at 100 kHz
+
+* ----------------------------------------------------------------------------
+* Channel on its board
+* ----------------------------------------------------------------------------
+.include board.spice
+.param vdd = 3.3
+.param thr = 35m
+
+Vth       vth_board   0      {0.8 + thr}
+Rth       vth_board   vth    1k
+
+* ----------------------------------------------------------------------------
+* 15 pulses of 16 fC, 10 us apart from 10 us
+* ----------------------------------------------------------------------------
+Iq        in          vss    PULSE(0 {16f / 1n} 10u 0.1n 0.1n 0.9n 10u 15)
+
+.save v(aout)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 151u
+wrdata rate.dat v(aout)
+.endc
+
+.end

@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* channel.spice    readout channel: core, shaper and discriminator
+* ----------------------------------------------------------------------------
+
+.include core.spice
+.include shaper.spice
+.include ../build/cells/discriminator.spice
+
+.subckt channel in aout dout vref vth ihyst ib_csa ib_conv ib_shp ib_disc vdd vss vddd vssd
+
+*              in  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv
+xcore          in  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
+
+*              pz  aout  vref  vdd  vss  ib_shp
+xshaper        pz  aout  vref  vdd  vss  ib_shp  shaper
+
+* The discriminator has supply pins of its own, so that the edges of dout
+* do not reach the charge amplifier's input through the supply.
+*              aout  vth  ihyst  dout  vdd   vss   ib
+xdiscriminator aout  vth  ihyst  dout  vddd  vssd  ib_disc  discriminator
+
+.ends channel

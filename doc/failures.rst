@@ -1,0 +1,74 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from ngspice
+runs of the schematic (block benches in ``benches/blocks`` unless a channel
+bench is named).
+
+Shaper op-amp and Sallen-Key network
+------------------------------------
+
+1. The op-amp's open-loop gain read 50 dB. The bench load returned to vref,
+   whose 100 ohm source fed the output current back into the + input. The
+   bench load now returns to the ideal source.
+
+2. The planned network values gave 10.5 mV/fC and 109 ns. The rppd body
+   capacitance took about 5 % of the gain and the op-amp's finite bandwidth
+   added delay. The resistors were narrowed to 0.5 um (a quarter of the body
+   capacitance), Cs1 and Cs2 were made 15 % smaller, and the gain was set to
+   3.08.
+
+3. A gain of 3.25 gave 3 % undershoot. Cs1's positive feedback raises Q
+   quickly with the gain. The gain was held at 3.08 and Cs1 and Cs2 were
+   retuned instead.
+
+4. The peaking time reached 134.6 ns at ss_hot. The slow resistor and
+   capacitor corners each add about 10 %. Scaling Cs1 and Cs2 down moved tt
+   to 100 ns and ss_hot to 123 ns.
+
+5. The first op-amp's input offset sigma was 1.85 mV. Its 10 um2 mirror was
+   referred to the input through a ratio of 0.55. A 300 uA tail, a 60 um2
+   mirror and a 240 um2 input pair brought it to 1.12 mV.
+
+6. An input pair at L = 0.5 um made the offset worse (1.6 mV). The kit's
+   length mismatch is a fixed 3 nm per device, 0.6 % of 0.5 um. The pair
+   moved to L = 1 um.
+
+7. A mirror at L = 3 um, or a 0.08 pF phase-lead capacitor across Rf1, put
+   the mirror pole below three times the loop crossover or the unity-gain
+   frequency below 150 MHz at ss_hot. Both were rejected.
+
+Discriminator
+-------------
+
+1. The first hysteresis switch gave 50 output edges on a slow ramp at
+   ihyst 1 uA. It steered the copy current between n1 and vdd, and the
+   steering node idled at 2.3 V, so it dumped its charge into n1 (a 33 mV kick
+   the wrong way) when the switch closed. The copy's drain now stays on n1 and
+   the switch (MN7) sits in its source, with MN9 matching it in the diode's
+   source.
+
+2. A gate-switched copy gave four edges at ihyst 5 uA. Its pass and pull-down
+   switches were both on during the transition and pulled the ihyst diode to
+   ground, so the hysteresis arrived about 15 ns late. The source switch of
+   note 1 removed it.
+
+3. The delay with 10 mV overdrive was 27 ns at tt and 31.5 ns at ss_hot. The
+   first stage's output swings about 0.8 V on 2 uA and carried 16 um2 of gate.
+   The second-stage device became 2/0.5 um at the same current density as the
+   load, and the tail went from 40 to 60 uA.
+
+4. The input offset sigma was 1.75 mV with a 12/2 um load. The load's
+   threshold mismatch and the fixed 3 nm length mismatch dominated. A 24/4 um
+   load brought it to 1.37 mV, at the cost of a slower first stage.
+
+5. The trip point seemed to depend on ihyst by 0.7 mV. It was read at the aout
+   pin, which carries coupling kicks at the dout edges. Trip points are now
+   read at the ideal sources behind the 1 kohm resistors.
+
+6. A ramp of 10 mV/us lagged the trip by 1.4 mV, because the first stage's pole
+   is near 90 ns. The trip bench ramps at 3.5 mV/us (about 0.2 mV of lag).

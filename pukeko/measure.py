@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# measure.py    figures of the channel from ngspice data
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+    names, rows = lines[0], lines[1:]
+    try:
+        values = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or any(len(row) != len(names) for row in rows):
+        raise MeasurementError(f"{path}: rows do not match the header {names}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    scale = values[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasurementError(f"{path}: {names[0]} does not increase")
+    return {name.lower(): values[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasurementError(f"no column {name}; there are {', '.join(table)}")
+    return table[key]
+
+
+def window(time, start, stop):
+    chosen = (time >= start) & (time <= stop)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasurementError(f"fewer than two points between {start:g} and {stop:g} s")
+    return chosen
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def integrated_noise(frequency, density):
+    """rms of a noise density in units per root hertz, integrated over the sweep."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise MeasurementError("a noise spectrum needs two or more points of frequency and density")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("noise frequencies must be positive and increasing")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasurementError("a noise density is negative or not finite")
+
+    # Trapezoids in ln f, where a decade sweep is uniform: S df = S f dln f.
+    power = density ** 2 * frequency
+    return math.sqrt(np.trapezoid(power, np.log(frequency)))
+
+
+def enc_electrons(frequency, density, gain_v_per_fc):
+    """Equivalent noise charge: output rms noise over the output per electron."""
+    if not gain_v_per_fc > 0:
+        raise MeasurementError(f"the gain must be positive, not {gain_v_per_fc}")
+    volts_per_electron = gain_v_per_fc * ELECTRON / 1e-15
+    return integrated_noise(frequency, density) / volts_per_electron
+
+
+# ----------------------------------------------------------------------------
+# Pulse shape
+# ----------------------------------------------------------------------------
+
+def baseline(time, signal, start, stop):
+    chosen = window(time, start, stop)
+    t, v = time[chosen], signal[chosen]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def peak(time, signal, start, stop):
+    """(time, value) of the highest point in the window, refined by a parabola through its neighbours."""
+    chosen = np.flatnonzero(window(time, start, stop))
+    index = chosen[np.argmax(signal[chosen])]
+    if index in (chosen[0], chosen[-1]):
+        raise MeasurementError(f"the maximum lies at the edge of the window {start:g} to {stop:g} s")
+    t, v = time[index - 1:index + 2], signal[index - 1:index + 2]
+    a, b, c = np.polyfit(t - t[1], v, 2)
+    if a >= 0:
+        return float(t[1]), float(v[1])
+    offset = float(np.clip(-b / (2 * a), t[0] - t[1], t[2] - t[1]))
+    return float(t[1] + offset), float(c + b * offset + a * offset ** 2)
+
+
+def peaking_time(time, signal, injected, stop):
+    """Time from the injection to the peak, and the peak's height above the baseline before the injection."""
+    base = baseline(time, signal, injected - 1e-6, injected)
+    when, top = peak(time, signal, injected, stop)
+    height = top - base
+    if height <= 0:
+        raise MeasurementError("no positive pulse after the injection")
+    return when - injected, height
+
+
+def undershoot_percent(time, signal, peak_time, height, level, stop):
+    """Largest excursion below the level after the peak, in percent of the pulse height; zero where there is none."""
+    if not height > 0:
+        raise MeasurementError(f"the pulse height must be positive, not {height}")
+    chosen = window(time, peak_time, stop)
+    deepest = level - float(np.min(signal[chosen]))
+    return max(deepest, 0.0) / height * 100
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+def inl_percent(charge, height):
+    """Largest deviation from the least-squares line with offset, in percent of the largest height."""
+    charge, height = np.asarray(charge, float), np.asarray(height, float)
+    if charge.size < 3 or charge.shape != height.shape:
+        raise MeasurementError("linearity needs three or more pairs of charge and height")
+    slope, offset = np.polyfit(charge, height, 1)
+    residual = height - (offset + slope * charge)
+    full_scale = float(np.max(np.abs(height)))
+    if full_scale == 0:
+        raise MeasurementError("every height is zero")
+    return float(np.max(np.abs(residual))) / full_scale * 100, slope, offset
+
+
+# ----------------------------------------------------------------------------
+# Logic levels
+# ----------------------------------------------------------------------------
+
+def edges(time, signal, level):
+    """Times at which the signal crosses the level upwards and downwards, interpolated."""
+    above = signal > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    rising, falling = [], []
+    for index in change:
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        (rising if v1 > v0 else falling).append(float(when))
+    return rising, falling
+
+
+def decision_errors(time, signal, level, windows, expected, end_high_after):
+    """Missed plus spurious pulses over the windows, plus one if the output is high at the end."""
+    if len(windows) != len(expected):
+        raise MeasurementError("each window needs its expected pulse count")
+    rising, _ = edges(time, signal, level)
+    counts = [sum(start <= edge < stop for edge in rising) for start, stop in windows]
+    errors = sum(abs(count - want) for count, want in zip(counts, expected))
+    outside = sum(not any(start <= edge < stop for start, stop in windows) for edge in rising)
+    stuck = bool(signal[time >= end_high_after].max() > level) if np.any(time >= end_high_after) else True
+    return errors + outside + int(stuck), counts
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from Tian's two injections at one break.
+
+    Each run gives (v_driver, v_load, i_forward): the voltages on both sides of the break and the current
+    from the driver side into it. The voltage run injects in series; the current run injects into the load side.
+    """
+    v_driver, v_load, _ = (np.asarray(part, complex) for part in voltage_run)
+    _, _, i_forward = (np.asarray(part, complex) for part in current_run)
+    voltage_gain = -v_driver / v_load
+    current_gain = -i_forward / (i_forward + 1)
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(frequency, loop):
+    """(phase margin in degrees, crossover in Hz) of a negative-feedback loop gain that is positive at DC."""
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    if frequency.size < 2 or frequency.shape != loop.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("a loop gain needs two or more points at increasing frequencies")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, not above one")
+    below = np.flatnonzero(magnitude <= 1)
+    if not below.size:
+        raise MeasurementError("the loop gain never falls to one")
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 90:
+        raise MeasurementError(f"the loop gain's phase is {phase[0]:.0f} deg at the lowest frequency: a positive-feedback loop")
+    share = np.log(magnitude[index - 1]) / np.log(magnitude[index - 1] / magnitude[index])
+    crossover = float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
+    at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180 + at), crossover

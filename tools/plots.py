@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# plots.py    README plots from a signoff run's bench data
+# ----------------------------------------------------------------------------
+# Writes doc/plots/*.png from the data of build/signoff/channel (or another
+# run folder given as the first argument). The PNG files it writes are
+# generated, and are committed with this script.
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pukeko import measure, post
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def runs(base, bench):
+    for corner in CORNERS:
+        folder = base / "spec" / bench / corner
+        if folder.is_dir():
+            yield corner, folder
+
+
+def pulse_plot(base, target):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner, folder in runs(base, "pulse"):
+        data = measure.read_table(folder / "pulse.dat")
+        time, aout = data["time"], data["v(aout)"]
+        chosen = (time > post.PULSE_AT - 0.2e-6) & (time < post.PULSE_AT + 1.5e-6)
+        axes.plot((time[chosen] - post.PULSE_AT) * 1e9, aout[chosen] * 1e3, label=corner)
+    axes.set_xlabel("time after the charge (ns)")
+    axes.set_ylabel("aout (mV)")
+    axes.set_title("20 fC at 20 pF, schematic")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def linearity_plot(base, target):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    charges = np.array(post.LINEARITY_CHARGES, float)
+    for corner, folder in runs(base, "linearity"):
+        data = measure.read_table(folder / "linearity.dat")
+        heights = []
+        for index in range(len(charges)):
+            at = post.LINEARITY_AT + index * post.LINEARITY_SPACING
+            heights.append(measure.peaking_time(data["time"], data["v(aout)"], at, at + 2e-6)[1])
+        inside = charges <= post.LINEARITY_RANGE
+        slope, offset = np.polyfit(charges[inside], np.array(heights)[inside], 1)
+        error = (np.array(heights) - offset - slope * charges) / max(heights[:inside.sum()]) * 100
+        axes.plot(charges, error, marker="o", label=corner)
+    axes.axvline(post.LINEARITY_RANGE, color="grey", lw=0.8)
+    axes.set_xlabel("charge (fC)")
+    axes.set_ylabel("deviation from the 1-60 fC line (% of 60 fC)")
+    axes.set_title("Linearity, schematic")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main():
+    base = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/channel"
+    out = ROOT / "doc/plots"
+    out.mkdir(parents=True, exist_ok=True)
+    pulse_plot(base, out / "pulse.png")
+    linearity_plot(base, out / "linearity.png")
+
+
+if __name__ == "__main__":
+    main()
