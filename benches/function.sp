@@ -1,11 +1,11 @@
 * function.sp    discriminator decisions on a sequence of charges
 
 * ----------------------------------------------------------------------------
-* Channel on its board, threshold 3 fC, ihyst 1 uA
+* Channel on its board, threshold 3 fC (31 mV), ihyst 1 uA
 * ----------------------------------------------------------------------------
 .include board.spice
 .param vdd = 3.3
-.param thr = 35m
+.param thr = 31m
 .param ihyst_a = 1u
 
 Vth       vth_board   0      {0.8 + thr}

@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 .include board.spice
 .param vdd = 3.3
-.param thr = 35m
+.param thr = 31m
 
 Vth       vth_board   0      {0.8 + thr}
 Rth       vth_board   vth    1k
@@ -17,19 +17,25 @@ Iq        in          vss    PULSE(0 {20f / 1n} 10u 0.1n 0.1n 0.9n 1)
 Inoise    vss         in     DC 0 AC 1
 
 * KLU breaks .noise, so this deck solves with Sparse; the log says which.
+* Each device's own output spectrum is written beside the total, because the
+* integrated totals that ngspice prints are wrong with the kit's OSDI models.
 .options sparse
 
 * ----------------------------------------------------------------------------
 * Output noise spectrum with each device's part, then the gain from the pulse
 * ----------------------------------------------------------------------------
+* The restore path and the recovery sink must be off at the operating point.
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let restore_pa  = abs(@n.xchannel.xcore.xconveyor.xmrl.nsg13_hv_pmos[ids]) * 1e12
+let recovery_pa = abs(@n.xchannel.xcore.xconveyor.xmds.nsg13_hv_nmos[ids]) * 1e12
+print restore_pa recovery_pa
 noise v(aout) Inoise dec 20 100 1g 1
-setplot noise2
-print all
 setplot noise1
-wrdata noise_spectrum.dat onoise_spectrum
+set filetype=ascii
+write noise_spectra.raw
 tran 1n 13u
 wrdata noise_pulse.dat v(aout)
 .endc

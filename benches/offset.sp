@@ -16,9 +16,14 @@ Rth       vth_board   vth    1k
 
 .save v(aout) v(dout) v(vth) v(vref)
 
+* The restore path and the recovery sink must be off at the operating point.
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let restore_pa  = abs(@n.xchannel.xcore.xconveyor.xmrl.nsg13_hv_pmos[ids]) * 1e12
+let recovery_pa = abs(@n.xchannel.xcore.xconveyor.xmds.nsg13_hv_nmos[ids]) * 1e12
+print restore_pa recovery_pa
 tran 1n 31u
 wrdata offset.dat v(aout) v(dout) v(vth) v(vref)
 .endc

@@ -15,7 +15,7 @@ Rvss      vss         0      1
 Vref      vref_board  0      0.8
 Rref      vref_board  vref   100
 Cref      vref        vss    100p
-Vth       vth_board   0      0.835
+Vth       vth_board   0      0.831
 Rth       vth_board   vth    1k
 
 * ----------------------------------------------------------------------------
@@ -63,16 +63,16 @@ Cdout2    dout2       vss    1p
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 1k 10g
+ac dec 20 10 10g
 alter @Vcsa[acmag] = 0
 alter @Icsa[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 10 10g
 alter @Icsa[acmag] = 0
 alter @Vshaper[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 10 10g
 alter @Vshaper[acmag] = 0
 alter @Ishaper[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 10 10g
 
 let vdriver_v_re  = real(ac1.v(drive1))
 let vdriver_v_im  = imag(ac1.v(drive1))

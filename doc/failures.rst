@@ -9,6 +9,69 @@ Each note gives what failed, its cause and the fix. Figures are from ngspice
 runs of the schematic (block benches in ``benches/blocks`` unless a channel
 bench is named).
 
+Charge amplifier and conveyor
+-----------------------------
+
+1. At power-up the folding node was pinned at vdd; the restore path then
+   overshot ``in`` by 0.13 V and the amplifier stuck low. The folding node
+   (about 5 pF) has to slew 2.5 V on a small current difference. A PMOS clamp
+   at the folding node (gate at vss) and a 1 uA recovery sink in the conveyor
+   fixed it.
+
+2. The restore path stayed on about 0.8 us too long. Its comparator watched
+   the conveyor's inner node, which lags because the shunt gate slews on
+   0.25 uA into about 5 pF. The comparator now compares ``sense`` itself with
+   a replica trip level.
+
+3. The restore switch never turned on at ss. An NMOS comparator pair working
+   on a 2.5 V signal could not pull its output below 1.5 V, so the inverter
+   after it never switched. A PMOS pair on ``sense`` and an NMOS gain stage
+   with a 0.1 uA load replaced it.
+
+4. The trip level was 0.5 V off. A replica PMOS was drawn with drain and
+   source swapped and its well on the low node, which forward-biased the well.
+   Its source and well are now on the upper node.
+
+5. There was no start-up at ss_cold. The baseline of csa_out sat at 1.07 V
+   (the sensing follower's Vgs with body effect), which put the restore trip
+   above the top of csa_out (1.93 V). A PMOS level shift in its own well now
+   cancels the follower's Vgs, and the baseline is 0.52 to 0.68 V.
+
+6. The open-loop gain was 66 dB. The folding sink was in triode (folding node
+   at 0.70 V, 0.18 V across the sink). The folding node was raised to 0.85 V,
+   the sink lengthened to 2 um and the cascode to 1.5 um.
+
+7. Every step carried a 35 % slow tail of about 225 ns. The cascode gate
+   (90 kohm source, 2.5 pF of gate) followed the folding node. The cascode
+   gate is now fed with 40 uA through 21 kohm and holds 8 pF of cap_cmim.
+
+8. Start-up took 107 us. The 10 pF gate of the 2 um sink stretched its bias
+   filter to 18 us. The filter resistors became 0.4 and 0.8 Mohm; both poles
+   stay at or below 41 kHz at the bcs corner.
+
+9. A block bench's ``.op`` of the closed loop found a false state, with the
+   restore path on and ``in`` near 1.2 V, because ``in`` has no DC path but the
+   loop. The block loop and noise benches hold ``in`` with a DC servo; the
+   channel benches give every supply and bias source an explicit DC value, so
+   that source stepping finds the operating point (note 1 of the benches).
+
+Benches
+-------
+
+1. The noise bench's operating point failed while the same deck's transient
+   found one. The supplies and bias currents were PWL sources with no DC
+   value, which the DC analysis does not take from the waveform. Every board
+   source now has an explicit DC value as well as its ramp.
+
+2. The integrated noise totals that ngspice prints with the kit's OSDI models
+   did not match the integral of their own spectra (by a factor of 25 to
+   10000). The noise bench integrates the spectra itself: the total for the
+   ENC and each device's own spectrum for its part.
+
+3. A deck with ``.tran`` and a control section that called ``run`` simulated
+   twice in batch mode, and the second pass broke a ``.meas`` with a
+   parameter. Every deck now runs its analyses from the control section only.
+
 Shaper op-amp and Sallen-Key network
 ------------------------------------
 

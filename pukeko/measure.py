@@ -41,6 +41,33 @@ def read_table(path):
     return {name.lower(): values[:, column] for column, name in enumerate(names)}
 
 
+def read_raw(path):
+    """Real vectors of an ngspice ASCII rawfile, by name. Names may hold spaces; the header separates them by tabs."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].strip("\t").split("\t")[1] for index in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasurementError(f"{path}: not an ngspice ASCII rawfile ({error})") from None
+    if "complex" in " ".join(lines[:start]).lower():
+        raise MeasurementError(f"{path}: holds complex data; only real data is read")
+    if len(values) != points * (count + 1) or points < 2:
+        raise MeasurementError(f"{path}: {len(values)} numbers where {points} points of {count} vectors need {points * (count + 1)}")
+    try:
+        data = np.array(values, float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
 def column(table, name):
     key = name.lower()
     if key not in table:
@@ -200,7 +227,8 @@ def phase_margin(frequency, loop):
         raise MeasurementError("the loop gain never falls to one")
     index = below[0]
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > 90:
+    # A negative-feedback loop starts between an integrator's -90 deg and 0; a sign slip starts near 180.
+    if abs(phase[0]) > 135:
         raise MeasurementError(f"the loop gain's phase is {phase[0]:.0f} deg at the lowest frequency: a positive-feedback loop")
     share = np.log(magnitude[index - 1]) / np.log(magnitude[index - 1] / magnitude[index])
     crossover = float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))

@@ -50,7 +50,7 @@ STARTUP_PROBE_AT = 100e-6
 STARTUP_PROBE_CHARGE = 5.0
 STARTUP_END = 250e-6
 STARTUP_QUIET = 10e-6                                # settled this long before the probe
-STARTUP_NOMINAL_GAIN = 11.7                          # mV/fC, the plan's gain
+STARTUP_NOMINAL_GAIN = 10.3                          # mV/fC, the typical gain
 VREF = 0.8
 
 
@@ -98,30 +98,23 @@ def noise():
     time, aout = waveform("noise_pulse.dat", "v(aout)")
     _, height = measure.peaking_time(time, aout, NOISE_AT, NOISE_AT + 2e-6)
     gain = height / NOISE_CHARGE
-    spectrum = table("noise_spectrum.dat")
-    frequency = measure.column(spectrum, "frequency")
-    density = measure.column(spectrum, "onoise_spectrum")
-    enc = measure.enc_electrons(frequency, density, gain)
+    spectra = measure.read_raw(folder() / "noise_spectra.raw")
+    frequency = measure.column(spectra, "frequency")
+    enc = measure.enc_electrons(frequency, measure.column(spectra, "onoise_spectrum"), gain)
     say("enc_e", enc)
     say("gain_mv_per_fc", gain * 1e3)
-    contributions(gain)
+    contributions(spectra, frequency, gain)
 
 
-def contributions(gain):
-    """Each device's share of the output noise, from the totals that ngspice prints, in electrons."""
-    log = folder() / "run.log"
-    if not log.is_file():
-        raise MeasurementError(f"{log}: no such file")
-    totals = dict(re.findall(r"(?m)^onoise_total_(\S+) = (\S+)$", log.read_text(errors="replace")))
-    parts = {}
-    for name, value in totals.items():
-        # Each device's total comes first; its parts extend its name with _PART.
-        if not any(name.startswith(other + "_") for other in totals):
-            parts[device_name(name)] = float(value) ** 2
-    if not parts:
-        raise MeasurementError(f"{log}: ngspice printed no noise contributions")
-    per_electron = gain * measure.ELECTRON / 1e-15
-    rows = sorted(((math.sqrt(power) / per_electron, device) for device, power in parts.items()), reverse=True)
+def contributions(spectra, frequency, gain):
+    """Each device's part of the ENC, from its own output spectrum, in electrons."""
+    names = [name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum"]
+    # A device's own spectrum comes first; its parts extend its name with _PART.
+    devices = [name for name in names if not any(name.startswith(other + "_") for other in names)]
+    if not devices:
+        raise MeasurementError("ngspice wrote no noise spectrum of any device")
+    rows = sorted(((measure.enc_electrons(frequency, spectra[name], gain), device_name(name[len("onoise_"):]))
+                   for name in devices), reverse=True)
     with open(folder() / "noise_contributions.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["device", "enc_e"])

@@ -30,6 +30,19 @@ def test_bad_files_fail(name):
         measure.read_table(CASES / name)
 
 
+def test_reads_rawfile_names_with_spaces():
+    data = measure.read_raw(CASES / "noise.raw")
+    assert list(data) == ["frequency", "onoise_spectrum", "onoise_n.x1.nr1_body thermal noise"]
+    assert data["frequency"] == pytest.approx([1e2, 1e3, 1e4])
+    assert data["onoise_n.x1.nr1_body thermal noise"] == pytest.approx([1e-8, 1e-8, 5e-9])
+
+
+@pytest.mark.parametrize("name", ["noise_cut.raw", "complex.raw", "good.dat", "missing.raw"])
+def test_bad_rawfiles_fail(name):
+    with pytest.raises(MeasurementError):
+        measure.read_raw(CASES / name)
+
+
 def test_missing_column_fails():
     with pytest.raises(MeasurementError, match="no column"):
         measure.column(measure.read_table(CASES / "good.dat"), "v(dout)")

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # plots.py    README plots from a signoff run's bench data
 # ----------------------------------------------------------------------------
-# Writes doc/plots/*.png from the data of build/signoff/channel (or another
-# run folder given as the first argument). The PNG files it writes are
+# Writes doc/plots/*.png from the bench data of a sign-off run
+# (build/signoff/channel) or, where that has none, of `signoff sim` runs of
+# the bench (build/signoff/channel.sim.BENCH). The PNG files it writes are
 # generated, and are committed with this script.
 
 import sys
@@ -23,10 +24,12 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
 def runs(base, bench):
-    for corner in CORNERS:
-        folder = base / "spec" / bench / corner
-        if folder.is_dir():
-            yield corner, folder
+    whole = base / "spec" / bench
+    spec = whole if whole.is_dir() else base.with_name(f"{base.name}.sim.{bench}") / "spec" / bench
+    found = [(corner, spec / corner) for corner in CORNERS if (spec / corner).is_dir()]
+    if not found:
+        raise SystemExit(f"no runs of bench {bench} under {base}")
+    return found
 
 
 def pulse_plot(base, target):
@@ -57,10 +60,15 @@ def linearity_plot(base, target):
         inside = charges <= post.LINEARITY_RANGE
         slope, offset = np.polyfit(charges[inside], np.array(heights)[inside], 1)
         error = (np.array(heights) - offset - slope * charges) / max(heights[:inside.sum()]) * 100
-        axes.plot(charges, error, marker="o", label=corner)
+        axes.plot(charges, np.clip(error, -1.5, 1.5), marker="o", label=corner)
+        for charge, value in zip(charges, error):
+            if abs(value) > 1.5:
+                axes.annotate(f"{value:.0f} %", (charge, np.clip(value, -1.5, 1.5)), textcoords="offset points",
+                              xytext=(-40, -12), fontsize=8)
     axes.axvline(post.LINEARITY_RANGE, color="grey", lw=0.8)
+    axes.set_ylim(-1.6, 1.6)
     axes.set_xlabel("charge (fC)")
-    axes.set_ylabel("deviation from the 1-60 fC line (% of 60 fC)")
+    axes.set_ylabel("deviation from 1-60 fC line (%)")
     axes.set_title("Linearity, schematic")
     axes.grid(alpha=0.3)
     axes.legend()
