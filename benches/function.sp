@@ -29,6 +29,9 @@ Iq5late   in  vss  PULSE(0 {5f / 1n}      80u 0.1n 0.1n 0.9n   1)
 .control
 set wr_singlescale
 set wr_vecnames
+* a failed operating point falls back to a transient from power-up, long
+* enough for the restore path to bring the channel up
+optran 1 1 1 100n 200u 0
 tran 1n 90u
 wrdata function.dat v(aout) v(dout) v(vddd)
 .endc

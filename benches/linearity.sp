@@ -30,6 +30,9 @@ Iq80      in  vss  PULSE(0 {80f / 1n}  70u 0.1n 0.1n 0.9n 1)
 .control
 set wr_singlescale
 set wr_vecnames
+* a failed operating point falls back to a transient from power-up, long
+* enough for the restore path to bring the channel up
+optran 1 1 1 100n 200u 0
 tran 1n 73u
 wrdata linearity.dat v(aout)
 .endc

@@ -20,6 +20,9 @@ Rth       vth_board   vth    1k
 .control
 set wr_singlescale
 set wr_vecnames
+* a failed operating point falls back to a transient from power-up, long
+* enough for the restore path to bring the channel up
+optran 1 1 1 100n 200u 0
 op
 let restore_pa  = abs(@n.xchannel.xcore.xconveyor.xmrl.nsg13_hv_pmos[ids]) * 1e12
 let recovery_pa = abs(@n.xchannel.xcore.xconveyor.xmds.nsg13_hv_nmos[ids]) * 1e12

@@ -22,6 +22,9 @@ Iq        in          vss    PULSE(0 {20f / 1n} 10u 0.1n 0.1n 0.9n 1)
 .control
 set wr_singlescale
 set wr_vecnames
+* a failed operating point falls back to a transient from power-up, long
+* enough for the restore path to bring the channel up
+optran 1 1 1 100n 200u 0
 tran 1n 31u
 meas tran isupply  avg i(Vsupply)  from=5u to=9.9u
 meas tran isupplyd avg i(Vsupplyd) from=5u to=9.9u

@@ -20,6 +20,9 @@ Iq        in          vss    PULSE(0 {16f / 1n} 10u 0.1n 0.1n 0.9n 10u 15)
 .control
 set wr_singlescale
 set wr_vecnames
+* a failed operating point falls back to a transient from power-up, long
+* enough for the restore path to bring the channel up
+optran 1 1 1 100n 200u 0
 tran 1n 151u
 wrdata rate.dat v(aout)
 .endc

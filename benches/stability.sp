@@ -1,14 +1,20 @@
 * stability.sp    phase margins of the charge amplifier and shaper loops
 
 * ----------------------------------------------------------------------------
-* Cells, supplies and references
+* Cells
 * ----------------------------------------------------------------------------
 * Each loop is built from its leaf cells and broken at one wire by a Tian
 * probe: a series voltage source and a shunt current source. Everything that
-* loads the loop in the channel loads it here too.
+* loads the loop in the channel loads it here too. Each copy of a loop has a
+* board of its own, so that no copy's test current returns through another's
+* supply or reference.
 .include ../cells/channel.spice
 .param vdd = 3.3
 
+* ----------------------------------------------------------------------------
+* Charge amplifier loop, broken at the follower output
+* ----------------------------------------------------------------------------
+.subckt csa_loop drive load vinj=0 iinj=0
 Vsupply   vdd_board   0      {vdd}
 Rvdd      vdd_board   vdd    1
 Rvss      vss         0      1
@@ -17,89 +23,97 @@ Rref      vref_board  vref   100
 Cref      vref        vss    100p
 Vth       vth_board   0      0.831
 Rth       vth_board   vth    1k
-
-* ----------------------------------------------------------------------------
-* Charge amplifier loop, broken at the follower output
-* ----------------------------------------------------------------------------
-Cdet1     in1         vss    20p
-Ibcsa1    vdd_board   ib_csa1   10u
-Ibconv1   vdd_board   ib_conv1  10u
-Ibshp1    vdd_board   ib_shp1   10u
-Ibdisc1   vdd_board   ib_disc1  10u
-Ihyst1    vdd_board   ihyst1    1u
-*         in   fb        out     vdd  vss  ib
-xcsa1     in1  csa_out1  drive1  vdd  vss  ib_csa1  csa
-Vcsa      csa_out1    drive1   DC 0 AC 1
-Icsa      0           csa_out1 DC 0 AC 0
-xconv1    csa_out1    in1   pz1   vdd  vss  ib_conv1  conveyor
-xpz1      csa_out1    pz1   vref  vss  pz_network
-xshaper1  pz1         aout1 vref  vdd  vss  ib_shp1   shaper
-xdisc1    aout1 vth ihyst1 dout1 vdd vss ib_disc1 discriminator
-Caout1    aout1       vss    0.5p
-Cdout1    dout1       vss    1p
+Cdet      in          vss    20p
+Ibcsa     vdd         ib_csa   10u
+Ibconv    vdd         ib_conv  10u
+Ibshp     vdd         ib_shp   10u
+Ibdisc    vdd         ib_disc  10u
+Ihyst     vdd         ihyst    1u
+*         in  fb    out    vdd  vss  ib
+xcsa      in  load  drive  vdd  vss  ib_csa  csa
+Vprobe    load        drive  DC 0 AC {vinj}
+Iprobe    0           load   DC 0 AC {iinj}
+xconv     load        in    pz    vdd  vss  ib_conv  conveyor
+xpz       load        pz    vref  vss  pz_network
+xshaper   pz          aout  vref  vdd  vss  ib_shp   shaper
+xdisc     aout vth ihyst dout vdd vss ib_disc discriminator
+Caout     aout        vss    0.5p
+Cdout     dout        vss    1p
+.ends csa_loop
 
 * ----------------------------------------------------------------------------
 * Shaper loop, broken at the op-amp output, fed from a real core
 * ----------------------------------------------------------------------------
-Cdet2     in2         vss    20p
-Ibcsa2    vdd_board   ib_csa2   10u
-Ibconv2   vdd_board   ib_conv2  10u
-Ibshp2    vdd_board   ib_shp2   10u
-Ibdisc2   vdd_board   ib_disc2  10u
-Ihyst2    vdd_board   ihyst2    1u
-xcore2    in2  csa_out2  pz2  vref  vdd  vss  ib_csa2  ib_conv2  core
-*         inp   inn   out     vdd  vss  ib
-xopamp2   inp2  inn2  drive2  vdd  vss  ib_shp2  opamp
-Vshaper   aout2       drive2   DC 0 AC 0
-Ishaper   0           aout2    DC 0 AC 0
-xsk2      pz2   aout2  inp2  inn2  vref  vss  sallen_key
-xdisc2    aout2 vth ihyst2 dout2 vdd vss ib_disc2 discriminator
-Caout2    aout2       vss    0.5p
-Cdout2    dout2       vss    1p
+.subckt shaper_loop drive load vinj=0 iinj=0
+Vsupply   vdd_board   0      {vdd}
+Rvdd      vdd_board   vdd    1
+Rvss      vss         0      1
+Vref      vref_board  0      0.8
+Rref      vref_board  vref   100
+Cref      vref        vss    100p
+Vth       vth_board   0      0.831
+Rth       vth_board   vth    1k
+Cdet      in          vss    20p
+Ibcsa     vdd         ib_csa   10u
+Ibconv    vdd         ib_conv  10u
+Ibshp     vdd         ib_shp   10u
+Ibdisc    vdd         ib_disc  10u
+Ihyst     vdd         ihyst    1u
+xcore     in  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
+*         inp   inn   out    vdd  vss  ib
+xopamp    inp   inn   drive  vdd  vss  ib_shp  opamp
+Vprobe    load        drive  DC 0 AC {vinj}
+Iprobe    0           load   DC 0 AC {iinj}
+xsk       pz    load  inp  inn  vref  vss  sallen_key
+xdisc     load vth ihyst dout vdd vss ib_disc discriminator
+Caout     load        vss    0.5p
+Cdout     dout        vss    1p
+.ends shaper_loop
 
 * ----------------------------------------------------------------------------
-* Four runs: voltage then current injection, in each loop
+* Two copies of each loop: voltage and current injection in one AC run
 * ----------------------------------------------------------------------------
+* Every analysis solves the operating point again, and a second solve of
+* this deck failed at ss_cold, so all four injections share one solve. That
+* solve is a 200 us transient from power-up: Newton's method and source
+* stepping can end in a false state with the restore path on (ss_cold).
+xcsa_v     drive_cv  load_cv  csa_loop     vinj=1
+xcsa_i     drive_ci  load_ci  csa_loop     iinj=1
+xshaper_v  drive_sv  load_sv  shaper_loop  vinj=1
+xshaper_i  drive_si  load_si  shaper_loop  iinj=1
+
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 10 10g
-alter @Vcsa[acmag] = 0
-alter @Icsa[acmag] = 1
-ac dec 20 10 10g
-alter @Icsa[acmag] = 0
-alter @Vshaper[acmag] = 1
-ac dec 20 10 10g
-alter @Vshaper[acmag] = 0
-alter @Ishaper[acmag] = 1
+optran 0 0 0 100n 200u 0
 ac dec 20 10 10g
 
-let vdriver_v_re  = real(ac1.v(drive1))
-let vdriver_v_im  = imag(ac1.v(drive1))
-let vload_v_re    = real(ac1.v(csa_out1))
-let vload_v_im    = imag(ac1.v(csa_out1))
-let iforward_v_re = -real(ac1.i(vcsa))
-let iforward_v_im = -imag(ac1.i(vcsa))
-let vdriver_i_re  = real(ac2.v(drive1))
-let vdriver_i_im  = imag(ac2.v(drive1))
-let vload_i_re    = real(ac2.v(csa_out1))
-let vload_i_im    = imag(ac2.v(csa_out1))
-let iforward_i_re = -real(ac2.i(vcsa))
-let iforward_i_im = -imag(ac2.i(vcsa))
+let vdriver_v_re  = real(v(drive_cv))
+let vdriver_v_im  = imag(v(drive_cv))
+let vload_v_re    = real(v(load_cv))
+let vload_v_im    = imag(v(load_cv))
+let iforward_v_re = -real(i(v.xcsa_v.vprobe))
+let iforward_v_im = -imag(i(v.xcsa_v.vprobe))
+let vdriver_i_re  = real(v(drive_ci))
+let vdriver_i_im  = imag(v(drive_ci))
+let vload_i_re    = real(v(load_ci))
+let vload_i_im    = imag(v(load_ci))
+let iforward_i_re = -real(i(v.xcsa_i.vprobe))
+let iforward_i_im = -imag(i(v.xcsa_i.vprobe))
 wrdata csa_loop.dat vdriver_v_re vdriver_v_im vload_v_re vload_v_im iforward_v_re iforward_v_im vdriver_i_re vdriver_i_im vload_i_re vload_i_im iforward_i_re iforward_i_im
 
-let vdriver_v_re  = real(ac3.v(drive2))
-let vdriver_v_im  = imag(ac3.v(drive2))
-let vload_v_re    = real(ac3.v(aout2))
-let vload_v_im    = imag(ac3.v(aout2))
-let iforward_v_re = -real(ac3.i(vshaper))
-let iforward_v_im = -imag(ac3.i(vshaper))
-let vdriver_i_re  = real(ac4.v(drive2))
-let vdriver_i_im  = imag(ac4.v(drive2))
-let vload_i_re    = real(ac4.v(aout2))
-let vload_i_im    = imag(ac4.v(aout2))
-let iforward_i_re = -real(ac4.i(vshaper))
-let iforward_i_im = -imag(ac4.i(vshaper))
+let vdriver_v_re  = real(v(drive_sv))
+let vdriver_v_im  = imag(v(drive_sv))
+let vload_v_re    = real(v(load_sv))
+let vload_v_im    = imag(v(load_sv))
+let iforward_v_re = -real(i(v.xshaper_v.vprobe))
+let iforward_v_im = -imag(i(v.xshaper_v.vprobe))
+let vdriver_i_re  = real(v(drive_si))
+let vdriver_i_im  = imag(v(drive_si))
+let vload_i_re    = real(v(load_si))
+let vload_i_im    = imag(v(load_si))
+let iforward_i_re = -real(i(v.xshaper_i.vprobe))
+let iforward_i_im = -imag(i(v.xshaper_i.vprobe))
 wrdata shaper_loop.dat vdriver_v_re vdriver_v_im vload_v_re vload_v_im iforward_v_re iforward_v_im vdriver_i_re vdriver_i_im vload_i_re vload_i_im iforward_i_re iforward_i_im
 .endc
 

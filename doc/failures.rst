@@ -55,6 +55,15 @@ Charge amplifier and conveyor
    channel benches give every supply and bias source an explicit DC value, so
    that source stepping finds the operating point (note 1 of the benches).
 
+10. On the first whole-channel runs a 1 pC charge gave two or three dout
+    pulses. The restore path stayed on about 0.8 us after csa_out had left its
+    trip level, because the gain stage that switches it off pulled its output
+    up with 0.1 uA; ``in`` overshot by 50 mV and csa_out clipped low, and the
+    recovery sink's unmirrored current then showed at aout as a second pulse.
+    The pull-up is now 1 uA (off within about 0.2 us), and the restore path and
+    the recovery sink each have a copy M times larger into pz, so that their
+    currents cancel at aout like out1's.
+
 Benches
 -------
 
@@ -71,6 +80,29 @@ Benches
 3. A deck with ``.tran`` and a control section that called ``run`` simulated
    twice in batch mode, and the second pass broke a ``.meas`` with a
    parameter. Every deck now runs its analyses from the control section only.
+
+4. The operating point failed at ff_cold in every channel bench, and ngspice's
+   fallback ended in a false state (80 mW, aout at the rail). The charge
+   amplifier's input has no DC path but its loop. A 100 Gohm shunt on every
+   node (``rshunt``) lets source stepping converge, and the fallback transient
+   now runs 200 us, long enough for the restore path to bring the channel up.
+
+5. The stability bench ran four AC analyses, each of which solves the
+   operating point again, and at ss_cold a later solve ended in the false
+   state with the restore path on, which gave a loop gain below one at 10 Hz.
+   The bench now holds two copies of each loop (voltage and current
+   injection), solved once by a 200 us transient from power-up.
+
+6. With those copies on one board, the 1 A test current of one copy returned
+   through the shared 1 ohm ground and moved the other copies, so the loop
+   gains came out near one at every frequency. Each copy now has a board of
+   its own.
+
+7. A stability sweep from 1 kHz started where the charge amplifier loop's
+   phase is already near -90 deg (the detector capacitance dominates the
+   input there), and the sign check took it for positive feedback at
+   ff_cold. The sweep starts at 10 Hz, and the check allows an integrator's
+   -90 deg and rejects only a phase beyond 135 deg.
 
 Shaper op-amp and Sallen-Key network
 ------------------------------------
