@@ -31,7 +31,7 @@ Every current that the conveyor returns to `in` (out1, the restore path and the 
 
 ## 2 Results
 
-The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure is from the schematic with estimated wire loads, made by `signoff sim signoff/channel.toml BENCH` on 2026-12-22 with the configuration and netlists of this commit. The threshold offset comes from 30 fixed-seed mismatch samples at tt.
+The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure is from the schematic with estimated wire loads, made by the whole `signoff run signoff/channel.toml` that `.ci/run` ran in a fresh clone on 2026-12-22 (683 s on 8 cores, last line `SIGNOFF OPEN` with only the model row open). The threshold offset comes from 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The table gives each row of the specification and the project's own rows, with t
 | inl, 1 to 60 fC | at most 1 % | 0.39 % | ff_cold | 0.23 to 0.39 |
 | peaking_time | 70 to 140 ns | 137.3 ns | ss_hot | 95.3 to 137.3 |
 | undershoot, 20 fC | at most 2 % | 0.002 % | ff_cold | 0 to 0.002 |
-| baseline_shift, 16 fC at 100 kHz | at most 3 % | 0.021 % | ss_hot | 0.002 to 0.021 |
+| baseline_shift, 16 fC at 100 kHz | at most 3 % | 0.020 % | ss_hot | 0.002 to 0.020 |
 | threshold_offset | sigma at most 0.35 fC | 0.321 fC | tt, 30 samples | |
 | power | at most 13 mW | 10.34 mW | tt | |
 | function_typical, function | 0 errors | 0 | every corner | |
@@ -55,7 +55,7 @@ The table gives each row of the specification and the project's own rows, with t
 
 The charge gain at aout is 9.65 to 10.89 mV/fC over the corners (10.29 at tt), below the plan's 11.7 mV/fC, because the charge amplifier's open-loop gain is about 81 dB rather than 85 dB and the rppd body capacitance loads the network. At ff_cold the restore path trips about 0.83 V above the csa_out baseline, so an 80 fC charge (0.89 V there) starts it and the 80 fC peak clips; this is the stretch row's miss. Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
-The ENC at tt splits as follows (noise bench at tt, schematic, from each device's own output spectrum), beside the plan's budget.
+The ENC at tt splits as follows (noise bench at tt in a `signoff sim` run with the same netlists, 666 e- in all as in the sign-off run, schematic, from each device's own output spectrum), beside the plan's budget.
 
 | Source | Simulated (e- rms) | Budget (e- rms) |
 |---|---|---|
@@ -135,4 +135,4 @@ signoff is the sign-off tool that the project needs. Only a last line of `SIGNOF
 
 ![Linearity at the four corners](doc/plots/linearity.png)
 
-The plots are drawn by `tools/plots.py` from the pulse and linearity benches' `signoff sim` runs named in section 2, on the schematic.
+The plots are drawn by `tools/plots.py` from `signoff sim` runs of the pulse and linearity benches with the netlists of section 2, on the schematic; their peaks agree with the sign-off run.
