@@ -31,13 +31,13 @@ def test_bad_files_fail(name):
 
 
 def test_reads_rawfile_names_with_spaces():
-    data = measure.read_raw(CASES / "noise.raw")
+    data = measure.read_raw(CASES / "rawfile_noise.txt")
     assert list(data) == ["frequency", "onoise_spectrum", "onoise_n.x1.nr1_body thermal noise"]
     assert data["frequency"] == pytest.approx([1e2, 1e3, 1e4])
     assert data["onoise_n.x1.nr1_body thermal noise"] == pytest.approx([1e-8, 1e-8, 5e-9])
 
 
-@pytest.mark.parametrize("name", ["noise_cut.raw", "complex.raw", "good.dat", "missing.raw"])
+@pytest.mark.parametrize("name", ["rawfile_cut.txt", "rawfile_complex.txt", "good.dat", "missing.txt"])
 def test_bad_rawfiles_fail(name):
     with pytest.raises(MeasurementError):
         measure.read_raw(CASES / name)
