@@ -24,7 +24,8 @@ Inoise    vss         in     DC 0 AC 1
 * ----------------------------------------------------------------------------
 * Output noise spectrum with each device's part, then the gain from the pulse
 * ----------------------------------------------------------------------------
-* The restore path and the recovery sink must be off at the operating point.
+* The restore path and recovery sink currents at the operating point are
+* printed, to show that both are off there.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,8 @@ Rth       vth_board   vth    1k
 
 .save v(aout) v(dout) v(vth) v(vref)
 
-* The restore path and the recovery sink must be off at the operating point.
+* The restore path and recovery sink currents at the operating point are
+* printed, to show that both are off there.
 .control
 set wr_singlescale
 set wr_vecnames

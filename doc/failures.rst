@@ -44,6 +44,8 @@ Charge amplifier and conveyor
 7. Every step carried a 35 % slow tail of about 225 ns. The cascode gate
    (90 kohm source, 2.5 pF of gate) followed the folding node. The cascode
    gate is now fed with 40 uA through 21 kohm and holds 8 pF of cap_cmim.
+   The first whole-channel noise run (1685 e- at tt) showed the same node:
+   the cascode gate's feed gave 1440 e- before this fix and 233 e- after it.
 
 8. Start-up took 107 us. The 10 pF gate of the 2 um sink stretched its bias
    filter to 18 us. The filter resistors became 0.4 and 0.8 Mohm; both poles
@@ -63,6 +65,12 @@ Charge amplifier and conveyor
     The pull-up is now 1 uA (off within about 0.2 us), and the restore path and
     the recovery sink each have a copy M times larger into pz, so that their
     currents cancel at aout like out1's.
+
+11. On the first whole-channel runs the gain at aout was 8.3 mV/fC, so the
+    4 fC charge of the function bench stayed under the 35 mV threshold and
+    was missed. The slow tail of note 7 cost the gain; after its fix the gain
+    is 9.7 to 10.9 mV/fC, and the threshold for 3 fC was set to vref + 31 mV
+    from the typical gain.
 
 Benches
 -------
