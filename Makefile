@@ -9,7 +9,7 @@ JOBS     ?= 8
 
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
-.PHONY: all setup netlists test signoff pulse check clean
+.PHONY: all setup netlists bare layout picture test signoff pulse check clean
 
 all: netlists
 
@@ -34,6 +34,47 @@ build/cells/%.spice: cells/%.sch cells/wires/%.spice
 	grep -v '^\*' cells/wires/$*.spice >> $@.tmp
 	printf '.ends\n' >> $@.tmp
 	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Bare netlists and the drawn core
+# ----------------------------------------------------------------------------
+# The drawn core is compared and simulated without estimated wire loads, so
+# its schematic takes the leaf netlists as xschem wrote them.
+
+BARE := $(LEAVES:%=build/cells/bare/%.spice) build/cells/bare/core.spice
+
+bare: $(BARE)
+
+build/cells/bare/%.spice: build/cells/%.spice
+	@mkdir -p build/cells/bare
+	sed -e 's/^\*\*\.subckt/.subckt/' -e '/^\*\*\.ends/,$$d' \
+	    build/cells/xschem/$*.spice > $@.tmp
+	printf '.ends\n' >> $@.tmp
+	mv $@.tmp $@
+
+build/cells/bare/core.spice: cells/core.spice
+	@mkdir -p build/cells/bare
+	sed -e 's|^\.include \.\./build/cells/|.include |' $< > $@
+
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(LAYOUT_TCL) layout/fix_gds.py
+	@mkdir -p build/layout
+	rm -f build/layout/core_magic.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || \
+	    { tail -30 magic.log; exit 1; }
+	@test -f build/layout/core_magic.gds || \
+	    { grep -i error build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/core_magic.gds $@
+
+picture: doc/plots/core_layout.png
+
+doc/plots/core_layout.png: build/layout/core.gds tools/layout_picture.py
+	$(PYTHON_EXE) tools/layout_picture.py $< $@
 
 # ----------------------------------------------------------------------------
 # Python packages
