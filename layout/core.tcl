@@ -237,6 +237,16 @@ proc via {layer x y {s 40}} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# A via with a pad of 0.05 um on both metals, for the end-cap rules
+set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} \
+    via4 {metal4 metal5}}
+proc pad_via {layer x y} {
+    foreach metal [dict get $::via_metals $layer] {
+        rect $metal [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+    }
+    via $layer $x $y
+}
+
 proc net_width {net} {
     global wide
     if {[dict exists $wide $net]} {return [iu [dict get $wide $net]]}
@@ -315,8 +325,13 @@ proc labels_of {info prefix} {
 
 proc mos_item {model w l nf nets flip x y name {dummy 0}} {
     lassign $nets d g s b
+    # Two generator defaults are widened. The guard ring leaves pSD 0.22 um
+    # from the gate ends where 3.3 V devices need 0.4 um (pSD.i1, pSD.j1),
+    # and the gate's metal2 bar comes 0.105 um from the drain and source
+    # columns (M2.b).
     set info [make_cell $model w $w l $l nf $nf m 1 guard 1 topc 1 botc 0 \
-        viagate 100 conn_gates 1 viasrc 100 viadrn 100 full_metal 1 doports 1]
+        viagate 100 conn_gates 1 viasrc 100 viadrn 100 full_metal 1 doports 1 \
+        diff_gate_space 0.3 gate_to_polycont 0.35]
     lassign [dict get $info bbox] bx0 by0 bx1 by1
     set sy [expr {$flip ? -1 : 1}]
     place $info $x $y $flip $name
@@ -347,14 +362,14 @@ proc mos_item {model w l nf nets flip x y name {dummy 0}} {
     # bulk from the guard ring's lower left corner
     set cx [expr {$x + $bx0}]
     set cy [expr {$y + $sy * $by0}]
-    via via1 $cx $cy
+    pad_via via1 $cx $cy
     lappend pins [list $b $cx $cy b]
     if {$dummy} {
-        # gate tied to the first diffusion column
+        # gate tied to the first diffusion column, flush with the gate bar's top
         lassign $columns lx ly
         set gate [lindex [labels_of $info G] 0]
         rect metal2 [expr {$x + $lx - 20}] [expr {$y + $sy * $ly}] \
-            [expr {$x + $lx + 20}] [expr {$y + $sy * [lindex $gate 2]}]
+            [expr {$x + $lx + 60}] [expr {$y + $sy * ([lindex $gate 2] + 29)}]
     }
     if {$flip} {
         set out {}
@@ -410,7 +425,7 @@ proc res_item {model w l n dummies nets x y name} {
     }
     set cx [expr {$x + $bx0}]
     set cy [expr {$y + $by0}]
-    via via1 $cx $cy
+    pad_via via1 $cx $cy
     lappend pins [list $bulk $cx $cy b]
     return [dict create x0 [expr {$x + $bx0}] x1 [expr {$x + $bx1}] \
         y0 [expr {$y + $by0}] y1 [expr {$y + $by1}] pins $pins drops {}]
@@ -418,7 +433,7 @@ proc res_item {model w l n dummies nets x y name} {
 
 # Stack from TopMetal1 down to a metal4 point at x y
 proc top_stack {x y} {
-    rect metal6 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
+    rect metal6 [expr {$x - 180}] [expr {$y - 180}] [expr {$x + 180}] [expr {$y + 180}]
     rect metal5 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 360}] [expr {$y + 100}]
     via via5 $x $y 124
     via via4 [expr {$x + 280}] $y
@@ -440,7 +455,7 @@ proc cap_item {w l nets x y name} {
     set tx [top_stack [expr {$left - 600}] $ty]
     # bottom plate: metal5 tab to a via4
     rect metal5 [expr {$right - 20}] [expr {$ty - 60}] [expr {$right + 200}] [expr {$ty + 60}]
-    via via4 [expr {$right + 140}] $ty
+    pad_via via4 [expr {$right + 140}] $ty
     set drops [list [list $top $tx $ty] [list $bottom [expr {$right + 140}] $ty]]
     return [dict create x0 [expr {$left - 800}] x1 [expr {$right + 240}] \
         y0 [expr {$y + $by0}] y1 [expr {$y + $by1}] pins {} drops $drops]
@@ -521,10 +536,10 @@ proc array_item {x y name} {
     set fbx [top_stack $cfx $gap]
     set inx [expr {$cfx + [iu 2.5]}]
     rect metal5 [expr {$inx - 60}] $plate [expr {$inx + 60}] [expr {$gap + 60}]
-    via via4 $inx $gap
+    pad_via via4 $inx $gap
     set pzx [expr {$x0 + 2 * $px - [iu 2.5]}]
     rect metal5 [expr {$pzx - 60}] $plate [expr {$pzx + 60}] [expr {$gap + 60}]
-    via via4 $pzx $gap
+    pad_via via4 $pzx $gap
 
     # dummies: both plates to vss beside the top right unit
     set edge [expr {$x0 + 6 * $px + $half}]
@@ -740,7 +755,7 @@ proc build_row {row ybase} {
         foreach drop [dict get $it drops] {
             lassign $drop net dx dy
             lappend taken [list $dx [drop_width $net]]
-            lappend drops [list $net $dx $dy]
+            lappend drops [list $net $dx $dy 30]
         }
         foreach side {b t} {
             set nets [side_nets $it $side]
@@ -778,7 +793,7 @@ proc build_row {row ybase} {
                 route metal3 $net $lo [expr {$sy - $w / 2}] $hi [expr {$sy + $w / 2}]
                 route via3 $net [expr {$dx - $dw / 2 + 10}] [expr {$sy - $w / 2 + 10}] \
                     [expr {$dx + $dw / 2 - 10}] [expr {$sy + $w / 2 - 10}]
-                lappend drops [list $net $dx $sy]
+                lappend drops [list $net $dx $sy [expr {$w / 2}]]
             }
         }
     }
@@ -803,8 +818,10 @@ proc build_row {row ybase} {
         set ty [dict get $track_y $net]
         set dw [drop_width $net]
         set tw [net_width $net]
-        route metal4 $net [expr {$dx - $dw / 2}] $dy [expr {$dx + $dw / 2}] \
-            [expr {$ty + ($ty > $dy ? $tw / 2 : -$tw / 2)}]
+        # both ends reach past their vias, for the end-cap rule
+        set up [expr {$ty > $dy ? 1 : -1}]
+        route metal4 $net [expr {$dx - $dw / 2}] [expr {$dy - $up * [lindex $drop 3]}] \
+            [expr {$dx + $dw / 2}] [expr {$ty + $up * $tw / 2}]
         route via3 $net [expr {$dx - $dw / 2 + 10}] [expr {$ty - $tw / 2 + 10}] \
             [expr {$dx + $dw / 2 - 10}] [expr {$ty + $tw / 2 - 10}]
         if {[dict exists $span $net]} {
@@ -881,8 +898,8 @@ foreach net $spined {
         lappend lo [expr {$ty - $tw / 2}]
         lappend hi [expr {$ty + $tw / 2}]
     }
-    set y0 [tcl::mathfunc::min {*}$lo]
-    set y1 [tcl::mathfunc::max {*}$hi]
+    set y0 [expr {[tcl::mathfunc::min {*}$lo] - [iu 0.2]}]
+    set y1 [expr {[tcl::mathfunc::max {*}$hi] + [iu 0.2]}]
     route metal4 $net [expr {$cx - $sw / 2}] $y0 [expr {$cx + $sw / 2}] $y1
     dict set spine_at $net [list $cx [expr {($y0 + $y1) / 2}]]
     set sx [expr {$sx + $sw + [iu 0.6]}]
