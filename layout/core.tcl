@@ -891,7 +891,8 @@ foreach net $spined {
         lassign $track tnet ty tw tx0 tx1
         if {$tnet ne $net} continue
         set x0 $tx0
-        if {$net eq "in"} {set x0 $left}
+        # the input strap alone runs out to the pin on the left edge
+        if {$net eq "in" && $tw > [iu 1.0]} {set x0 $left}
         route metal3 $net $x0 [expr {$ty - $tw / 2}] [expr {$cx + $sw / 2}] [expr {$ty + $tw / 2}]
         set vh [expr {min($sw, $tw) / 2 - 10}]
         route via3 $net [expr {$cx - $vh}] [expr {$ty - $vh}] [expr {$cx + $vh}] [expr {$ty + $vh}]
