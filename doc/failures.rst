@@ -175,3 +175,53 @@ Discriminator
 
 6. A ramp of 10 mV/us lagged the trip by 1.4 mV, because the first stage's pole
    is near 90 ns. The trip bench ramps at 3.5 mV/us (about 0.2 mV of lag).
+
+Core layout
+-----------
+
+Figures are from ``make layout`` and from ``signoff extract`` and
+``signoff run signoff/core.toml --only drc,lvs`` on the drawn core.
+
+1. LVS found every pin on the substrate's net. The script loaded the
+   ``core.mag`` of the previous run and drew over it, so straps of the old
+   placement shorted the new one. The script now deletes ``core.mag`` before
+   it loads the cell.
+
+2. In rows of abutting devices (the input device, the out1 and out2 rows) the
+   straps of neighbouring units touched at their ends while they carried
+   different nets at the same level. Abutting units now share one order of
+   strap levels, so straps that touch always carry the same net.
+
+3. The MOS generator labels some shared drain and source columns only once,
+   so the last column of an even finger count was left unrouted and LVS saw
+   split devices. The columns are now placed from the first label and the
+   pitch, drain and source alternating from the left.
+
+4. Magic wrote the rppd and rhigh bodies without GatPoly, so an EXTBlock grown
+   from GatPoly alone covered only the contact heads and the resistors were
+   not extracted. ``layout/fix_gds.py`` grows EXTBlock (and nSD on rhigh) from
+   GatPoly and PolyRes together.
+
+5. The first Cz array put the fb exit on a TopMetal1 pad 0.3 um from the unit
+   plates, short of the 1.64 um spacing, and its metal5 pad touched Cf's
+   bottom plate. The array rows are now 12.5 um apart, and the fb exit sits
+   on the TopMetal1 bridge above Cf.
+
+6. The kit's deck found 458 pSD.i1 and 210 pSD.j1 errors and 772 M2.b errors
+   inside the generated transistors. With the bottom gate contact left out,
+   the generator puts the guard ring's pSD 0.22 um from the gate ends (0.4 um
+   needed for 3.3 V devices), and its metal2 gate bar comes 0.105 um from the
+   drain and source columns. Both spacings are widened through the
+   generator's parameters (diff_gate_space 0.3, gate_to_polycont 0.35).
+
+7. A dummy's gate tie, 0.2 um of metal2 centred on its first column, met the
+   gate bar 0.1 um off its end and left M2.a and M2.b notches. The tie is now
+   flush with the bar's end and top.
+
+8. The extracted wiring is far above the estimates of ``cells/wires``: 676 fF
+   at in against 70 fF, 402 fF at pz against 10 fF, 270 fF at csa_out and fb
+   joined against 30 fF. Most of in's share (364 fF to vdd, 90 fF to the
+   folding node) lies inside the input device's own finger wiring, and pz
+   couples to vss through the Cz plates and Cp and to the conveyor's mirror
+   gate d (44 fF) along the out2 row. The noise bench at tt on the extracted
+   core gives 693 e-, against the 900 e- limit.
