@@ -61,7 +61,8 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/core.gds
 
-build/layout/core.gds: $(LAYOUT_TCL) layout/fix_gds.py
+build/layout/core.gds: $(LAYOUT_TCL) layout/fix_gds.py build/cells/bare/csa.spice \
+                       build/cells/bare/conveyor.spice build/cells/bare/core.spice
 	@mkdir -p build/layout
 	rm -f build/layout/core_magic.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
