@@ -48,17 +48,17 @@ set split {
 # Resistors: series segments, and dummy segments at each end.
 set segments {
     xcsa.XRdeg        {n 2 dummies 0}
-    xcsa.XRb1         {n 2 dummies 0}
-    xcsa.XRb2         {n 2 dummies 0}
-    xcsa.XRb3         {n 2 dummies 0}
+    xcsa.XRb1         {n 4 dummies 0}
+    xcsa.XRb2         {n 4 dummies 0}
+    xcsa.XRb3         {n 4 dummies 0}
     xcsa.XRcn         {n 2 dummies 0}
     xcsa.XRcp         {n 2 dummies 0}
-    xcsa.XRf1         {n 2 dummies 0}
-    xcsa.XRf2         {n 4 dummies 0}
-    xconveyor.XR      {n 8 dummies 1}
-    xconveyor.XRt     {n 8 dummies 0}
-    xconveyor.XRtl    {n 8 dummies 0}
-    xnetwork.XRp      {n 2 dummies 1}
+    xcsa.XRf1         {n 4 dummies 0}
+    xcsa.XRf2         {n 8 dummies 0}
+    xconveyor.XR      {n 14 dummies 1}
+    xconveyor.XRt     {n 16 dummies 0}
+    xconveyor.XRtl    {n 16 dummies 0}
+    xnetwork.XRp      {n 4 dummies 1}
 }
 
 set rows {
@@ -73,7 +73,9 @@ set rows {
     {name csa_p    items {xcsa.XMpl#0 xcsa.XMpl#1 xcsa.XMcl xcsa.XMpc xcsa.XMp2
         xcsa.XMp1 xcsa.XMp3 xcsa.XMpcb}}
     {name csa_n    items {xcsa.XMof xcsa.XMofs xcsa.XMb1 xcsa.XMb2 xcsa.XMb3
-        xcsa.XMcnb xcsa.XMnfd xconveyor.XMcd xconveyor.XMn1 xconveyor.XMf}}
+        xcsa.XMcnb xcsa.XMnfd xconveyor.XMcd xconveyor.XMn1 xconveyor.XMf
+        xconveyor.XMtlps xconveyor.XMdm1 xconveyor.XMdm2 xconveyor.XMhn
+        xconveyor.XMds xconveyor.XMdl xconveyor.XMds2 xconveyor.XMdl2}}
     {name resistors items {res:xcsa.XRdeg res:xcsa.XRb1 res:xcsa.XRb2
         res:xcsa.XRb3 res:xcsa.XRcn res:xcsa.XRcp res:xcsa.XRf1 res:xcsa.XRf2
         res:xconveyor.XR res:xconveyor.XRt res:xconveyor.XRtl res:xnetwork.XRp}}
@@ -94,13 +96,9 @@ set rows {
         xconveyor.XMtp xconveyor.XMtail xconveyor.XMca xconveyor.XMcb}}
     {name conv_p3  items {xconveyor.XMgp xconveyor.XMrs xconveyor.XMrl
         xconveyor.XMtl xconveyor.XMtlp xconveyor.XMtail2 xconveyor.XMda
-        xconveyor.XMdb xconveyor.XMrs2}}
-    {name conv_n1  items {xconveyor.XMnq1 xconveyor.XMnq2 xconveyor.XMnq3
-        xconveyor.XMtr xconveyor.XMtps xconveyor.XMna xconveyor.XMnb
-        xconveyor.XMgn xconveyor.XMtlr}}
-    {name conv_n2  items {xconveyor.XMtlps xconveyor.XMdm1 xconveyor.XMdm2
-        xconveyor.XMhn xconveyor.XMds xconveyor.XMdl xconveyor.XMds2
-        xconveyor.XMdl2}}
+        xconveyor.XMdb xconveyor.XMrs2 xconveyor.XMnq1 xconveyor.XMnq2
+        xconveyor.XMnq3 xconveyor.XMtr xconveyor.XMtps xconveyor.XMna
+        xconveyor.XMnb xconveyor.XMgn xconveyor.XMtlr}}
     {name caps_a   items {cap:xcsa.XCvcn cap:xcsa.XCf1 cap:xnetwork.XCp}}
     {name caps_b   items {cap:xcsa.XCf2 array:pz cap:xcsa.XCc}}
 }
@@ -626,7 +624,7 @@ proc measure {entry flip} {
 
 set tracks {}
 set gap_item [iu 3.0]
-set strap_space [iu 0.35]
+set strap_space [iu 0.25]
 
 # Strap centres of one side, from the item's edge outwards
 proc strap_levels {nets} {
@@ -857,6 +855,9 @@ foreach row $rows {
         dict set row base [expr {$last_top + [iu 3.0]}]
     }
     set result [build_row $row $y]
+    puts [format "row %-10s x to %7.2f um, y %7.2f to %7.2f um" [dict get $row name] \
+        [expr {[dict get $result right] / 200.0}] [expr {$y / 200.0}] \
+        [expr {[dict get $result next] / 200.0}]]
     set y [dict get $result next]
     set last_top [dict get $result top]
     set right [expr {max($right, [dict get $result right])}]
@@ -903,7 +904,7 @@ foreach net $spined {
     set y1 [expr {[tcl::mathfunc::max {*}$hi] + [iu 0.2]}]
     route metal4 $net [expr {$cx - $sw / 2}] $y0 [expr {$cx + $sw / 2}] $y1
     dict set spine_at $net [list $cx [expr {($y0 + $y1) / 2}]]
-    set sx [expr {$sx + $sw + [iu 0.6]}]
+    set sx [expr {$sx + $sw + [iu 0.3]}]
 }
 
 # pins on the spines' top ends; in on its input strap at the left edge
