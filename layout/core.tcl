@@ -626,16 +626,29 @@ set tracks {}
 set gap_item [iu 3.0]
 set strap_space [iu 0.25]
 
+# Centres of a stack of parallel routes from offset off; the nets whose
+# wiring capacitance the channel's gain and noise feel keep wider gaps.
+set quiet {in fb csa_out pz}
+set quiet_space [iu 1.0]
+
+proc stack {nets off} {
+    set centres [dict create]
+    set previous ""
+    foreach net $nets {
+        if {$previous ne "" && ($net in $::quiet || $previous in $::quiet)} {
+            set off [expr {$off + $::quiet_space - $::strap_space}]
+        }
+        set w [net_width $net]
+        dict set centres $net [expr {$off + $w / 2}]
+        set off [expr {$off + $w + $::strap_space}]
+        set previous $net
+    }
+    return [list $centres $off]
+}
+
 # Strap centres of one side, from the item's edge outwards
 proc strap_levels {nets} {
-    set levels [dict create]
-    set off [iu 0.6]
-    foreach net $nets {
-        set w [net_width $net]
-        dict set levels $net [expr {$off + $w / 2}]
-        set off [expr {$off + $w + $::strap_space}]
-    }
-    return [list $levels $off]
+    return [stack $nets [iu 0.6]]
 }
 
 proc side_nets {item side} {
@@ -709,12 +722,7 @@ proc build_row {row ybase} {
     }
     set track_y [dict create]
     if {$down} {
-        set off [expr {$cursor + [iu 0.5]}]
-        foreach net $channel_nets {
-            set w [net_width $net]
-            dict set track_y $net [expr {$off + $w / 2}]
-            set off [expr {$off + $w + $::strap_space}]
-        }
+        lassign [stack $channel_nets [expr {$cursor + [iu 0.5]}]] track_y off
         set cursor [expr {$off + [iu 0.5]}]
     }
 
@@ -798,12 +806,7 @@ proc build_row {row ybase} {
 
     # channel above
     if {!$down} {
-        set off [expr {$top + $depth_t + [iu 0.5]}]
-        foreach net $channel_nets {
-            set w [net_width $net]
-            dict set track_y $net [expr {$off + $w / 2}]
-            set off [expr {$off + $w + $::strap_space}]
-        }
+        lassign [stack $channel_nets [expr {$top + $depth_t + [iu 0.5]}]] track_y off
         set next [expr {$off + [iu 0.5]}]
     } else {
         set next [expr {$top + $depth_t}]
@@ -880,6 +883,13 @@ foreach pin $pins {
     if {![dict exists $rows_of $pin]} {error "pin $pin has no route"}
 }
 
+# quiet nets take the outer spines, apart from each other and the rest
+set loud {}
+set calm {}
+foreach net $spined {
+    if {$net in $quiet} {lappend calm $net} else {lappend loud $net}
+}
+set spined [concat $loud $calm]
 set spine_at [dict create]
 set sx [expr {$right + [iu 2.0]}]
 set left [iu -2.0]
@@ -904,7 +914,8 @@ foreach net $spined {
     set y1 [expr {[tcl::mathfunc::max {*}$hi] + [iu 0.2]}]
     route metal4 $net [expr {$cx - $sw / 2}] $y0 [expr {$cx + $sw / 2}] $y1
     dict set spine_at $net [list $cx [expr {($y0 + $y1) / 2}]]
-    set sx [expr {$sx + $sw + [iu 0.3]}]
+    set sx [expr {$sx + $sw + ($net in $quiet ? 2 * $quiet_space : [iu 0.3])}]
+    if {$net eq [lindex $loud end]} {set sx [expr {$sx + 2 * $quiet_space}]}
 }
 
 # pins on the spines' top ends; in on its input strap at the left edge
