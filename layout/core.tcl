@@ -526,15 +526,20 @@ proc array_item {x y name} {
         }
     }
 
-    # exits in the gap above Cf's row: fb from the TopMetal1 bridge above
-    # Cf, in from Cf's bottom plate, pz from the bottom plate left of Cf
+    # Exits: fb from the TopMetal1 bridge above Cf, in from Cf's bottom
+    # plate in the gap below it, pz from the bottom plate two columns left.
+    # The in drop rises under Cf, clear of fb's stack, because wiring
+    # between in and fb adds to Cf and upsets Cz/Cf ten times more than the
+    # same wiring between fb and pz.
     set gap [expr {$y0 + 2 * $py + $py / 2}]
     set plate [expr {$y0 + 2 * $py + $half - 20}]
     set cfx [expr {$x0 + 3 * $px}]
     set fbx [top_stack $cfx $gap]
-    set inx [expr {$cfx + [iu 2.5]}]
-    rect metal5 [expr {$inx - 60}] $plate [expr {$inx + 60}] [expr {$gap + 60}]
-    pad_via via4 $inx $gap
+    set low [expr {$y0 + $py + $py / 2}]
+    set inx [expr {$cfx - [iu 3.0]}]
+    rect metal5 [expr {$inx - 60}] [expr {$low - 60}] [expr {$inx + 60}] \
+        [expr {$y0 + 2 * $py - $half + 20}]
+    pad_via via4 $inx $low
     set pzx [expr {$x0 + 2 * $px - [iu 2.5]}]
     rect metal5 [expr {$pzx - 60}] $plate [expr {$pzx + 60}] [expr {$gap + 60}]
     pad_via via4 $pzx $gap
@@ -546,7 +551,7 @@ proc array_item {x y name} {
     rect metal6 [expr {$edge - $half}] [expr {$dy - $tw / 2}] [expr {$dx + 200}] [expr {$dy + $tw / 2}]
     rect metal5 [expr {$edge - 20}] [expr {$dy - 60}] $dx [expr {$dy + 60}]
     set vx [top_stack $dx $dy]
-    set drops [list [list $in $inx $gap] [list $fb $fbx $gap] [list $pz $pzx $gap] \
+    set drops [list [list $in $inx $low] [list $fb $fbx $gap] [list $pz $pzx $gap] \
         [list $vss $vx $dy]]
     return [dict create x0 $x x1 [expr {$dx + 400}] y0 $y \
         y1 [expr {$y0 + 4 * $py + $half}] pins {} drops $drops]
@@ -632,6 +637,21 @@ set quiet {in fb csa_out pz}
 set quiet_space [iu 1.0]
 
 proc stack {nets off} {
+    # quiet nets spread through the stack, the others between them
+    set calm {}
+    set loud {}
+    foreach net $nets {
+        if {$net in $::quiet} {lappend calm $net} else {lappend loud $net}
+    }
+    if {[llength $calm] > 1} {
+        set gaps [expr {[llength $calm] - 1}]
+        set size [expr {int(ceil([llength $loud] / double($gaps)))}]
+        set nets [lindex $calm 0]
+        for {set k 1} {$k < [llength $calm]} {incr k} {
+            lappend nets {*}[lrange $loud [expr {($k - 1) * $size}] \
+                [expr {$k * $size - 1}]] [lindex $calm $k]
+        }
+    }
     set centres [dict create]
     set previous ""
     foreach net $nets {
@@ -883,18 +903,24 @@ foreach pin $pins {
     if {![dict exists $rows_of $pin]} {error "pin $pin has no route"}
 }
 
-# quiet nets take the outer spines, apart from each other and the rest
+# Quiet nets take the outer spines, each between two narrow vss spines
+# that shield it from its neighbours over the core's height.
 set loud {}
 set calm {}
 foreach net $spined {
     if {$net in $quiet} {lappend calm $net} else {lappend loud $net}
 }
-set spined [concat $loud $calm]
+set entries {}
+foreach net $loud {lappend entries [list $net [expr {$net in {vdd vss} ? [iu 2.0] : [iu 0.4]}]]}
+foreach net $calm {
+    lappend entries [list vss [iu 0.4]] [list $net [iu 0.4]]
+}
+lappend entries [list vss [iu 0.4]]
 set spine_at [dict create]
 set sx [expr {$right + [iu 2.0]}]
 set left [iu -2.0]
-foreach net $spined {
-    set sw [expr {$net in {vdd vss} ? [iu 2.0] : [iu 0.4]}]
+foreach entry $entries {
+    lassign $entry net sw
     set cx [expr {$sx + $sw / 2}]
     set lo {}
     set hi {}
@@ -913,9 +939,12 @@ foreach net $spined {
     set y0 [expr {[tcl::mathfunc::min {*}$lo] - [iu 0.2]}]
     set y1 [expr {[tcl::mathfunc::max {*}$hi] + [iu 0.2]}]
     route metal4 $net [expr {$cx - $sw / 2}] $y0 [expr {$cx + $sw / 2}] $y1
-    dict set spine_at $net [list $cx [expr {($y0 + $y1) / 2}]]
-    set sx [expr {$sx + $sw + ($net in $quiet ? 2 * $quiet_space : [iu 0.3])}]
-    if {$net eq [lindex $loud end]} {set sx [expr {$sx + 2 * $quiet_space}]}
+    if {![dict exists $spine_at $net]} {
+        dict set spine_at $net [list $cx [expr {($y0 + $y1) / 2}]]
+    }
+    set gap [expr {$net in $quiet || [lindex $entries end-1 0] eq $net ? $quiet_space : [iu 0.3]}]
+    if {$net eq "vss" && $sw < [iu 1.0]} {set gap $quiet_space}
+    set sx [expr {$sx + $sw + $gap}]
 }
 
 # pins on the spines' top ends; in on its input strap at the left edge
