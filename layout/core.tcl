@@ -70,8 +70,8 @@ set rows {
         dummy:sg13_hv_pmos:10:0.45:4}}
     {name sink_a   items {xcsa.XMsink#0 xcsa.XMsink#1 xcsa.XMsink#2}}
     {name sink_b   items {xcsa.XMsink#3 xcsa.XMsink#4 xcsa.XMcn#0 xcsa.XMcn#1}}
-    {name csa_p    items {xcsa.XMpl#0 xcsa.XMpl#1 xcsa.XMcl xcsa.XMpc xcsa.XMp2
-        xcsa.XMp1 xcsa.XMp3 xcsa.XMpcb}}
+    {name csa_p    items {xcsa.XMpl#0 xcsa.XMpl#1 xcsa.XMcl xcsa.XMpc
+        cap:xcsa.XCc xcsa.XMp2 xcsa.XMp1 xcsa.XMp3 xcsa.XMpcb}}
     {name csa_n    items {xcsa.XMof xcsa.XMofs xcsa.XMb1 xcsa.XMb2 xcsa.XMb3
         xcsa.XMcnb xcsa.XMnfd xconveyor.XMcd xconveyor.XMn1 xconveyor.XMf
         xconveyor.XMtlps xconveyor.XMdm1 xconveyor.XMdm2 xconveyor.XMhn
@@ -100,7 +100,7 @@ set rows {
         xconveyor.XMnq3 xconveyor.XMtr xconveyor.XMtps xconveyor.XMna
         xconveyor.XMnb xconveyor.XMgn xconveyor.XMtlr}}
     {name caps_a   items {cap:xcsa.XCvcn cap:xcsa.XCf1 cap:xnetwork.XCp}}
-    {name caps_b   items {cap:xcsa.XCf2 array:pz cap:xcsa.XCc}}
+    {name caps_b   items {cap:xcsa.XCf2 array:pz}}
 }
 
 # Core pins, and inner nets that benches probe
@@ -633,7 +633,9 @@ set strap_space [iu 0.25]
 
 # Centres of a stack of parallel routes from offset off; the nets whose
 # wiring capacitance the channel's gain and noise feel keep wider gaps.
-set quiet {in fb csa_out pz}
+# The charge amplifier's high-impedance node hz is one of them: wiring there
+# adds to its compensation capacitor and slows the amplifier.
+set quiet {in fb csa_out pz xcsa_hz}
 set quiet_space [iu 1.0]
 
 proc stack {nets off} {
