@@ -76,9 +76,7 @@ set rows {
         xcsa.XMcnb xcsa.XMnfd xconveyor.XMcd xconveyor.XMn1 xconveyor.XMf
         xconveyor.XMtlps xconveyor.XMdm1 xconveyor.XMdm2 xconveyor.XMhn
         xconveyor.XMds xconveyor.XMdl xconveyor.XMds2 xconveyor.XMdl2}}
-    {name resistors items {res:xcsa.XRdeg res:xcsa.XRb1 res:xcsa.XRb2
-        res:xcsa.XRb3 res:xcsa.XRcn res:xcsa.XRcp res:xcsa.XRf1 res:xcsa.XRf2
-        res:xconveyor.XR res:xconveyor.XRt res:xconveyor.XRtl res:xnetwork.XRp}}
+    {name caps_b   items {cap:xcsa.XCf2 array:pz cap:xnetwork.XCp}}
     {name out_n    abut 1 items {
         dummy:sg13_hv_nmos:2:10:1 xconveyor.XMbpz#0 xconveyor.XMbpz#1
         xconveyor.XMbpz#2 xconveyor.XMbpz#3 xconveyor.XMbpz#4 xconveyor.XMbal
@@ -89,6 +87,9 @@ set rows {
         xconveyor.XMo2#2 xconveyor.XMo2#3 xconveyor.XMo2#4 xconveyor.XMo1
         xconveyor.XMo2#5 xconveyor.XMo2#6 xconveyor.XMo2#7 xconveyor.XMo2#8
         xconveyor.XMo2#9 dummy:sg13_hv_pmos:2:6:1}}
+    {name resistors items {res:xcsa.XRdeg res:xcsa.XRb1 res:xcsa.XRb2
+        res:xcsa.XRb3 res:xcsa.XRcn res:xcsa.XRcp res:xcsa.XRf1 res:xcsa.XRf2
+        res:xconveyor.XR res:xconveyor.XRt res:xconveyor.XRtl res:xnetwork.XRp}}
     {name conv_p1  items {xconveyor.XMs xconveyor.XMrl2 xconveyor.XMpq2
         xconveyor.XMhp}}
     {name conv_p2  items {xconveyor.XMpd xconveyor.XMlsb xconveyor.XMls
@@ -99,8 +100,7 @@ set rows {
         xconveyor.XMdb xconveyor.XMrs2 xconveyor.XMnq1 xconveyor.XMnq2
         xconveyor.XMnq3 xconveyor.XMtr xconveyor.XMtps xconveyor.XMna
         xconveyor.XMnb xconveyor.XMgn xconveyor.XMtlr}}
-    {name caps_a   items {cap:xcsa.XCvcn cap:xcsa.XCf1 cap:xnetwork.XCp}}
-    {name caps_b   items {cap:xcsa.XCf2 array:pz}}
+    {name caps_a   items {cap:xcsa.XCvcn cap:xcsa.XCf1}}
 }
 
 # Core pins, and inner nets that benches probe
