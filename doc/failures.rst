@@ -218,10 +218,20 @@ Figures are from ``make layout`` and from ``signoff extract`` and
    gate bar 0.1 um off its end and left M2.a and M2.b notches. The tie is now
    flush with the bar's end and top.
 
-8. The extracted wiring is far above the estimates of ``cells/wires``: 676 fF
+8. The extracted wiring was far above the estimates of ``cells/wires``: 676 fF
    at in against 70 fF, 402 fF at pz against 10 fF, 270 fF at csa_out and fb
-   joined against 30 fF. Most of in's share (364 fF to vdd, 90 fF to the
-   folding node) lies inside the input device's own finger wiring, and pz
-   couples to vss through the Cz plates and Cp and to the conveyor's mirror
-   gate d (44 fF) along the out2 row. The noise bench at tt on the extracted
-   core gives 693 e-, against the 900 e- limit.
+   joined against 30 fF. Most of in's share lies inside the input device's
+   own finger wiring. Long parallel spines and tracks gave the rest. in, fb,
+   csa_out and pz now keep 1 um gaps in every strap and channel, are spread
+   apart in each stack, and run on the outer spines between narrow vss
+   spines (628 fF, 175 fF and 246 fF), and Cf's exit leaves the array away
+   from fb's, which brought the wiring between fb and in from 8.6 fF to
+   2.5 fF. That wiring adds to Cf and moves Cz/Cf.
+
+9. The noise bench's 20 fC peak at aout fell from 10.3 mV/fC (schematic) to
+   7.9 mV/fC on the extracted core. Runs of the same netlist with parts of
+   its wiring removed found the cause at the charge amplifier's
+   high-impedance node hz: Cc stood at the far end of the core, and hz
+   carried 340 fF of wiring beside Cc's 0.3 pF, which slowed the amplifier.
+   Cc now sits in the cascode load's row and hz is routed as a quiet net
+   (151 fF); the peak is 9.2 mV/fC and the ENC 624 e- at tt.

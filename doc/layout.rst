@@ -29,19 +29,25 @@ Row           Contents
 input_a       input device units XM1a to XM1d, a dummy at each end
 input_b       XM1e to XM1h, mirrored, a dummy at each end
 sink_a, _b    folding sink XMsink in five units, cascode XMcn in two
-csa_p, csa_n  cascode load, clamp, bias mirrors, output follower and bias
-              chain, conveyor bias
-resistors     every rppd and rhigh of both cells, and Rp
+csa_p         cascode load, clamp, Cc, cascode and filter bias mirrors
+csa_n         output follower, bias chain, conveyor bias, recovery sink
+caps_b        bias filter capacitor XCf2, the Cz and Cf array, Cp
 out_n         XMbal and the ten units of XMbpz, dummies at the ends
 out_p         XMo1 and the ten units of XMo2, dummies at the ends
-conv_p1 to _n conveyor follower, mirrors, restore path and recovery sink
-caps_a        bias filter capacitors XCvcn and XCf1, Cp
-caps_b        bias filter capacitor XCf2, the Cz and Cf array, Cc
+resistors     every rppd and rhigh of both cells, and Rp
+conv_p1 to _3 conveyor follower, mirrors, trip comparators, restore path
+caps_a        bias filter capacitors XCvcn and XCf1
 ============  ===========================================================
 
-The core measures 227.4 um by 571.8 um (130 050 um2, the ``core.area_um2``
+The charge amplifier's rows sit next to the input device, and the Cz array
+next to them, so that in, fb, csa_out, pz and the amplifier's
+high-impedance node hz stay short. These five nets also keep 1 um gaps to
+their neighbours in every strap and channel, are spread apart in each
+stack, and run on the outermost spines, each between two narrow vss spines.
+
+The core measures 228.7 um by 513.6 um (117 470 um2, the ``core.area_um2``
 figure of ``signoff run signoff/core.toml --only drc,lvs``). The bias filter
-capacitors take a third of it.
+capacitors take a quarter of it.
 
 2 Matched groups
 ----------------
@@ -66,8 +72,8 @@ out1 and out2     one row of 2 um by 6 um PMOS units: five XMo2 units, XMo1,
                   five XMo2 units, with a dummy at each end
 balancing sinks   the same pattern for XMbal and XMbpz in 2 um by 10 um NMOS
                   units, in the row below
-Rp and XR         series rppd segments (two of 60.9 um and eight of 49.2 um)
-                  with a dummy segment on vss at each end
+Rp and XR         series rppd segments (four of 30.45 um and fourteen of
+                  28.11 um) with a dummy segment on vss at each end
 ================  ==========================================================
 
 Parallel fingers merge in LVS, so the large devices are drawn with wider
@@ -79,8 +85,8 @@ with the netlist.
 ----------
 
 ``signoff run signoff/core.toml --only drc,lvs`` passes: no error in the
-kit's KLayout decks (12 s) and an LVS match (6 s). ``make layout`` takes
-about 2 s and ``signoff extract signoff/core.toml core`` about 5 s. The
+kit's KLayout decks (10 s) and an LVS match (5 s). ``make layout`` takes
+about 3 s and ``signoff extract signoff/core.toml core`` about 4 s. The
 planted fault ``tests/faults/cz_unit_as_dummy.patch`` is caught by LVS
 (``signoff run signoff/core.toml --only faults``).
 
@@ -97,18 +103,54 @@ for the net.
 =====================  ==========  =========
 Net                    Extracted   Estimated
 =====================  ==========  =========
-in                     676 fF      70 fF
-csa_out and fb joined  270 fF      30 fF
-pz                     402 fF      10 fF
+in                     628 fF      70 fF
+csa_out and fb joined  175 fF      30 fF
+pz                     246 fF      10 fF
+hz (charge amplifier)  151 fF      15 fF
 =====================  ==========  =========
 
-At in, 364 fF couple to vdd and 90 fF to the folding node, mostly inside the
-input device's own finger wiring; this adds about 3 % to the 26 pF that the
-input sees. At pz, 141 fF go to vss through the Cz plates and Cp and 44 fF to
-the conveyor's mirror gate along the out2 row.
+At in, 307 fF couple to vdd and 90 fF to the folding node, mostly inside the
+input device's own finger wiring, which adds about 2 % to the 26 pF that the
+input sees. At pz, 121 fF go to vss, mostly through the Cz plates and Cp.
+Wiring between fb and in adds to Cf and wiring between fb and pz adds to Cz,
+so both move the ratio Cz/Cf that the pole-zero cancellation rests on: the
+extraction gives 2.5 fF and 11.3 fF (each with 0.56 fF for every unit that
+Magic reports beside the capacitor itself), which puts the ratio at 9.87
+against 10.
 
-The noise bench at tt gives an ENC of 693 e- with the extracted core, a
-.noise estimate, against the 900 e- limit. The run used the bench with its two
-device-named current prints replaced by the voltages of the labelled restore
-and recovery gate nets (3.297 V and 3.4 mV, both switches off), because the
-extracted core has no devices by those names.
+The charge amplifier's gain and speed are most sensitive to hz, whose wiring
+adds to the compensation capacitor Cc. With Cc at the far end of the core,
+hz carried 340 fF and the 20 fC peak at aout fell from 10.3 mV/fC
+(schematic) to 7.9 mV/fC; removing hz's and fold's wiring from that netlist
+alone brought it back to 9.8 mV/fC. Cc now sits in the row of the cascode
+load, and hz is routed as a quiet net.
+
+5 Noise on the extracted core
+-----------------------------
+
+The table gives the noise bench's figures at each corner with the extracted
+core (``signoff sim signoff/core.toml noise`` run with a copy of the bench,
+see below), a .noise estimate, against the schematic with estimated wire
+loads at tt (``signoff sim signoff/channel.toml noise --corner tt``).
+
+=======  ============  ===========  ============  ====================
+Corner   Core          ENC (e-)     Peak (mV/fC)  Restore, recovery
+                                                  gate (V)
+=======  ============  ===========  ============  ====================
+tt       schematic     666          10.29
+tt       extracted     624          9.18          3.297, 0.0034
+ss_hot   extracted     673          8.63          2.997, 0.0035
+ss_cold  extracted     555          8.71          2.997, 0.0033
+ff_cold  extracted     588          9.73          3.597, 0.0034
+=======  ============  ===========  ============  ====================
+
+Every corner is under the specification's 900 e-. The lower peak on the
+extracted core comes from the wiring at hz and pz and will also move the
+peaking time, which the channel's pulse bench must confirm.
+
+The bench as committed prints the restore and recovery currents by device
+name, and the extracted core has no devices by those names, so ngspice stops
+on it. These runs used a copy of the bench in ``build/`` whose only change
+prints the voltages of the labelled restore and recovery gate nets instead
+(``v(xchannel.xcore.xconveyor_cob)`` and ``v(xchannel.xcore.xconveyor_e)``).
+Both switches are off at every corner.
