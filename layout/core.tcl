@@ -20,7 +20,7 @@ load core
 # Placement table
 # ----------------------------------------------------------------------------
 # A row lists its items from left to right. An item is a device name, a unit
-# NAME#k of a device split in `split`, dummy:MODEL:W:L (a device tied off to
+# NAME#k of a device split in `split`, dummy:MODEL:W:L:NF (a device tied to
 # its bulk), cap:NAME, res:NAME or array:pz. Rows are stacked upwards; each
 # has a routing channel above it (below for `down`), and nets that leave a
 # row run to vertical spines on the right.
@@ -29,7 +29,6 @@ load core
 # netlist's fingers. Parallel fingers merge in LVS, so only the total width
 # and the length must agree.
 set split {
-    xcsa.XM1a      {fw 10 units 1}
     xcsa.XMsink    {fw 20 units 5}
     xcsa.XMcn      {fw 10 units 2}
     xcsa.XMpl      {fw 10 units 2}
