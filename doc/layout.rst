@@ -60,11 +60,11 @@ Group             Scheme
 input device      eight units of 40 fingers (10 um by 0.45 um) in two rows
                   of four, the upper row mirrored so that both rows' gates
                   face one 2 um metal3 strap between them, which carries
-                  nothing else and ends at the ``in`` pin; the guard rings
-                  of abutting units merge into one ring around each row, and
-                  a four-finger dummy closes each row's ends
+                  nothing else and ends at the ``in`` pin; every unit has
+                  its own guard ring, shared with its neighbours where they
+                  abut, and a four-finger dummy closes each row's ends
 Cz and Cf         35 units of 8.12 um in five rows of seven: Cf in the
-                  centre, the ten Cz units around it in a cross, and the
+                  centre, the ten Cz units around it, and the
                   outer ring and inner corners dummy units with both plates
                   on vss, so that Cz and Cf share one centroid; top plates
                   (fb) joined on TopMetal1, Cz bottom plates (pz) on metal5
