@@ -81,6 +81,13 @@ fingers than the netlist's where that shortens them (XMsink, XMs and a few
 more, listed in the script's ``split`` table). Total width and length agree
 with the netlist.
 
+The conveyor's reference XMs (200 um by 6 um) is not in the out1 and out2
+row: a hundred 2 um units would make that row about 640 um long. It stands
+in its own row with 20 um fingers, so narrow-width effects can move the
+attenuation between XMs and out1 by a few percent. out2/out1, which the
+pole-zero cancellation rests on, is set by identical 2 um units and does not
+move with it.
+
 3 Sign-off
 ----------
 
