@@ -155,9 +155,9 @@ Every corner is under the specification's 900 e-. The lower peak on the
 extracted core comes from the wiring at hz and pz. The pulse bench on the
 extracted core (a copy in ``build/`` that differs only in its include path)
 gives a peaking time of 114.5 ns at tt and 137.4 ns at ss_hot, no
-undershoot at either, and 10.31 mW at tt; the schematic's figures were
-114.6 ns and 137.3 ns. The other corners and benches were not run on the
-extracted core.
+undershoot at either, and 10.31 mW at tt; the first landing's sign-off run
+on the schematic gave 114.6 ns and 137.3 ns. The other corners and benches
+were not run on the extracted core.
 
 The bench as committed prints the restore and recovery currents by device
 name, and the extracted core has no devices by those names, so ngspice stops
