@@ -5,7 +5,8 @@ The core (charge amplifier, current conveyor and pole-zero network) is drawn
 by one Magic Tcl script, ``layout/core.tcl``, from the kit's own device
 generators. The script reads the devices, their sizes and their nets from the
 bare leaf netlists (``make bare``), so a resized or rewired device follows the
-netlist; a new device needs a place in the script's row table. ``make layout``
+netlist. A new device goes to an extra row at the top until the script's
+row table gives it a place, and the Magic log names it. ``make layout``
 runs it in batch and writes ``build/layout/core.gds``, after
 ``layout/fix_gds.py`` has added the EXTBlock and nSD layers that Magic leaves
 out of IHP resistors.

@@ -867,6 +867,57 @@ proc build_row {row ybase} {
 # Build
 # ----------------------------------------------------------------------------
 
+# Entries whose device left the netlists are dropped, and devices that no
+# row names go to rows of their own at the top, so that a changed netlist
+# still gives a layout for LVS to judge; the log lists both.
+proc entry_device {entry} {
+    if {[regexp {^(cap|res):(.*)$} $entry -> kind device]} {return $device}
+    if {[string match dummy:* $entry] || $entry eq "array:pz"} {return ""}
+    return [lindex [split $entry #] 0]
+}
+
+set placed [dict create]
+set kept {}
+foreach row $rows {
+    set items {}
+    foreach entry [dict get $row items] {
+        set device [entry_device $entry]
+        if {$device ne "" && ![dict exists $devices $device]} {
+            puts "layout: $device is not in the netlists and is left out"
+            continue
+        }
+        if {$device ne ""} {dict set placed $device 1}
+        lappend items $entry
+    }
+    dict set row items $items
+    lappend kept $row
+}
+foreach device [dict keys $devices] {
+    if {[regexp {^xnetwork\.XCz\d+$|^xcsa\.XCf$} $device]} {dict set placed $device 1}
+}
+set extra [dict create mos {} res {} cap {}]
+dict for {device d} $devices {
+    if {[dict exists $placed $device]} continue
+    puts "layout: $device has no place in the table and goes to an extra row"
+    switch -glob -- [dict get $d model] {
+        sg13_* {dict lappend extra mos $device}
+        cap_*  {dict lappend extra cap cap:$device}
+        default {
+            dict lappend extra res res:$device
+            set l [expr {[dict get $d params l] * 1e6}]
+            set n [expr {max(2, 2 * int(ceil($l / 60.0)))}]
+            dict set segments $device [list n $n dummies 0]
+        }
+    }
+}
+set rows [lrange $kept 0 end-1]
+foreach kind {mos res cap} {
+    if {[llength [dict get $extra $kind]]} {
+        lappend rows [list name extra_$kind items [dict get $extra $kind]]
+    }
+}
+lappend rows [lindex $kept end]
+
 set y 0
 set right 0
 set last_top 0
