@@ -9,7 +9,7 @@ JOBS     ?= 8
 
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
-.PHONY: all setup netlists test signoff pulse check clean
+.PHONY: all setup netlists test signoff pulse check crossings mismatch clean
 
 all: netlists
 
@@ -64,6 +64,17 @@ signoff: netlists
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 check: netlists test signoff
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+# Each writes its results, misses too, into doc/ and exits 1 on a failed run.
+
+crossings: netlists
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+mismatch: netlists
+	$(PYTHON) tools/mismatch.py --samples 200 --jobs $(JOBS)
 
 clean:
 	rm -rf build

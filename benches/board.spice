@@ -10,6 +10,8 @@
 
 .param ihyst_a = 1u
 .param powered = 1
+.param caout   = 0.5p
+.param ileak   = 0
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -36,7 +38,9 @@ Ihyst     vdd_board   ihyst    DC {ihyst_a * powered} PWL(0 {ihyst_a * powered} 
 * ----------------------------------------------------------------------------
 * Detector, loads and the channel
 * ----------------------------------------------------------------------------
+* ileak > 0 leaks current out of in, as the signal charge does.
 Cdet      in          vss    20p
+Ileak     in          vss    DC {ileak}
 Cdout     dout        vssd   1p
-Caout     aout        vss    0.5p
+Caout     aout        vss    {caout}
 Xchannel  in aout dout vref vth ihyst ib_csa ib_conv ib_shp ib_disc vdd vss vddd vssd channel

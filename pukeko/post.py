@@ -41,9 +41,10 @@ OFFSET_RAMP = (14e-6, 30e-6)
 
 FUNCTION_AT = 10e-6
 FUNCTION_SPACING = 10e-6
-FUNCTION_CHARGES = [1, 4, 5, 20, 60, 20, 1000, 5]    # the sixth over 105 ns
-FUNCTION_THRESHOLD = 3.0
-FUNCTION_LATE = 7                                    # 5 fC 10 us after 1 pC
+FUNCTION_CHARGES = [1, 4, 5, 20, 60, 20, 1000, 5, None]   # the sixth over 105 ns
+FUNCTION_PULSES = [0, 1, 1, 1, 1, 1, 1, 1, 1]
+FUNCTION_LATE = 7                                         # 5 fC 10 us after 1 pC
+FUNCTION_NEAR = 8                                         # peak about 3 mV past vth
 
 STARTUP_PROBE_AT = 100e-6
 STARTUP_PROBE_CHARGE = 5.0
@@ -178,18 +179,26 @@ def function():
     data = table("function.dat")
     time = measure.column(data, "time")
     aout, dout = measure.column(data, "v(aout)"), measure.column(data, "v(dout)")
+    vth = measure.column(data, "v(vth)")
     starts = [FUNCTION_AT + index * FUNCTION_SPACING for index in range(len(FUNCTION_CHARGES))]
     windows = [(start, start + FUNCTION_SPACING) for start in starts]
-    expected = [int(charge > FUNCTION_THRESHOLD) for charge in FUNCTION_CHARGES]
     end = starts[-1] + FUNCTION_SPACING
     supply = float(np.max(measure.column(data, "v(vddd)")))
-    errors, counts = measure.decision_errors(time, dout, supply / 2, windows, expected, end - 1e-6)
+    errors, counts = measure.decision_errors(time, dout, supply / 2, windows, FUNCTION_PULSES, end - 1e-6)
     say("errors", errors)
     late = measure.peaking_time(time, aout, starts[FUNCTION_LATE], starts[FUNCTION_LATE] + 2e-6)[1]
     early = measure.peaking_time(time, aout, starts[2], starts[2] + 2e-6)[1]
     say("recovery_pct", abs(late - early) / early * 100)
-    for charge, count, want in zip(FUNCTION_CHARGES, counts, expected):
-        note(f"{charge:6.0f} fC  pulses {count}  expected {want}")
+
+    # How far the near charge's peak really passed vth at this corner
+    near = starts[FUNCTION_NEAR]
+    height = measure.peaking_time(time, aout, near, near + 2e-6)[1]
+    top = measure.baseline(time, aout, near - 1e-6, near) + height
+    say("near_pulses", counts[FUNCTION_NEAR])
+    say("near_margin_mv", (top - float(np.interp(near, time, vth))) * 1e3)
+    for charge, count, want in zip(FUNCTION_CHARGES, counts, FUNCTION_PULSES):
+        label = "near vth" if charge is None else f"{charge:5.0f} fC"
+        note(f"{label:>9s}  pulses {count}  expected {want}")
 
 
 def stability():

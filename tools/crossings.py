@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------------------
+# crossings.py    runs the crossings and writes doc/crossings.rst
+# ----------------------------------------------------------------------------
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "benches/crossings.toml"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CROSSINGS = ["ff_hot", "ss_bcs_hot", "ff_wcs_cold"]
+EVERYWHERE = CORNERS + CROSSINGS
+
+# ----------------------------------------------------------------------------
+# Runs: title, bench, corners, parameters, figures shown
+# ----------------------------------------------------------------------------
+RUNS = [
+    ("Pulse", "pulse", CROSSINGS, [],
+     ["peaking_ns", "undershoot_pct", "gain_mv_per_fc", "power_mw"]),
+    ("Stability", "stability", CROSSINGS, [],
+     ["csa_pm_deg", "csa_crossover_mhz", "shaper_pm_deg", "shaper_crossover_mhz"]),
+    ("Start-up", "startup", CROSSINGS, [],
+     ["settle_us", "probe_mv", "ringing_swings"]),
+    ("Function, ihyst 1 uA, vth = vref + 31 mV", "function", CROSSINGS, [],
+     ["errors", "recovery_pct", "near_pulses", "near_margin_mv"]),
+    ("Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV",
+     "function", EVERYWHERE, ["ihyst_a=5e-6", "thr=0.037"],
+     ["errors", "recovery_pct", "near_pulses", "near_margin_mv"]),
+    ("Function with 1 nA of leakage out of in", "function", EVERYWHERE, ["ileak=1e-9"],
+     ["errors", "recovery_pct", "near_pulses", "near_margin_mv"]),
+    ("Function with 1 nA of leakage into in", "function", EVERYWHERE, ["ileak=-1e-9"],
+     ["errors", "recovery_pct", "near_pulses", "near_margin_mv"]),
+    ("Discriminator trip on a slow ramp (2 edges is a clean trip and release)", "hysteresis", EVERYWHERE, [],
+     ["rise_mv", "hyst_mv", "edges", "hyst_5ua_mv", "edges_5ua", "edges_half_least"]),
+    ("Restore trip against the csa_out baseline and ceiling", "trip", EVERYWHERE, [],
+     ["baseline_v", "trip_above_baseline_v", "ceiling_v", "trip_below_ceiling_v"]),
+    ("Pulse at ss_hot with the largest aout load of the pin table", "pulse", ["ss_hot"], ["caout=5p"],
+     ["peaking_ns", "undershoot_pct", "gain_mv_per_fc"]),
+]
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def figures(folder):
+    """Every 'name = number' line that the deck and its post script printed."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    found[match.group(1)] = match.group(2)
+    return found
+
+
+def run(index, title, bench, corners, parameters, jobs, netlist):
+    out = Path("build/crossings") / f"{index:02d}_{bench}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
+    for parameter in parameters:
+        command += ["--at", parameter]
+    if netlist == "schematic":
+        command.append("--schematic")
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    (out.parent / f"{index:02d}_{bench}.log").write_text(result.stdout + result.stderr)
+    rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+    folders = sorted((out / "spec" / bench).glob("*")) if (out / "spec" / bench).is_dir() else []
+    return command, result.returncode, rows, {folder.name: figures(folder) for folder in folders}
+
+
+def table(names, corners, parameters, results):
+    suffix = "_" + "_".join(parameter.replace("=", "_") for parameter in parameters) if parameters else ""
+    lines = ["   * - corner", *[f"     - {name}" for name in names]]
+    for corner in corners:
+        values = results.get(corner + suffix)
+        if values is None:
+            values = next((found for folder, found in results.items() if folder.startswith(corner)), {})
+        lines.append(f"   * - {corner}")
+        lines += [f"     - {values.get(name, 'no figure')}" for name in names]
+    return [".. list-table::", "   :header-rows: 1", "", *lines, ""]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the crossings and write doc/crossings.rst")
+    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--netlist", choices=["layout", "schematic"], default="layout",
+                        help="the core as the configuration gives it (layout), or its schematic")
+    parser.add_argument("--output", default="doc/crossings.rst")
+    args = parser.parse_args(argv)
+
+    sections, failed = [], 0
+    for index, (title, bench, corners, parameters, names) in enumerate(RUNS):
+        command, code, rows, results = run(index, title, bench, corners, parameters, args.jobs, args.netlist)
+        missed = [row for row in rows if " missed" in row or " failed" in row]
+        failed += int(code != 0 or not results)
+        section = [title, "-" * len(title), "", f"``{' '.join(command)}`` (exit {code})", ""]
+        section += table(names, corners, parameters, results)
+        if missed:
+            section += ["Rows missed in this run:", "", *[f"- ``{row}``" for row in missed], ""]
+        elif rows:
+            section += ["Every row that this run judged was met.", ""]
+        else:
+            section += ["This run judged no row.", ""]
+        sections.append(section)
+
+    core = "the extracted core" if args.netlist == "layout" else "the core's schematic"
+    head = [
+        ".. " + "-" * 75,
+        ".. crossings.rst    runs outside the sign-off corners",
+        ".. " + "-" * 75,
+        ".. Written by tools/crossings.py (make crossings); do not edit by hand.",
+        "",
+        "Crossings",
+        "=========",
+        "",
+        f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings`` with {core},",
+        "the shaper and the discriminator as schematics with their estimated wire loads.",
+        "The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs",
+        "passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C",
+        "(ff_wcs_cold). A figure shown as 'no figure' was not printed by its run, which then failed.",
+        "",
+    ]
+    body = [line for section in sections for line in section]
+    Path(args.output).write_text("\n".join(head + body) + "\n")
+    print(f"wrote {args.output}; {failed} runs without figures")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
