@@ -46,6 +46,9 @@ FUNCTION_PULSES = [0, 1, 1, 1, 1, 1, 1, 1, 1]
 FUNCTION_LATE = 7                                         # 5 fC 10 us after 1 pC
 FUNCTION_NEAR = 8                                         # peak about 3 mV past vth
 
+TRIP_RAMP = (10e-6, 110e-6)
+TRIP_STEP = (112e-6, 130e-6)
+
 STARTUP_PROBE_AT = 100e-6
 STARTUP_PROBE_CHARGE = 5.0
 STARTUP_END = 250e-6
@@ -240,7 +243,21 @@ def startup():
     say("probe_mv", height * 1e3)
 
 
-BENCHES = {name: globals()[name] for name in ("pulse", "noise", "linearity", "rate", "offset", "function", "stability", "startup")}
+def trip():
+    time, csa_out = waveform("trip.dat", "v(xchannel.csa_out)")
+    start, stop = TRIP_RAMP
+    level = measure.baseline(time, csa_out, start - 1e-6, start)
+    tripped = float(np.max(csa_out[measure.window(time, start, stop)]))
+    ceiling = float(np.max(csa_out[measure.window(time, *TRIP_STEP)]))
+    say("baseline_v", level)
+    say("trip_v", tripped)
+    say("ceiling_v", ceiling)
+    say("trip_above_baseline_v", tripped - level)
+    say("trip_below_ceiling_v", ceiling - tripped)
+
+
+BENCHES = {name: globals()[name] for name in
+           ("pulse", "noise", "linearity", "rate", "offset", "function", "stability", "startup", "trip")}
 
 
 def main(argv=None):
