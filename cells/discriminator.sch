@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 1620 870 0 1 {name=l41 lab=ihyst}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l42 lab=ihyst}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l43 lab=hd}
 C {devices/lab_pin.sym} 1620 900 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MN9: always on: matches MN7 drop} 1540 1255 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MN9: always on: matches MN7 drop, 1u like it} 1540 1255 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l45 lab=hd}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l47 lab=vss}
@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 1920 870 0 1 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=l50 lab=ihyst}
 C {devices/lab_pin.sym} 1920 930 0 1 {name=l51 lab=hs}
 C {devices/lab_pin.sym} 1920 900 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1200 0 0 {name=MN7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MN7: source switch: MN6 on only while dout high} 1840 1255 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1200 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MN7: source switch, 1u: half the charge kick into n1} 1840 1255 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1920 1170 0 1 {name=l53 lab=hs}
 C {devices/lab_pin.sym} 1880 1200 0 0 {name=l54 lab=hon}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l55 lab=vss}

@@ -175,3 +175,19 @@ Discriminator
 
 6. A ramp of 10 mV/us lagged the trip by 1.4 mV, because the first stage's pole
    is near 90 ns. The trip bench ramps at 3.5 mV/us (about 0.2 mV of lag).
+
+
+7. On the 3.5 mV/us ramp of the hysteresis bench the discriminator chattered
+   at ihyst 0.5 uA and below (4 dout edges at ff_cold, 18 to 24 at 0 uA). The
+   release level lies within the kick that the dout edge couples back into
+   the first stage. The pin table now bounds ihyst from below at 1 uA, where
+   every corner and crossing gives two edges; no hysteresis is built in, so
+   the least-threshold rule is unchanged.
+
+8. At ff transistors with wcs passives, 3.6 V and -20 C, ihyst 5 uA gave four
+   edges at the release: dout fell, rose for 25 ns and fell again. Turning off
+   the 2 um source switch MN7 pulled its source down through its gate
+   capacitance, so MN6 briefly sank more current from n1 and the first stage
+   swung back over the trip. MN7 (and MN9, which matches its drop) went to
+   1 um; the hysteresis moved by under 0.1 mV and every corner and crossing
+   gives two edges (hysteresis bench of the crossings).
