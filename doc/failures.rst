@@ -176,7 +176,6 @@ Discriminator
 6. A ramp of 10 mV/us lagged the trip by 1.4 mV, because the first stage's pole
    is near 90 ns. The trip bench ramps at 3.5 mV/us (about 0.2 mV of lag).
 
-
 7. On the 3.5 mV/us ramp of the hysteresis bench the discriminator chattered
    at ihyst 0.5 uA and below (4 dout edges at ff_cold, 18 to 24 at 0 uA). The
    release level lies within the kick that the dout edge couples back into
