@@ -44,6 +44,8 @@ Cdout     dout        vss    1p
 * ----------------------------------------------------------------------------
 * Shaper loop, broken at the op-amp output, fed from a real core
 * ----------------------------------------------------------------------------
+* The probe sits between the op-amp and everything that it drives: the
+* feedback network and the aout low-pass with its loads.
 .subckt shaper_loop drive load vinj=0 iinj=0
 Vsupply   vdd_board   0      {vdd}
 Rvdd      vdd_board   vdd    1
@@ -65,8 +67,9 @@ xopamp    inp   inn   drive  vdd  vss  ib_shp  opamp
 Vprobe    load        drive  DC 0 AC {vinj}
 Iprobe    0           load   DC 0 AC {iinj}
 xsk       pz    load  inp  inn  vref  vss  sallen_key
-xdisc     load vth ihyst dout vdd vss ib_disc discriminator
-Caout     load        vss    0.5p
+xfilter   load  aout  vss  lowpass
+xdisc     aout vth ihyst dout vdd vss ib_disc discriminator
+Caout     aout        vss    0.5p
 Cdout     dout        vss    1p
 .ends shaper_loop
 

@@ -6,33 +6,48 @@
 
 .subckt shaper pz aout vref vdd vss ib_shp
 *          inp   inn   out   vdd   vss   ib
-xopamp     inp   inn   aout  vdd   vss   ib_shp  opamp
-xnetwork   pz    aout  inp   inn   vref  vss     sallen_key
+xopamp     inp   inn   out   vdd   vss   ib_shp  opamp
+xnetwork   pz    out   inp   inn   vref  vss     sallen_key
+xfilter    out   aout  vss   lowpass
 .ends shaper
 
 * ----------------------------------------------------------------------------
 * Sallen-Key network and gain resistors
 * ----------------------------------------------------------------------------
 * Loaded together with the pz network in the core, the network's poles are a
-* real pole and a complex pair (w0 x tau = 1.5, Q = 0.6). The stability bench
-* breaks the op-amp loop between xopamp and this subcircuit.
+* real pole and a complex pair. Every feedback element sits on the op-amp
+* output, ahead of the low-pass: a lead capacitor fed through the low-pass
+* would cost the loop about 35 degrees. The stability bench breaks the loop
+* between xopamp and both this subcircuit and the low-pass.
 
-.subckt sallen_key pz aout inp inn vref vss
+.subckt sallen_key pz out inp inn vref vss
 
-* Cs1 and Cs2 sit 15 % under the ideal-element values: the op-amp's finite
-* bandwidth and the rppd body capacitance slow the stage by about as much.
-* Narrow rppd (0.5u) keeps that body capacitance a quarter of 1u's.
-XRs1  pz    n1    vss  rppd      w=0.5u    l=92.28u   b=0  m=1  $ 47 kohm
-XRs2  n1    inp   vss  rppd      w=0.5u    l=92.28u   b=0  m=1  $ 47 kohm
-XCs1  n1    aout       cap_cmim  w=17.05u  l=17.05u        m=1  $ 0.439 pF
-XCs2  inp   vref       cap_cmim  w=22.38u  l=22.38u        m=1  $ 0.755 pF
+* Rs1 and Rs2 also load pz, so their value sets the real pole with the core's
+* Rp and Cz + Cp. 30.6 kohm and the smaller Cs1 and Cs2 take up the low-pass
+* delay and centre the channel's peaking time.
+* Narrow rppd (0.5u) keeps the body capacitance a quarter of 1u's.
+XRs1  pz    n1    vss  rppd      w=0.5u    l=59.98u   b=0  m=1  $ 30.6 kohm
+XRs2  n1    inp   vss  rppd      w=0.5u    l=59.98u   b=0  m=1  $ 30.6 kohm
+XCs1  n1    out        cap_cmim  w=15.63u  l=15.63u        m=1  $ 0.369 pF
+XCs2  inp   vref       cap_cmim  w=20.51u  l=20.51u        m=1  $ 0.634 pF
 
-* Gain 3.08 rather than 3 restores the 11.7 mV/fC that the real op-amp
-* loses at the peak.
-XRf1  aout  inn   vss  rppd      w=0.5u    l=40.65u   b=0  m=1  $ 20.8 kohm
+* gain 3.0, for about 10.5 mV/fC at aout
+XRf1  out   inn   vss  rppd      w=0.5u    l=39.1u    b=0  m=1  $ 20.0 kohm
 XRf2  inn   vref  vss  rppd      w=0.5u    l=19.42u   b=0  m=1  $ 10 kohm
 
-* phase lead past the pole of Rf1 || Rf2 with the op-amp input (about 0.4 pF)
-XCf   aout  inn        cap_cmim  w=8.89u   l=8.89u         m=1  $ 0.12 pF
+* phase lead past the pole of Rf1 || Rf2 with the op-amp input
+XCf   out   inn        cap_cmim  w=8.89u   l=8.89u         m=1  $ 0.12 pF
 
 .ends sallen_key
+
+* ----------------------------------------------------------------------------
+* Low-pass to aout
+* ----------------------------------------------------------------------------
+* It removes the op-amp's and the gain resistors' noise between the signal
+* band and the loop bandwidth. The on-chip capacitor dominates, so that a
+* pin load of 2 pF moves the corner from 15.9 to 11.3 MHz only.
+
+.subckt lowpass out aout vss
+XRlp  out   aout  vss  rppd      w=1u      l=7.55u    b=0  m=1  $ 2.01 kohm
+XClp  aout  vss        cap_cmim  w=57.6u   l=57.6u         m=1  $ 4.99 pF, 15.9 MHz
+.ends lowpass

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * shaper_stab.sp    loop gain of the Sallen-Key stage by Tian's probe
 * ----------------------------------------------------------------------------
-* The probe (ideal, bench only) sits between the op-amp output and aout, so
-* the stage is built here from the same devices as the shaper cell, with the
-* pz network of the core and the aout loads in place.
+* The probe (ideal, bench only) sits between the op-amp output and all that
+* it drives, the feedback network and the aout low-pass, so the stage is
+* built here from the shaper cell's own subcircuits, with the pz network of
+* the core and the aout loads in place.
 
 * ----------------------------------------------------------------------------
 * Corner (tt; the other corners swap these five lines)
@@ -14,7 +15,7 @@
 .param vsup = 3.3
 .temp 27
 
-.include ../../build/cells/opamp.spice
+.include ../../cells/shaper.spice
 .options method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
@@ -46,17 +47,12 @@ XCp   pz    0        cap_cmim  w=21.55u  l=21.55u        m=1
 XRp   pz    vref  0  rppd      w=0.5u    l=121.8u   b=0  m=1
 
 * ----------------------------------------------------------------------------
-* Sallen-Key stage, devices as in the shaper cell
+* Sallen-Key stage and low-pass of the shaper cell
 * ----------------------------------------------------------------------------
-*       inp   inn   out   vdd   vss   ib
-xopamp  inp   inn   oa    vdd   0     ib    opamp
-XRs1  pz    n1    0  rppd      w=0.5u    l=92.28u   b=0  m=1
-XRs2  n1    inp   0  rppd      w=0.5u    l=92.28u   b=0  m=1
-XCs1  n1    aout     cap_cmim  w=17.05u  l=17.05u        m=1
-XCs2  inp   vref     cap_cmim  w=22.38u  l=22.38u        m=1
-XRf1  aout  inn   0  rppd      w=0.5u    l=40.65u   b=0  m=1
-XRf2  inn   vref  0  rppd      w=0.5u    l=19.42u   b=0  m=1
-XCf   aout  inn      cap_cmim  w=8.89u   l=8.89u         m=1
+*          inp   inn   out   vdd   vss   ib
+xopamp     inp   inn   oa    vdd   0     ib    opamp
+xnetwork   pz    load  inp   inn   vref  0     sallen_key
+xfilter    load  aout  0     lowpass
 
 * ----------------------------------------------------------------------------
 * aout loads: comparator gate pair, test point
@@ -65,22 +61,22 @@ Ccmp  aout  0     0.3p
 Ctp   aout  0     0.5p
 
 * ----------------------------------------------------------------------------
-* Tian probe: aout is the load side, oa the driver
+* Tian probe: oa drives, load feeds the network and the low-pass
 * ----------------------------------------------------------------------------
-Vti   aout  oa    dc 0 ac 0
-Iti   0     aout  dc 0 ac 0
+Vti   load  oa    dc 0 ac 0
+Iti   0     load  dc 0 ac 0
 
 .control
 set units=degrees
 alter vti acmag=1
 alter iti acmag=0
 ac dec 40 1k 2g
-let vxu = v(aout)
+let vxu = v(load)
 let ixu = vti#branch
 alter vti acmag=0
 alter iti acmag=1
 ac dec 40 1k 2g
-let vxv = v(aout)
+let vxv = v(load)
 let ixv = vti#branch
 let tl = -1/(1-1/(2*(ac1.ixu*vxv-ac1.vxu*ixv)+ac1.vxu+ixv))
 let tdb = db(tl)
