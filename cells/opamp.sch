@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 280 400 0 1 {name=l22 lab=inp}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l24 lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M3 l=3u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {mirror: 72 um2, W/L 8 for a low gm against M1's; pole about 5x the loop crossover} 50 740 0 0 0.2 0.2 {}
+T {mirror: 72 um2, W/L 8 for a low gm against M1's; pole 60 MHz, 6x the loop crossover} 50 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l25 lab=xd}
 C {devices/lab_pin.sym} -20 800 0 1 {name=l26 lab=xd}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l27 lab=vss}
@@ -76,7 +76,7 @@ T {nulling: 1 kohm, zero past the crossover} 650 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 470 0 0 {name=l41 lab=x}
 C {devices/lab_pin.sym} 600 530 0 0 {name=l42 lab=cz}
 C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CC model=cap_cmim w=22.31u l=22.31u m=1 spiceprefix=X}
-T {Miller 0.75 pF: unity gain 195 MHz with gm1 1.3 mS} 650 640 0 0 0.2 0.2 {}
+T {Miller 0.75 pF: unity gain 170 MHz with gm1 1.3 mS} 650 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l43 lab=cz}
 C {devices/lab_pin.sym} 600 730 0 0 {name=l44 lab=out}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RB w=0.5u l=123u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -84,6 +84,6 @@ T {0.4 Mohm bias filter: pole 67 kHz with CB and the gates of M5 and M7} 1250 -6
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l46 lab=pbf}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-T {5 pF to vdd: holds the PMOS gates of M5 and M7} 1550 -60 0 0 0.2 0.2 {}
+T {5 pF to vss; to vdd the stability bench's transient start failed at -20 C} 1550 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l47 lab=pbf}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l48 lab=vss}

@@ -44,8 +44,8 @@ XCf   out   inn        cap_cmim  w=8.89u   l=8.89u         m=1  $ 0.12 pF
 * Low-pass to aout
 * ----------------------------------------------------------------------------
 * It removes the op-amp's and the gain resistors' noise between the signal
-* band and the loop bandwidth. The on-chip capacitor dominates, so that a
-* pin load of 2 pF moves the corner from 15.9 to 11.3 MHz only.
+* band and the loop bandwidth. The on-chip capacitor dominates, so that the
+* largest aout load allowed, 2 pF, moves the corner from 15.9 to 11.3 MHz.
 
 .subckt lowpass out aout vss
 XRlp  out   aout  vss  rppd      w=1u      l=7.55u    b=0  m=1  $ 2.01 kohm

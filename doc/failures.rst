@@ -145,6 +145,37 @@ Shaper op-amp and Sallen-Key network
    the mirror pole below three times the loop crossover or the unity-gain
    frequency below 150 MHz at ss_hot. Both were rejected.
 
+8. The input offset sigma stayed near 1.1 mV when the input pair alone was
+   lengthened to 2 um at the same width. The shorter fixed 3 nm length term
+   was offset by a lower gm of the pair, which raised the mirror's share. The
+   pair became 480/2 um (960 um2) and the mirror 24/3 um (W/L 8, lower gm
+   against the pair's), with the second stage at the mirror's current
+   density: 0.68 mV over 60 samples of the op-amp offset block bench.
+
+9. With the larger pair, a lead capacitor of 0.24 to 0.48 pF across Rf1 (to
+   restore the loop crossover that the pair's gate capacitance lowers) gave
+   0.9 to 2.3 % undershoot and 133 to 141 ns in the shaper pulse block bench,
+   because it cuts the stage gain inside the signal band. The lead capacitor
+   stayed at 0.12 pF and the loop crosses over near 10 MHz with about 75 deg.
+
+10. The first channel noise run with the aout low-pass gave 737 e- at tt
+    instead of less. The op-amp's bias diode and its mirror (MB1 to MB3) gave
+    about 229 e- each: the loop gain in the signal band had fallen with the
+    crossover, and the gates of the tail and of the output load M7 followed
+    the diode's noise. A 0.4 Mohm rhigh and 5 pF filter on those gates
+    (67 kHz) brought the three to about 4 e- each and the total to 635 e-.
+
+11. With that filter capacitor returned to vdd, the stability bench's
+    transient operating point stopped with "timestep too small" at ss_cold
+    and ff_cold (and passed at tt and ss_hot), after a change of Cs1, Cs2 and
+    Rf1 of a few percent. Returned to vss, it solves at all four corners.
+
+12. Smaller Cs1 and Cs2 alone did not centre the peaking time: in the shaper
+    pulse block bench it levelled off near 95 ns, because the real pole of
+    the pz node (Rp, Cz + Cp, loaded by Rs1) dominates. Rs1 and Rs2 went from
+    47 to 30.6 kohm, which speeds that pole, and Cs1 and Cs2 were resized
+    with them.
+
 Discriminator
 -------------
 

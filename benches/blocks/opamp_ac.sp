@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 * DC loop closed through 1 kH and 1 F (bench only); the output carries the
 * load it sees in the shaper, the low-pass included. Gain is taken at four
-* output levels across the aout swing, with the inputs where the gain-2.92
+* output levels across the aout swing, with the inputs where the gain-3.0
 * loop would hold them.
 * The phase margin printed here is the op-amp's as a follower; it is
-* compensated for the noise gain of 2.92 of the shaper, whose loop margin is
+* compensated for the noise gain of 3.0 of the shaper, whose loop margin is
 * taken by the Tian probe of the stage.
 
 * ----------------------------------------------------------------------------
@@ -38,7 +38,7 @@ Cref  vref  0     100p
 xop    inp  inn  oa   vdd  0    ib   opamp
 Vin    inp  vref dc 0 ac 1
 * inn follows the output excursion over the stage gain at DC, AC grounded
-Bfb    fbd  0    v = 0.8 + (v(oa) - 0.8)/2.92
+Bfb    fbd  0    v = 0.8 + (v(oa) - 0.8)/3.0
 Lfb    fbd  inn  1k
 Cfb    inn  0    1
 
@@ -47,10 +47,10 @@ Cfb    inn  0    1
 * ----------------------------------------------------------------------------
 * returned to the ideal source: through the 100 ohm of vref the open-loop
 * output current would feed back into inp
-XRf1  oa    fb    0  rppd      w=0.5u    l=37.5u    b=0  m=1
+XRf1  oa    fb    0  rppd      w=0.5u    l=39.1u    b=0  m=1
 XRf2  fb    vr    0  rppd      w=0.5u    l=19.42u   b=0  m=1
 XCf   oa    fb       cap_cmim  w=8.89u   l=8.89u         m=1
-XCs1  oa    n1       cap_cmim  w=14.27u  l=14.27u        m=1
+XCs1  oa    n1       cap_cmim  w=15.63u  l=15.63u        m=1
 XRs1  n1    vr    0  rppd      w=0.5u    l=59.98u   b=0  m=1
 XRs2  n1    vr    0  rppd      w=0.5u    l=59.98u   b=0  m=1
 XRlp  oa    aout  0  rppd      w=1u      l=7.55u    b=0  m=1
@@ -67,7 +67,7 @@ let cxd = @n.xop.xm3.nsg13_hv_nmos[cgg] + @n.xop.xm4.nsg13_hv_nmos[cgg] + @n.xop
 let fmir = gm3/(2*pi*cxd)/1e6
 echo "opamp.mirror_pole_mhz = $&fmir"
 foreach lv 0.8 1.1 1.45 1.75
-  let vi = ($lv - 0.8)/2.92
+  let vi = ($lv - 0.8)/3.0
   alter vin dc = vi
   ac dec 20 10 2g
   meas ac a0 find vdb(oa) at=10

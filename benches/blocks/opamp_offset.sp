@@ -57,7 +57,7 @@ Ctp   aout  0     0.5p
 .control
 op
 let off = (v(aout) - v(vref))*1e3
-let vos = off/2.92
+let vos = off/3.0
 echo "offset.aout_mv = $&off"
 echo "offset.input_mv = $&vos"
 .endc
