@@ -24,8 +24,9 @@ Inoise    vss         in     DC 0 AC 1
 * ----------------------------------------------------------------------------
 * Output noise spectrum with each device's part, then the gain from the pulse
 * ----------------------------------------------------------------------------
-* The restore path and recovery sink currents at the operating point are
-* printed, to show that both are off there.
+* The restore and recovery gate voltages at the operating point are printed,
+* to show that both paths are off there: the restore switch is a PMOS, off
+* with its gate near vdd; the recovery switch an NMOS, off near vss.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -33,9 +34,9 @@ set wr_vecnames
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
 op
-let restore_pa  = abs(@n.xchannel.xcore.xconveyor.xmrl.nsg13_hv_pmos[ids]) * 1e12
-let recovery_pa = abs(@n.xchannel.xcore.xconveyor.xmds.nsg13_hv_nmos[ids]) * 1e12
-print restore_pa recovery_pa
+let restore_gate_v  = v(xchannel.xcore.xconveyor.restore_gate)
+let recovery_gate_v = v(xchannel.xcore.xconveyor.recovery_gate)
+print restore_gate_v recovery_gate_v
 noise v(aout) Inoise dec 20 100 1g 1
 setplot noise1
 set filetype=ascii

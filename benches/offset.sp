@@ -16,8 +16,9 @@ Rth       vth_board   vth    1k
 
 .save v(aout) v(dout) v(vth) v(vref)
 
-* The restore path and recovery sink currents at the operating point are
-* printed, to show that both are off there.
+* The restore and recovery gate voltages at the operating point are printed,
+* to show that both paths are off there: the restore switch is a PMOS, off
+* with its gate near vdd; the recovery switch an NMOS, off near vss.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -25,9 +26,9 @@ set wr_vecnames
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
 op
-let restore_pa  = abs(@n.xchannel.xcore.xconveyor.xmrl.nsg13_hv_pmos[ids]) * 1e12
-let recovery_pa = abs(@n.xchannel.xcore.xconveyor.xmds.nsg13_hv_nmos[ids]) * 1e12
-print restore_pa recovery_pa
+let restore_gate_v  = v(xchannel.xcore.xconveyor.restore_gate)
+let recovery_gate_v = v(xchannel.xcore.xconveyor.recovery_gate)
+print restore_gate_v recovery_gate_v
 tran 1n 31u
 wrdata offset.dat v(aout) v(dout) v(vth) v(vref)
 .endc

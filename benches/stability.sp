@@ -3,17 +3,19 @@
 * ----------------------------------------------------------------------------
 * Cells
 * ----------------------------------------------------------------------------
-* Each loop is built from its leaf cells and broken at one wire by a Tian
-* probe: a series voltage source and a shunt current source. Everything that
-* loads the loop in the channel loads it here too. Each copy of a loop has a
-* board of its own, so that no copy's test current returns through another's
-* supply or reference.
+* Each loop is built from the channel's cells and broken at one wire by a
+* Tian probe: a series voltage source and a shunt current source. Everything
+* that loads the loop in the channel loads it here too. Each copy of a loop
+* has a board of its own, so that no copy's test current returns through
+* another's supply or reference.
 .include ../cells/channel.spice
 .param vdd = 3.3
 
 * ----------------------------------------------------------------------------
-* Charge amplifier loop, broken at the follower output
+* Charge amplifier loop, broken between the core's csa_out and fb pins
 * ----------------------------------------------------------------------------
+* The loop is opened at two pins of the core, so the same deck runs on any
+* netlist of the core, drawn and extracted ones included.
 .subckt csa_loop drive load vinj=0 iinj=0
 Vsupply   vdd_board   0      {vdd}
 Rvdd      vdd_board   vdd    1
@@ -29,12 +31,10 @@ Ibconv    vdd         ib_conv  10u
 Ibshp     vdd         ib_shp   10u
 Ibdisc    vdd         ib_disc  10u
 Ihyst     vdd         ihyst    1u
-*         in  fb    out    vdd  vss  ib
-xcsa      in  load  drive  vdd  vss  ib_csa  csa
+*         in  fb    csa_out  pz  vref  vdd  vss  ib_csa  ib_conv
+xcore     in  load  drive    pz  vref  vdd  vss  ib_csa  ib_conv  core
 Vprobe    load        drive  DC 0 AC {vinj}
 Iprobe    0           load   DC 0 AC {iinj}
-xconv     load        in    pz    vdd  vss  ib_conv  conveyor
-xpz       load        pz    vref  vss  pz_network
 xshaper   pz          aout  vref  vdd  vss  ib_shp   shaper
 xdisc     aout vth ihyst dout vdd vss ib_disc discriminator
 Caout     aout        vss    0.5p
@@ -59,7 +59,7 @@ Ibconv    vdd         ib_conv  10u
 Ibshp     vdd         ib_shp   10u
 Ibdisc    vdd         ib_disc  10u
 Ihyst     vdd         ihyst    1u
-xcore     in  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
+xcore     in  csa_out  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
 *         inp   inn   out    vdd  vss  ib
 xopamp    inp   inn   drive  vdd  vss  ib_shp  opamp
 Vprobe    load        drive  DC 0 AC {vinj}

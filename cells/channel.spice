@@ -8,8 +8,8 @@
 
 .subckt channel in aout dout vref vth ihyst ib_csa ib_conv ib_shp ib_disc vdd vss vddd vssd
 
-*              in  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv
-xcore          in  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
+*              in  fb       csa_out  pz  vref  vdd  vss  ib_csa  ib_conv
+xcore          in  csa_out  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
 
 *              pz  aout  vref  vdd  vss  ib_shp
 xshaper        pz  aout  vref  vdd  vss  ib_shp  shaper

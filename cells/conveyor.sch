@@ -178,20 +178,20 @@ C {devices/lab_pin.sym} 1300 810 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1300 780 0 0 {name=l112 lab=vss}
 T {mirror load: co high when sense is above the trip} 1260 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 780 0 0 {name=Mgn l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 750 0 0 {name=l113 lab=cob}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=l113 lab=restore_gate}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l114 lab=co}
 C {devices/lab_pin.sym} 1620 810 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l116 lab=vss}
-T {gain stage: pulls cob low when tripped} 1580 825 0 0 0.15 0.15 {}
+T {gain stage: pulls restore_gate low when tripped} 1580 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 780 0 0 {name=Mgp l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1940 810 0 0 {name=l117 lab=cob}
+C {devices/lab_pin.sym} 1940 810 0 0 {name=l117 lab=restore_gate}
 C {devices/lab_pin.sym} 1900 780 0 0 {name=l118 lab=pb}
 C {devices/lab_pin.sym} 1940 750 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 1940 780 0 0 {name=l120 lab=vdd}
-T {gain stage load 1 uA: holds cob at vdd when off, and turns the restore off within about 0.2 us, so that it cannot overshoot in} 1900 825 0 0 0.15 0.15 {}
+T {gain stage load 1 uA: holds restore_gate at vdd when off, and turns the restore off within about 0.2 us, so that it cannot overshoot in} 1900 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 780 0 0 {name=Mrs l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 810 0 0 {name=l121 lab=rs}
-C {devices/lab_pin.sym} 2220 780 0 0 {name=l122 lab=cob}
+C {devices/lab_pin.sym} 2220 780 0 0 {name=l122 lab=restore_gate}
 C {devices/lab_pin.sym} 2260 750 0 0 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 2260 780 0 0 {name=l124 lab=vdd}
 T {restore switch: gate at vdd when off} 2220 825 0 0 0.15 0.15 {}
@@ -260,20 +260,20 @@ C {devices/lab_pin.sym} 660 1330 0 0 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 660 1300 0 0 {name=l166 lab=vss}
 T {mirror load: do low when sense is below the low trip} 620 1345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1300 0 0 {name=Mhn l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1270 0 0 {name=l167 lab=e}
+C {devices/lab_pin.sym} 980 1270 0 0 {name=l167 lab=recovery_gate}
 C {devices/lab_pin.sym} 940 1300 0 0 {name=l168 lab=do}
 C {devices/lab_pin.sym} 980 1330 0 0 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 980 1300 0 0 {name=l170 lab=vss}
-T {gain stage: holds e at vss when off} 940 1345 0 0 0.15 0.15 {}
+T {gain stage: holds recovery_gate at vss when off} 940 1345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1300 0 0 {name=Mhp l=40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1330 0 0 {name=l171 lab=e}
+C {devices/lab_pin.sym} 1300 1330 0 0 {name=l171 lab=recovery_gate}
 C {devices/lab_pin.sym} 1260 1300 0 0 {name=l172 lab=pb}
 C {devices/lab_pin.sym} 1300 1270 0 0 {name=l173 lab=vdd}
 C {devices/lab_pin.sym} 1300 1300 0 0 {name=l174 lab=vdd}
 T {gain stage load 0.1 uA} 1260 1345 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1300 0 0 {name=Mds l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1270 0 0 {name=l175 lab=in}
-C {devices/lab_pin.sym} 1580 1300 0 0 {name=l176 lab=e}
+C {devices/lab_pin.sym} 1580 1300 0 0 {name=l176 lab=recovery_gate}
 C {devices/lab_pin.sym} 1620 1330 0 0 {name=l177 lab=ds}
 C {devices/lab_pin.sym} 1620 1300 0 0 {name=l178 lab=vss}
 T {recovery switch: gate at vss when off} 1580 1345 0 0 0.15 0.15 {}
@@ -286,10 +286,10 @@ T {recovery limit 1 uA: long device on the bias diode} 1900 1345 0 0 0.15 0.15 {
 T {M copies into pz of the restore and recovery currents: every current returned to in reaches pz ten times, so the pole-zero cancellation holds through overloads} -20 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=Mrs2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l183 lab=rs2}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l184 lab=cob}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l184 lab=restore_gate}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l186 lab=vdd}
-T {restore switch copy: short, so that cob sees little more gate; the limit below sets the current} -20 1605 0 0 0.15 0.15 {}
+T {restore switch copy: short, so that restore_gate sees little more gate; the limit below sets the current} -20 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1560 0 0 {name=Mrl2 l=4u w=80u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1590 0 0 {name=l187 lab=pz}
 C {devices/lab_pin.sym} 300 1560 0 0 {name=l188 lab=pb}
@@ -298,10 +298,10 @@ C {devices/lab_pin.sym} 340 1560 0 0 {name=l190 lab=vdd}
 T {restore limit copy: 10 x Mrl, 40 uA into pz} 300 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 1560 0 0 {name=Mds2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1530 0 0 {name=l191 lab=pz}
-C {devices/lab_pin.sym} 620 1560 0 0 {name=l192 lab=e}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l192 lab=recovery_gate}
 C {devices/lab_pin.sym} 660 1590 0 0 {name=l193 lab=ds2}
 C {devices/lab_pin.sym} 660 1560 0 0 {name=l194 lab=vss}
-T {recovery switch copy: short, so that e sees little more gate} 620 1605 0 0 0.15 0.15 {}
+T {recovery switch copy: short, so that recovery_gate sees little more gate} 620 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1560 0 0 {name=Mdl2 l=8u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1530 0 0 {name=l195 lab=ds2}
 C {devices/lab_pin.sym} 940 1560 0 0 {name=l196 lab=ib}

@@ -4,19 +4,17 @@
 .include ../build/cells/csa.spice
 .include ../build/cells/conveyor.spice
 
-.subckt core in csa_out pz vref vdd vss ib_csa ib_conv
-*           in  fb       out      vdd  vss  ib
-xcsa        in  csa_out  csa_out  vdd  vss  ib_csa   csa
-*           sense    in  pz   vdd  vss  ib
-xconveyor   csa_out  in  pz   vdd  vss  ib_conv  conveyor
-xnetwork    csa_out  pz  vref vss  pz_network
+.subckt core in fb csa_out pz vref vdd vss ib_csa ib_conv
+*           in  fb  out      vdd  vss  ib
+xcsa        in  fb  csa_out  vdd  vss  ib_csa   csa
+*           sense  in  pz   vdd  vss  ib
+xconveyor   fb     in  pz   vdd  vss  ib_conv  conveyor
+xnetwork    fb  pz  vref vss  pz_network
 .ends core
 
 * ----------------------------------------------------------------------------
 * Pole-zero network
 * ----------------------------------------------------------------------------
-* The stability bench loads the charge amplifier with this subcircuit too.
-
 .subckt pz_network csa_out pz vref vss
 
 * Cz: ten copies of the Cf unit, so that Cz/Cf = M = 10 holds with the edges

@@ -160,7 +160,7 @@ T {40 uA into the NMOS cascode bias} 940 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 780 0 0 {name=Cvcn model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 750 0 0 {name=l95 lab=vcn}
 C {devices/lab_pin.sym} 1280 810 0 0 {name=l96 lab=vss}
-T {8 pF: holds the cascode gate against the fold node} 1260 825 0 0 0.15 0.15 {}
+T {8 pF, one of three: holds the cascode gate against the fold node} 1260 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 780 0 0 {name=Mcnb l=1.5u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 750 0 0 {name=l97 lab=vcn}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l98 lab=vcn}
@@ -203,6 +203,14 @@ C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=Rcp w=0.5u l=39.1u model=rppd body=vs
 C {devices/lab_pin.sym} 1280 1010 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 1280 1070 0 0 {name=l122 lab=rcp}
 T {20 kohm: 0.2 V across the cascode load} 1260 1085 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=Cvcn2 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1010 0 0 {name=l123 lab=vcn}
+C {devices/lab_pin.sym} 1600 1070 0 0 {name=l124 lab=vss}
+T {8 pF, as Cvcn: 24 pF in all puts the feed's noise under 100 e-} 1580 1085 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 1040 0 0 {name=Cvcn3 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1010 0 0 {name=l125 lab=vcn}
+C {devices/lab_pin.sym} 1920 1070 0 0 {name=l126 lab=vss}
+T {8 pF, as Cvcn: the kit's largest single cmim} 1900 1085 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -400 -290 0 0 {name=p6 lab=fb}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=out}

@@ -34,7 +34,7 @@ esrv   srv    0       vol='{vsup-0.72} + v(csa_b) - {vbase}'
 lsrv   srv    inb     1meg
 cinj   inb    acn     1
 vac    acn    0       dc 0 ac 1
-xb     inb csa_b pz_b vref vdd 0 ibc_b ibv_b core
+xb     inb csa_b csa_b pz_b vref vdd 0 ibc_b ibv_b core
 .nodeset v(inb)={vsup-0.72} v(csa_b)={vbase} v(xb.xcsa.fold)=0.87 v(xb.xcsa.hz)=1.3
 
 .options method=gear reltol=1e-4

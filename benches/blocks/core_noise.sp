@@ -27,7 +27,7 @@ cdet   in     0       20p
 iin    0      in      dc 0 ac 1
 esrv   srv    0       vol='{vsup-0.72} + v(csa_out) - {vbase}'
 lsrv   srv    in      1meg
-xcore  in csa_out pz vref vdd 0 ib_csa ib_conv core
+xcore  in csa_out csa_out pz vref vdd 0 ib_csa ib_conv core
 .nodeset v(in)={vsup-0.72} v(csa_out)={vbase} v(xcore.xcsa.fold)=0.87 v(xcore.xcsa.hz)=1.3
 
 * ----------------------------------------------------------------------------

@@ -28,7 +28,7 @@ iq     in     0       pwl(0 0 120u 0 120.0005u 20u 120.001u 20u 120.0015u 0
 +                             140u 0 140.0005u 1u 140.001u 1u 140.0015u 0
 +                             160u 0 160.0005u 60u 160.001u 60u 160.0015u 0
 +                             180u 0 180.0005u 80u 180.001u 80u 180.0015u 0)
-xcore  in csa_out pz vref vdd 0 ib_csa ib_conv core
+xcore  in csa_out csa_out pz vref vdd 0 ib_csa ib_conv core
 * voltage-following observer of pz
 epz    pzo    0       pz 0 1
 

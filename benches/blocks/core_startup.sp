@@ -27,7 +27,7 @@ cdet   in     0       20p
 iq     in     0       pwl(0 0 110u 0 110.0005u 5u 110.001u 5u 110.0015u 0
 +                             130u 0 130.0005u 1m 130.001u 1m 130.0015u 0
 +                             140u 0 140.0005u 5u 140.001u 5u 140.0015u 0)
-xcore  in csa_out pz vref vdd 0 ib_csa ib_conv core
+xcore  in csa_out csa_out pz vref vdd 0 ib_csa ib_conv core
 
 .save all @n.xcore.xconveyor.xmo1.nsg13_hv_pmos[ids] @n.xcore.xconveyor.xmbal.nsg13_hv_nmos[ids]
 + @n.xcore.xconveyor.xmrl.nsg13_hv_pmos[ids] @n.xcore.xconveyor.xmds.nsg13_hv_nmos[ids]
@@ -53,8 +53,8 @@ meas tran vtop    max v(csa_out) from=14u to=20u
 * normal step after start-up
 meas tran top5a   max v(csa_out) from=110u to=112u
 * 1 pC: restore on and off
-meas tran rest_on  when v(xcore.xconveyor.cob)=1.5 fall=1 from=130u to=139u
-meas tran rest_off when v(xcore.xconveyor.cob)=1.5 rise=1 from=130u to=139u
+meas tran rest_on  when v(xcore.xconveyor.restore_gate)=1.5 fall=1 from=130u to=139u
+meas tran rest_off when v(xcore.xconveyor.restore_gate)=1.5 rise=1 from=130u to=139u
 meas tran pre5b   find v(csa_out) at=139.9u
 meas tran top5b   max v(csa_out) from=140u to=142u
 let startup_us = settle_s*1e6

@@ -9,4 +9,4 @@ XCw4  x      vss cparasitic c=20f
 XCw5  d      vss cparasitic c=10f
 XCw6  s1     vss cparasitic c=5f
 XCw7  co     vss cparasitic c=3f
-XCw8  cob    vss cparasitic c=3f
+XCw8  restore_gate  vss cparasitic c=3f

@@ -8,5 +8,5 @@ XCw3  hz    vss cparasitic c=15f
 XCw4  out   vss cparasitic c=20f
 XCw5  vbn   vss cparasitic c=10f
 XCw6  vbp   vss cparasitic c=10f
-XCw7  vcn   vss cparasitic c=5f
+XCw7  vcn   vss cparasitic c=15f
 XCw8  vcp   vss cparasitic c=5f
