@@ -17,13 +17,14 @@ Rth       vth_board   vth    1k
 Iq        in          vss    PULSE(0 {5f / 1n} 100u 0.1n 0.1n 0.9n 1)
 
 * Every node starts at 0 V: uic and no .ic, so no operating point is solved.
-.save v(aout) v(dout) v(vddd)
+* The restore gate marks the release after which ringing is counted.
+.save v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor.restore_gate)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 250u uic
-wrdata startup.dat v(aout) v(dout) v(vddd)
+wrdata startup.dat v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor.restore_gate)
 .endc
 
 .end

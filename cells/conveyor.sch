@@ -119,34 +119,22 @@ C {devices/lab_pin.sym} 620 520 0 0 {name=l72 lab=q3}
 C {devices/lab_pin.sym} 660 550 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 660 520 0 0 {name=l74 lab=vss}
 T {50 nA sink at pz: equals out2, keeps pz at vref} 620 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 520 0 0 {name=Mt l=4u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 550 0 0 {name=l75 lab=ta}
-C {devices/lab_pin.sym} 940 520 0 0 {name=l76 lab=pb}
-C {devices/lab_pin.sym} 980 490 0 0 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 980 520 0 0 {name=l78 lab=vdd}
-T {6 uA: six bias units; 5 uA into Mtr, 1 uA into Mtp} 940 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=Mtr l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 490 0 0 {name=l79 lab=ta}
-C {devices/lab_pin.sym} 1260 520 0 0 {name=l80 lab=ta}
-C {devices/lab_pin.sym} 1300 550 0 0 {name=l81 lab=vt}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=Mtr l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 490 0 0 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 1260 520 0 0 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} 1300 550 0 0 {name=l81 lab=ta}
 C {devices/lab_pin.sym} 1300 520 0 0 {name=l82 lab=vss}
-T {replica of Mf at its current density} 1260 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Rt w=0.5u l=465u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1600 490 0 0 {name=l83 lab=vt}
-C {devices/lab_pin.sym} 1600 550 0 0 {name=l84 lab=vss}
-T {236 kohm: trip 0.92 V above the baseline, tracks R} 1580 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 520 0 0 {name=Mtp l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1940 550 0 0 {name=l85 lab=vts}
-C {devices/lab_pin.sym} 1900 520 0 0 {name=l86 lab=vts}
-C {devices/lab_pin.sym} 1940 490 0 0 {name=l87 lab=ta}
-C {devices/lab_pin.sym} 1940 520 0 0 {name=l88 lab=ta}
-T {replica of Mls, own well: vts is the trip level on sense} 1900 565 0 0 0.15 0.15 {}
+T {replica of the output follower Mof at its 0.25 uA/um, gate at vdd: ta is the ceiling of csa_out} 1260 565 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=Rt w=0.5u l=585u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 490 0 0 {name=l83 lab=ta}
+C {devices/lab_pin.sym} 1600 550 0 0 {name=l84 lab=vts}
+T {300 kohm: trip 0.3 V under the ceiling, 1.05 V above the baseline at ss_cold, more wherever the supply is higher} 1580 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 520 0 0 {name=Mtps l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 490 0 0 {name=l89 lab=vts}
 C {devices/lab_pin.sym} 2220 520 0 0 {name=l90 lab=ib}
 C {devices/lab_pin.sym} 2260 550 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2260 520 0 0 {name=l92 lab=vss}
-T {1 uA out of the replica} 2220 565 0 0 0.15 0.15 {}
+T {1 uA through the replica and Rt} 2220 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=Mtail l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l93 lab=tail}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l94 lab=pb}
@@ -195,12 +183,12 @@ C {devices/lab_pin.sym} 2220 780 0 0 {name=l122 lab=restore_gate}
 C {devices/lab_pin.sym} 2260 750 0 0 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 2260 780 0 0 {name=l124 lab=vdd}
 T {restore switch: gate at vdd when off} 2220 825 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=Mrl l=4u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=Mrl l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l125 lab=in}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l126 lab=pb}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l127 lab=rs}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l128 lab=vdd}
-T {restore limit 4 uA: four bias units} -20 1085 0 0 0.15 0.15 {}
+T {restore limit 1 uA: one bias unit; in climbs slowly enough that the biases have settled when it is released, so that the recovery sink is not left to track them} -20 1085 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1040 0 0 {name=Mtl l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1070 0 0 {name=l129 lab=la}
 C {devices/lab_pin.sym} 300 1040 0 0 {name=l130 lab=pb}
@@ -290,12 +278,12 @@ C {devices/lab_pin.sym} -20 1560 0 0 {name=l184 lab=restore_gate}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l186 lab=vdd}
 T {restore switch copy: short, so that restore_gate sees little more gate; the limit below sets the current} -20 1605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1560 0 0 {name=Mrl2 l=4u w=80u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1560 0 0 {name=Mrl2 l=4u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1590 0 0 {name=l187 lab=pz}
 C {devices/lab_pin.sym} 300 1560 0 0 {name=l188 lab=pb}
 C {devices/lab_pin.sym} 340 1530 0 0 {name=l189 lab=rs2}
 C {devices/lab_pin.sym} 340 1560 0 0 {name=l190 lab=vdd}
-T {restore limit copy: 10 x Mrl, 40 uA into pz} 300 1605 0 0 0.15 0.15 {}
+T {restore limit copy: 10 x Mrl, 10 uA into pz} 300 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 1560 0 0 {name=Mds2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1530 0 0 {name=l191 lab=pz}
 C {devices/lab_pin.sym} 620 1560 0 0 {name=l192 lab=recovery_gate}

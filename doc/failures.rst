@@ -72,6 +72,37 @@ Charge amplifier and conveyor
     is 9.7 to 10.9 mV/fC, and the threshold for 3 fC was set to vref + 31 mV
     from the typical gain.
 
+12. The feed of the cascode gate gave 233 e- of the 666 e- at tt (noise
+    bench). Its filter pole sat near 0.9 MHz, inside the shaper's band, where
+    the gate's noise is the feed's noise current over the gate capacitance.
+    Two more 8 pF units of cap_cmim (24 pF in all, the kit's single cmim
+    stops at 8 pF) brought the feed to 94 e- and the total to 624 e-. The
+    gate follows the fold node less, so the gain rose from 10.29 to
+    10.55 mV/fC and no slow tail came back (pulse bench at tt: 114.0 ns,
+    undershoot 0.0003 %).
+
+13. After every start-up aout rang at about 2.4 MHz with swings of up to
+    250 mV for 10 to 15 us (ss_cold worst). The restore path released
+    in at about 21 us, while the bias filters of the sink and the load still
+    had about 20 us to settle, so the balance point of in kept falling and
+    only the recovery sink could pull in down. Its comparator and its 1 uA
+    sink then ran as a relay loop through the charge amplifier: the recovery
+    gate toggled once in every period of the ringing, and a run with the sink
+    disabled showed no ringing at all (in stayed high and csa_out on the
+    floor). A faster gate pull-up made the swings about 30 % smaller; a sink
+    of 0.1 or 0.2 uA stopped the ringing but lost the 5 fC probe after 1 pC
+    (recovery 65 % and 47 % at ss_hot); a sink copied linearly from the
+    comparator's diode conducted at the baseline and swung csa_out between
+    both trips. The restore limit went from 4 to 1 uA instead, so that in
+    climbs for about 40 us and is released once the biases have settled.
+
+14. The restore trip was set by bench currents through rppd, as was the
+    baseline, so their distance scaled with the sheet resistance: 0.83 V at
+    ff_cold, 0.97 V at ss_cold with only 0.37 V to the ceiling. The trip is
+    now taken 0.3 V under a replica of the output follower (a 4/0.45 um NMOS
+    at the follower's 0.25 uA/um, gate at vdd), so it follows the ceiling
+    with the supply and the NMOS threshold (block bench core_trip.sp).
+
 Benches
 -------
 

@@ -152,6 +152,30 @@ def undershoot_percent(time, signal, peak_time, height, level, stop):
     return max(deepest, 0.0) / height * 100
 
 
+def swing_count(time, signal, start, stop, threshold):
+    """Swings larger than the threshold between start and stop, each counted at the turn that begins it.
+
+    The first leg, from start to the first turn, is the approach to the level and is not counted; a
+    settling step with a small overshoot gives at most one swing, a ringing gives two for each period.
+    """
+    if not threshold > 0:
+        raise MeasurementError(f"the swing threshold must be positive, not {threshold}")
+    values = np.asarray(signal, float)[window(time, start, stop)]
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a value of the signal is not finite")
+    direction, extreme, turns = 0, values[0], 0
+    for value in values[1:]:
+        if direction == 0:
+            if abs(value - extreme) > threshold:
+                direction = 1 if value > extreme else -1
+                extreme = value
+        elif (value - extreme) * direction > 0:
+            extreme = value
+        elif abs(value - extreme) > threshold:
+            direction, extreme, turns = -direction, value, turns + 1
+    return turns
+
+
 # ----------------------------------------------------------------------------
 # Linearity
 # ----------------------------------------------------------------------------

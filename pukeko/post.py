@@ -50,6 +50,8 @@ STARTUP_PROBE_CHARGE = 5.0
 STARTUP_END = 250e-6
 STARTUP_QUIET = 10e-6                                # settled this long before the probe
 STARTUP_NOMINAL_GAIN = 10.3                          # mV/fC, the typical gain
+STARTUP_RAMP_END = 10e-6                             # supplies and biases at their values
+STARTUP_SWING = 50e-3                                # V at aout, a ringing swing
 VREF = 0.8
 
 
@@ -229,6 +231,15 @@ def startup():
         settle = STARTUP_END
     say("settle_us", settle * 1e6)
     say("probe_mv", height * 1e3)
+
+    # Ringing is counted from the restore path's last release before the probe: its gate rises to vdd.
+    gate = measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
+    releases, _ = measure.edges(time[before], gate[before], float(np.max(supply)) / 2)
+    release = releases[-1] if releases else STARTUP_RAMP_END
+    if not releases:
+        note("the restore path did not turn on; ringing counted from the end of the supply ramp")
+    say("ringing_swings", measure.swing_count(time, aout, release, STARTUP_PROBE_AT, STARTUP_SWING))
+    say("release_us", release * 1e6)
 
 
 BENCHES = {name: globals()[name] for name in ("pulse", "noise", "linearity", "rate", "offset", "function", "stability", "startup")}

@@ -173,6 +173,65 @@ def test_no_undershoot_is_zero():
 
 
 # ----------------------------------------------------------------------------
+# Ringing
+# ----------------------------------------------------------------------------
+
+def ringing(amplitude, periods=10, frequency=2.5e6):
+    time = np.arange(0, periods / frequency + 1e-9, 1e-9)
+    return time, 0.8 + amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_swings_of_a_steady_ringing(sign):
+    # Ten periods: the rise to the first peak is the approach, then 19 half periods and the last quarter.
+    time, signal = ringing(0.1)
+    assert measure.swing_count(time, sign * signal, 0, time[-1], 0.05) == 20
+
+
+def test_swings_under_the_threshold_are_not_counted():
+    time, signal = ringing(0.02)
+    assert measure.swing_count(time, signal, 0, time[-1], 0.05) == 0
+
+
+def test_swings_of_a_decaying_ringing():
+    # Turns of 0.4, 0.3, 0.2, 0.1 and 0.04 V after a fall of 1 V: four above 50 mV, two above 0.25 V.
+    levels = [1.0, 0.0, 0.4, 0.1, 0.3, 0.2, 0.24]
+    time = np.linspace(0, 7e-6, 701)
+    signal = np.interp(time, np.linspace(0, 7e-6, len(levels)), levels)
+    assert measure.swing_count(time, signal, 0, 7e-6, 0.05) == 4
+    assert measure.swing_count(time, signal, 0, 7e-6, 0.25) == 2
+
+
+def test_a_settling_step_has_one_swing():
+    time = np.linspace(0, 20e-6, 2001)
+    signal = 0.8 - 0.7 * np.exp(-time / 2e-6) + 0.02 * np.exp(-((time - 8e-6) / 2e-6) ** 2)
+    signal[0] = 2.9
+    assert measure.swing_count(time, signal, 0, 20e-6, 0.05) == 1
+
+
+@pytest.mark.parametrize("threshold", [0, -0.05])
+def test_swings_need_a_positive_threshold(threshold):
+    time, signal = ringing(0.1)
+    with pytest.raises(MeasurementError):
+        measure.swing_count(time, signal, 0, time[-1], threshold)
+
+
+def test_swings_of_a_garbled_signal_fail():
+    time, signal = ringing(0.1)
+    signal[100] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.swing_count(time, signal, 0, time[-1], 0.05)
+    with pytest.raises(MeasurementError):
+        measure.swing_count(time, signal, time[-1] + 1e-6, time[-1] + 2e-6, 0.05)
+
+
+def test_startup_without_the_restore_gate_fails():
+    data = measure.read_table(CASES / "good.dat")
+    with pytest.raises(MeasurementError, match="no column"):
+        measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
+
+
+# ----------------------------------------------------------------------------
 # Linearity
 # ----------------------------------------------------------------------------
 

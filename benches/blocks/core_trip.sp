@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* core_trip.sp    restore and recovery trips against baseline and ceiling
+* core_trip.sp    restore trip against the baseline and the ceiling
 * ----------------------------------------------------------------------------
 * Run at another corner or crossing by changing the four .lib sections, vsup
 * and .temp below.
@@ -26,28 +26,24 @@ cref   vref   0       100p
 * Detector and stimulus
 * ----------------------------------------------------------------------------
 * 1 pC at 70 us drives csa_out to its ceiling. From 90 us a current ramp of
-* 5 nA/us out of in lifts csa_out slowly through the restore trip; from
-* 120 us a ramp of 1 nA/us into in takes it down through the recovery trip.
+* 5 nA/us out of in lifts csa_out slowly through the restore trip.
 cdet   in     0       20p
 iq     in     0       pwl(0 0 70u 0 70.0005u 1m 70.001u 1m 70.0015u 0
-+                             90u 0 118u 140n 118.1u 0 120u 0 140u -20n)
++                             90u 0 120u 150n)
 xcore  in csa_out csa_out pz vref vdd 0 ib_csa ib_conv core
 
 .save v(csa_out) v(in) v(xcore.xconveyor.restore_gate) v(xcore.xconveyor.recovery_gate)
 .options method=gear reltol=1e-4
 .control
-tran 1n 140u uic
+tran 1n 120u uic
 meas tran base      avg v(csa_out) from=85u to=90u
 meas tran ceiling   max v(csa_out) from=70u to=72u
 meas tran restore_g find v(xcore.xconveyor.restore_gate) at=89u
 meas tran recover_g find v(xcore.xconveyor.recovery_gate) at=89u
-meas tran t_restore when v(xcore.xconveyor.restore_gate)=1.5 fall=1 from=90u to=118u
-meas tran t_recover when v(xcore.xconveyor.recovery_gate)=1.5 rise=1 from=120u to=140u
+meas tran t_restore when v(xcore.xconveyor.restore_gate)=1.5 fall=1 from=90u to=120u
 meas tran trip     find v(csa_out) at=t_restore
-meas tran low_trip find v(csa_out) at=t_recover
 let above_base    = trip - base
 let under_ceiling = ceiling - trip
-let low_below     = base - low_trip
-print base ceiling trip above_base under_ceiling low_trip low_below restore_g recover_g
+print base ceiling trip above_base under_ceiling restore_g recover_g
 .endc
 .end
