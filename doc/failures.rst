@@ -94,7 +94,17 @@ Charge amplifier and conveyor
     (recovery 65 % and 47 % at ss_hot); a sink copied linearly from the
     comparator's diode conducted at the baseline and swung csa_out between
     both trips. The restore limit went from 4 to 1 uA instead, so that in
-    climbs for about 40 us and is released once the biases have settled.
+    climbs for about 40 us and is released once the biases have settled,
+    and the 2.4 MHz ringing is gone (startup bench at tt and ss_cold).
+
+15. Two or three single recovery pulses remain after the release (aout dips
+    of 140, 60 and 14 mV at tt, 3 to 8 us after it), counted as 5 swings of
+    more than 50 mV against the own row's 1. While in climbs, the fold node
+    falls from near vdd to 0.87 V, and the sink's gate-drain capacitance
+    drags vbn down by about 80 mV; vbn recovers through its 27 kHz filter
+    after the release, the balance of in moves with it, and csa_out sits on
+    the recovery trip meanwhile. Not fixed yet: more filter capacitance on
+    vbn with a smaller rhigh keeps the pole and shrinks the kick.
 
 14. The restore trip was set by bench currents through rppd, as was the
     baseline, so their distance scaled with the sheet resistance: 0.83 V at
