@@ -119,14 +119,14 @@ C {sg13g2_pr/rppd.sym} 960 520 0 0 {name=Rb1 w=0.5u l=103.1u model=rppd body=vss
 C {devices/lab_pin.sym} 960 490 0 0 {name=l71 lab=sb1}
 C {devices/lab_pin.sym} 960 550 0 0 {name=l72 lab=vss}
 T {52.5 kohm: 210 x Rdeg, keeps the mirror ratio} 940 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1280 520 0 0 {name=Rf1 w=0.5u l=123u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1280 520 0 0 {name=Rf1 w=0.5u l=55u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 490 0 0 {name=l73 lab=ib}
 C {devices/lab_pin.sym} 1280 550 0 0 {name=l74 lab=vbn}
-T {0.4 Mohm filter: with Cf1 and the sink gate (15 pF), pole 27 kHz, 34 kHz at bcs} 1260 565 0 0 0.15 0.15 {}
+T {0.18 Mohm filter: with Cf1 to Cf1c and the sink gate (25 pF), pole 36 kHz, about 45 kHz at bcs} 1260 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=Cf1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 490 0 0 {name=l75 lab=vbn}
 C {devices/lab_pin.sym} 1600 550 0 0 {name=l76 lab=vss}
-T {5 pF filter of the sink gate} 1580 565 0 0 0.15 0.15 {}
+T {5 pF filter of the sink gate, one of three: the sink's gate-drain capacitance kicks vbn when the fold node falls at the restore's release, and the kick is smaller on a larger capacitor} 1580 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 520 0 0 {name=Mb2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 490 0 0 {name=l77 lab=pbd}
 C {devices/lab_pin.sym} 1900 520 0 0 {name=l78 lab=ib}
@@ -211,6 +211,14 @@ C {sg13g2_pr/cap_cmim.sym} 1920 1040 0 0 {name=Cvcn3 model=cap_cmim w=73u l=73u 
 C {devices/lab_pin.sym} 1920 1010 0 0 {name=l125 lab=vcn}
 C {devices/lab_pin.sym} 1920 1070 0 0 {name=l126 lab=vss}
 T {8 pF, as Cvcn: the kit's largest single cmim} 1900 1085 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 1040 0 0 {name=Cf1b model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 1010 0 0 {name=l127 lab=vbn}
+C {devices/lab_pin.sym} 2240 1070 0 0 {name=l128 lab=vss}
+T {5 pF, as Cf1} 2220 1085 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 1040 0 0 {name=Cf1c model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 1010 0 0 {name=l129 lab=vbn}
+C {devices/lab_pin.sym} 2560 1070 0 0 {name=l130 lab=vss}
+T {5 pF, as Cf1} 2540 1085 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -400 -290 0 0 {name=p6 lab=fb}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=out}

@@ -97,14 +97,15 @@ Charge amplifier and conveyor
     climbs for about 40 us and is released once the biases have settled,
     and the 2.4 MHz ringing is gone (startup bench at tt and ss_cold).
 
-15. Two or three single recovery pulses remain after the release (aout dips
-    of 140, 60 and 14 mV at tt, 3 to 8 us after it), counted as 5 swings of
-    more than 50 mV against the own row's 1. While in climbs, the fold node
-    falls from near vdd to 0.87 V, and the sink's gate-drain capacitance
-    drags vbn down by about 80 mV; vbn recovers through its 27 kHz filter
-    after the release, the balance of in moves with it, and csa_out sits on
-    the recovery trip meanwhile. Not fixed yet: more filter capacitance on
-    vbn with a smaller rhigh keeps the pole and shrinks the kick.
+15. Two or three single recovery pulses then remained after the release
+    (aout dips of 140, 60 and 14 mV at tt, up to 390 mV at ff_cold), counted
+    as 5 to 7 swings of more than 50 mV against the own row's 1. While in
+    climbs, the fold node falls from near vdd to 0.87 V, and the sink's
+    gate-drain capacitance drags vbn down by about 80 mV; vbn recovered
+    through its 27 kHz filter after the release, the balance of in moved
+    with it, and csa_out sat on the recovery trip meanwhile. The sink gate's
+    filter now holds 15 pF of cap_cmim with 0.18 Mohm of rhigh (36 kHz with
+    the gate), which shrinks the kick and its recovery.
 
 14. The restore trip was set by bench currents through rppd, as was the
     baseline, so their distance scaled with the sheet resistance: 0.83 V at
