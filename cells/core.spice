@@ -15,8 +15,6 @@ xnetwork    fb  pz  vref vss  pz_network
 * ----------------------------------------------------------------------------
 * Pole-zero network
 * ----------------------------------------------------------------------------
-* The stability bench loads the charge amplifier with this subcircuit too.
-
 .subckt pz_network csa_out pz vref vss
 
 * Cz: ten copies of the Cf unit, so that Cz/Cf = M = 10 holds with the edges

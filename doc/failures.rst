@@ -72,6 +72,48 @@ Charge amplifier and conveyor
     is 9.7 to 10.9 mV/fC, and the threshold for 3 fC was set to vref + 31 mV
     from the typical gain.
 
+12. The feed of the cascode gate gave 233 e- of the 666 e- at tt (noise
+    bench). Its filter pole sat near 0.9 MHz, inside the shaper's band, where
+    the gate's noise is the feed's noise current over the gate capacitance.
+    Two more 8 pF units of cap_cmim (24 pF in all, the kit's single cmim
+    stops at 8 pF) brought the feed to 94 e- and the total to 624 e-. The
+    gate follows the fold node less, so the gain rose from 10.29 to
+    10.55 mV/fC and no slow tail came back (pulse bench at tt: 114.0 ns,
+    undershoot 0.0003 %).
+
+13. After every start-up aout rang at about 2.4 MHz with swings of up to
+    250 mV for 10 to 15 us (ss_cold worst). The restore path released
+    in at about 21 us, while the bias filters of the sink and the load still
+    had about 20 us to settle, so the balance point of in kept falling and
+    only the recovery sink could pull in down. Its comparator and its 1 uA
+    sink then ran as a relay loop through the charge amplifier: the recovery
+    gate toggled once in every period of the ringing, and a run with the sink
+    disabled showed no ringing at all (in stayed high and csa_out on the
+    floor). A faster gate pull-up made the swings about 30 % smaller; a sink
+    of 0.1 or 0.2 uA stopped the ringing but lost the 5 fC probe after 1 pC
+    (recovery 65 % and 47 % at ss_hot); a sink copied linearly from the
+    comparator's diode conducted at the baseline and swung csa_out between
+    both trips. The restore limit went from 4 to 1 uA instead, so that in
+    climbs for about 40 us and is released once the biases have settled,
+    and the 2.4 MHz ringing is gone (startup bench at tt and ss_cold).
+
+15. Two or three single recovery pulses then remained after the release
+    (aout dips of 140, 60 and 14 mV at tt, up to 390 mV at ff_cold), counted
+    as 5 to 7 swings of more than 50 mV against the own row's 1. While in
+    climbs, the fold node falls from near vdd to 0.87 V, and the sink's
+    gate-drain capacitance drags vbn down by about 80 mV; vbn recovered
+    through its 27 kHz filter after the release, the balance of in moved
+    with it, and csa_out sat on the recovery trip meanwhile. The sink gate's
+    filter now holds 15 pF of cap_cmim with 0.18 Mohm of rhigh (36 kHz with
+    the gate), which shrinks the kick and its recovery.
+
+14. The restore trip was set by bench currents through rppd, as was the
+    baseline, so their distance scaled with the sheet resistance: 0.83 V at
+    ff_cold, 0.97 V at ss_cold with only 0.37 V to the ceiling. The trip is
+    now taken 0.3 V under a replica of the output follower (a 4/0.45 um NMOS
+    at the follower's 0.25 uA/um, gate at vdd), so it follows the ceiling
+    with the supply and the NMOS threshold (block bench core_trip.sp).
+
 Benches
 -------
 
@@ -145,6 +187,37 @@ Shaper op-amp and Sallen-Key network
    the mirror pole below three times the loop crossover or the unity-gain
    frequency below 150 MHz at ss_hot. Both were rejected.
 
+8. The input offset sigma stayed near 1.1 mV when the input pair alone was
+   lengthened to 2 um at the same width. The shorter fixed 3 nm length term
+   was offset by a lower gm of the pair, which raised the mirror's share. The
+   pair became 480/2 um (960 um2) and the mirror 24/3 um (W/L 8, lower gm
+   against the pair's), with the second stage at the mirror's current
+   density: 0.68 mV over 60 samples of the op-amp offset block bench.
+
+9. With the larger pair, a lead capacitor of 0.24 to 0.48 pF across Rf1 (to
+   restore the loop crossover that the pair's gate capacitance lowers) gave
+   0.9 to 2.3 % undershoot and 133 to 141 ns in the shaper pulse block bench,
+   because it cuts the stage gain inside the signal band. The lead capacitor
+   stayed at 0.12 pF and the loop crosses over near 10 MHz with about 75 deg.
+
+10. The first channel noise run with the aout low-pass gave 737 e- at tt
+    instead of less. The op-amp's bias diode and its mirror (MB1 to MB3) gave
+    about 229 e- each: the loop gain in the signal band had fallen with the
+    crossover, and the gates of the tail and of the output load M7 followed
+    the diode's noise. A 0.4 Mohm rhigh and 5 pF filter on those gates
+    (67 kHz) brought the three to about 4 e- each and the total to 635 e-.
+
+11. With that filter capacitor returned to vdd, the stability bench's
+    transient operating point stopped with "timestep too small" at ss_cold
+    and ff_cold (and passed at tt and ss_hot), after a change of Cs1, Cs2 and
+    Rf1 of a few percent. Returned to vss, it solves at all four corners.
+
+12. Smaller Cs1 and Cs2 alone did not centre the peaking time: in the shaper
+    pulse block bench it levelled off near 95 ns, because the real pole of
+    the pz node (Rp, Cz + Cp, loaded by Rs1) dominates. Rs1 and Rs2 went from
+    47 to 30.6 kohm, which speeds that pole, and Cs1 and Cs2 were resized
+    with them.
+
 Discriminator
 -------------
 
@@ -175,6 +248,21 @@ Discriminator
 
 6. A ramp of 10 mV/us lagged the trip by 1.4 mV, because the first stage's pole
    is near 90 ns. The trip bench ramps at 3.5 mV/us (about 0.2 mV of lag).
+
+7. On the 3.5 mV/us ramp of the hysteresis bench the discriminator chattered
+   at ihyst 0.5 uA and below (4 dout edges at ff_cold, 18 to 24 at 0 uA). The
+   release level lies within the kick that the dout edge couples back into
+   the first stage. The pin table now bounds ihyst from below at 1 uA, where
+   every corner and crossing gives two edges; no hysteresis is built in, so
+   the least-threshold rule is unchanged.
+
+8. At ff transistors with wcs passives, 3.6 V and -20 C, ihyst 5 uA gave four
+   edges at the release: dout fell, rose for 25 ns and fell again. Turning off
+   the 2 um source switch MN7 pulled its source down through its gate
+   capacitance, so MN6 briefly sank more current from n1 and the first stage
+   swung back over the trip. MN7 (and MN9, which matches its drop) went to
+   1 um; the hysteresis moved by under 0.1 mV and every corner and crossing
+   gives two edges (hysteresis bench of the crossings).
 
 Core layout
 -----------

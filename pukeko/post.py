@@ -41,15 +41,21 @@ OFFSET_RAMP = (14e-6, 30e-6)
 
 FUNCTION_AT = 10e-6
 FUNCTION_SPACING = 10e-6
-FUNCTION_CHARGES = [1, 4, 5, 20, 60, 20, 1000, 5]    # the sixth over 105 ns
-FUNCTION_THRESHOLD = 3.0
-FUNCTION_LATE = 7                                    # 5 fC 10 us after 1 pC
+FUNCTION_CHARGES = [1, 4, 5, 20, 60, 20, 1000, 5, None]   # the sixth over 105 ns
+FUNCTION_PULSES = [0, 1, 1, 1, 1, 1, 1, 1, 1]
+FUNCTION_LATE = 7                                         # 5 fC 10 us after 1 pC
+FUNCTION_NEAR = 8                                         # peak about 3 mV past vth
+
+TRIP_RAMP = (10e-6, 110e-6)
+TRIP_STEP = (112e-6, 130e-6)
 
 STARTUP_PROBE_AT = 100e-6
 STARTUP_PROBE_CHARGE = 5.0
 STARTUP_END = 250e-6
 STARTUP_QUIET = 10e-6                                # settled this long before the probe
 STARTUP_NOMINAL_GAIN = 10.3                          # mV/fC, the typical gain
+STARTUP_RAMP_END = 10e-6                             # supplies and biases at their values
+STARTUP_SWING = 50e-3                                # V at aout, a ringing swing
 VREF = 0.8
 
 
@@ -178,18 +184,26 @@ def function():
     data = table("function.dat")
     time = measure.column(data, "time")
     aout, dout = measure.column(data, "v(aout)"), measure.column(data, "v(dout)")
+    vth = measure.column(data, "v(vth)")
     starts = [FUNCTION_AT + index * FUNCTION_SPACING for index in range(len(FUNCTION_CHARGES))]
     windows = [(start, start + FUNCTION_SPACING) for start in starts]
-    expected = [int(charge > FUNCTION_THRESHOLD) for charge in FUNCTION_CHARGES]
     end = starts[-1] + FUNCTION_SPACING
     supply = float(np.max(measure.column(data, "v(vddd)")))
-    errors, counts = measure.decision_errors(time, dout, supply / 2, windows, expected, end - 1e-6)
+    errors, counts = measure.decision_errors(time, dout, supply / 2, windows, FUNCTION_PULSES, end - 1e-6)
     say("errors", errors)
     late = measure.peaking_time(time, aout, starts[FUNCTION_LATE], starts[FUNCTION_LATE] + 2e-6)[1]
     early = measure.peaking_time(time, aout, starts[2], starts[2] + 2e-6)[1]
     say("recovery_pct", abs(late - early) / early * 100)
-    for charge, count, want in zip(FUNCTION_CHARGES, counts, expected):
-        note(f"{charge:6.0f} fC  pulses {count}  expected {want}")
+
+    # How far the near charge's peak really passed vth at this corner
+    near = starts[FUNCTION_NEAR]
+    height = measure.peaking_time(time, aout, near, near + 2e-6)[1]
+    top = measure.baseline(time, aout, near - 1e-6, near) + height
+    say("near_pulses", counts[FUNCTION_NEAR])
+    say("near_margin_mv", (top - float(np.interp(near, time, vth))) * 1e3)
+    for charge, count, want in zip(FUNCTION_CHARGES, counts, FUNCTION_PULSES):
+        label = "near vth" if charge is None else f"{charge:5.0f} fC"
+        note(f"{label:>9s}  pulses {count}  expected {want}")
 
 
 def stability():
@@ -230,8 +244,31 @@ def startup():
     say("settle_us", settle * 1e6)
     say("probe_mv", height * 1e3)
 
+    # Ringing is counted from the restore path's last release before the probe: its gate rises to vdd.
+    gate = measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
+    releases, _ = measure.edges(time[before], gate[before], float(np.max(supply)) / 2)
+    release = releases[-1] if releases else STARTUP_RAMP_END
+    if not releases:
+        note("the restore path did not turn on; ringing counted from the end of the supply ramp")
+    say("ringing_swings", measure.swing_count(time, aout, release, STARTUP_PROBE_AT, STARTUP_SWING))
+    say("release_us", release * 1e6)
 
-BENCHES = {name: globals()[name] for name in ("pulse", "noise", "linearity", "rate", "offset", "function", "stability", "startup")}
+
+def trip():
+    time, csa_out = waveform("trip.dat", "v(xchannel.csa_out)")
+    start, stop = TRIP_RAMP
+    level = measure.baseline(time, csa_out, start - 1e-6, start)
+    tripped = float(np.max(csa_out[measure.window(time, start, stop)]))
+    ceiling = float(np.max(csa_out[measure.window(time, *TRIP_STEP)]))
+    say("baseline_v", level)
+    say("trip_v", tripped)
+    say("ceiling_v", ceiling)
+    say("trip_above_baseline_v", tripped - level)
+    say("trip_below_ceiling_v", ceiling - tripped)
+
+
+BENCHES = {name: globals()[name] for name in
+           ("pulse", "noise", "linearity", "rate", "offset", "function", "stability", "startup", "trip")}
 
 
 def main(argv=None):
