@@ -92,14 +92,16 @@ set rows {
     {name conv_p1  items {xconveyor.XMs xconveyor.XMrl2 xconveyor.XMpq2
         xconveyor.XMhp}}
     {name conv_p2  items {xconveyor.XMpd xconveyor.XMlsb xconveyor.XMls
-        xconveyor.XMfb xconveyor.XMq1 xconveyor.XMpq3 xconveyor.XMt
-        xconveyor.XMtp xconveyor.XMtail xconveyor.XMca xconveyor.XMcb}}
+        xconveyor.XMfb xconveyor.XMq1 xconveyor.XMpq3 xconveyor.XMtail
+        xconveyor.XMca xconveyor.XMcb}}
     {name conv_p3  items {xconveyor.XMgp xconveyor.XMrs xconveyor.XMrl
         xconveyor.XMtl xconveyor.XMtlp xconveyor.XMtail2 xconveyor.XMda
         xconveyor.XMdb xconveyor.XMrs2 xconveyor.XMnq1 xconveyor.XMnq2
         xconveyor.XMnq3 xconveyor.XMtr xconveyor.XMtps xconveyor.XMna
         xconveyor.XMnb xconveyor.XMgn xconveyor.XMtlr}}
-    {name caps_a   items {cap:xcsa.XCvcn cap:xcsa.XCf1}}
+    {name caps_a   items {cap:xcsa.XCvcn cap:xcsa.XCvcn2}}
+    {name caps_c   items {cap:xcsa.XCvcn3 cap:xcsa.XCf1}}
+    {name caps_d   items {cap:xcsa.XCf1b cap:xcsa.XCf1c}}
 }
 
 # Core pins, and inner nets that benches probe
@@ -757,6 +759,10 @@ proc build_row {row ybase} {
         set ox [expr {$x - [dict get $m x0]}]
         set oy [expr {$bottom - [dict get $m y0]}]
         set it [item $entry $flip $ox $oy]
+        # narrow items get room beside them for their drops
+        if {!$abut} {
+            dict set it x1 [expr {max([dict get $it x1], [dict get $it x0] + [iu 4.5])}]
+        }
         lappend items $it
         set x [expr {[dict get $it x1] + ($abut ? 0 : $gap_item)}]
         set top [expr {max($top, [dict get $it y1])}]
