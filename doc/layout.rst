@@ -37,7 +37,8 @@ out_n         XMbal and the ten units of XMbpz, dummies at the ends
 out_p         XMo1 and the ten units of XMo2, dummies at the ends
 resistors     every rppd and rhigh of both cells, and Rp
 conv_p1 to _3 conveyor follower, mirrors, trip comparators, restore path
-caps_a        bias filter capacitors XCvcn and XCf1
+caps_a, c, d  bias filter capacitors XCvcn, XCvcn2, XCvcn3, XCf1, XCf1b and
+              XCf1c
 ============  ===========================================================
 
 The charge amplifier's rows sit next to the input device, and the Cz array
@@ -46,9 +47,9 @@ high-impedance node hz stay short. These five nets also keep 1 um gaps to
 their neighbours in every strap and channel, are spread apart in each
 stack, and run on the outermost spines, each between two narrow vss spines.
 
-The core measures 228.7 um by 513.6 um (117 470 um2, the ``core.area_um2``
+The core measures 238.8 um by 660.6 um (157 750 um2, the ``core.area_um2``
 figure of ``signoff run signoff/core.toml --only drc,lvs``). The bias filter
-capacitors take a quarter of it.
+capacitors take about a fifth of it.
 
 2 Matched groups
 ----------------
@@ -111,15 +112,16 @@ for the net.
 =====================  ==========  =========
 Net                    Extracted   Estimated
 =====================  ==========  =========
-in                     628 fF      70 fF
-csa_out and fb joined  175 fF      30 fF
-pz                     246 fF      10 fF
-hz (charge amplifier)  151 fF      15 fF
+in                     631 fF      70 fF
+csa_out and fb joined  181 fF      30 fF
+pz                     243 fF      10 fF
+hz (charge amplifier)  154 fF      15 fF
 =====================  ==========  =========
 
-At in, 307 fF couple to vdd and 90 fF to the folding node, mostly inside the
+At in, about 300 fF couple to vdd and 90 fF to the folding node, mostly inside the
 input device's own finger wiring, which adds about 2 % to the 26 pF that the
-input sees. At pz, 121 fF go to vss, mostly through the Cz plates and Cp.
+input sees. At pz, about 120 fF go to vss, mostly through the Cz plates and
+Cp.
 Wiring between fb and in adds to Cf and wiring between fb and pz adds to Cz,
 so both move the ratio Cz/Cf that the pole-zero cancellation rests on: the
 extraction gives 2.5 fF and 11.3 fF (each with 0.56 fF for every unit that
