@@ -322,4 +322,5 @@ Figures are from ``make layout`` and from ``signoff extract`` and
    high-impedance node hz: Cc stood at the far end of the core, and hz
    carried 340 fF of wiring beside Cc's 0.3 pF, which slowed the amplifier.
    Cc now sits in the cascode load's row and hz is routed as a quiet net
-   (151 fF); the peak is 9.2 mV/fC and the ENC 624 e- at tt.
+   (151 fF); before the merge of the repaired netlists this gave 9.2 mV/fC
+   and 624 e- at tt.

@@ -139,32 +139,36 @@ load, and hz is routed as a quiet net.
 -----------------------------
 
 The table gives the noise bench's figures at each corner with the extracted
-core (``signoff sim signoff/core.toml noise`` run with a copy of the bench,
-see below), a .noise estimate, against the schematic with estimated wire
-loads at tt (``signoff sim signoff/channel.toml noise --corner tt``).
+core, a .noise estimate, from ``signoff run --only spec -j 2`` on a copy of
+``signoff/core.toml`` and of the bench (see below), against the schematic
+with estimated wire loads at tt (``signoff sim signoff/channel.toml noise
+--corner tt``). All are from the netlists merged after the charge amplifier's
+and conveyor's repairs.
 
 =======  ============  ===========  ============  ====================
 Corner   Core          ENC (e-)     Peak (mV/fC)  Restore, recovery
                                                   gate (V)
 =======  ============  ===========  ============  ====================
-tt       schematic     666          10.29
-tt       extracted     624          9.18          3.297, 0.0034
-ss_hot   extracted     673          8.63          2.997, 0.0035
-ss_cold  extracted     555          8.71          2.997, 0.0033
-ff_cold  extracted     588          9.73          3.597, 0.0034
+tt       schematic     579          11.30         3.297, 0.0035
+tt       extracted     541          9.93          3.297, 0.0034
+ss_hot   extracted     578          9.35          2.997, 0.0035
+ss_cold  extracted     471          9.34          2.997, 0.0033
+ff_cold  extracted     513          10.50         3.597, 0.0034
 =======  ============  ===========  ============  ====================
 
-Every corner is under the specification's 900 e-. The lower peak on the
-extracted core comes from the wiring at hz and pz. The pulse bench on the
-extracted core (a copy in ``build/`` that differs only in its include path)
-gives a peaking time of 114.5 ns at tt and 137.4 ns at ss_hot, no
-undershoot at either, and 10.31 mW at tt; the first landing's sign-off run
-on the schematic gave 114.6 ns and 137.3 ns. The other corners and benches
-were not run on the extracted core.
+Every corner is under the specification's 900 e-, and both switches are off
+at every corner. The lower peak on the extracted core comes from the wiring
+at hz and pz.
 
-The bench as committed prints the restore and recovery currents by device
-name, and the extracted core has no devices by those names, so ngspice stops
-on it. These runs used a copy of the bench in ``build/`` whose only change
-prints the voltages of the labelled restore and recovery gate nets instead
-(``v(xchannel.xcore.xconveyor_cob)`` and ``v(xchannel.xcore.xconveyor_e)``).
-Both switches are off at every corner.
+The bench prints the restore and recovery gate voltages as
+``v(xchannel.xcore.xconveyor.restore_gate)``. On the extracted core that net
+is ``xchannel.xcore.xconveyor_restore_gate``, and ngspice stops on the
+schematic form, so ``signoff run signoff/core.toml`` cannot judge the row
+with the bench as it stands. The runs above used a copy of the bench in
+``build/`` whose only changes are those two names and its include path.
+
+Before the merge, the pulse bench on the extracted core (a copy that differs
+only in its include path) gave a peaking time of 114.5 ns at tt and 137.4 ns
+at ss_hot with no undershoot, against 114.6 ns and 137.3 ns on the schematic
+in the first landing's sign-off run. It was not rerun after the merge, and
+no other bench has run on the extracted core.
