@@ -24,22 +24,22 @@ nets that leave a row run on metal4 spines along the right edge, where the
 pins are. The ``in`` pin is on the left edge, at the end of the input
 device's own strap. The rows are listed from the bottom.
 
-============  ===========================================================
-Row           Contents
-============  ===========================================================
-input_a       input device units XM1a to XM1d, a dummy at each end
-input_b       XM1e to XM1h, mirrored, a dummy at each end
-sink_a, _b    folding sink XMsink in five units, cascode XMcn in two
-csa_p         cascode load, clamp, Cc, cascode and filter bias mirrors
-csa_n         output follower, bias chain, conveyor bias, recovery sink
-caps_b        bias filter capacitor XCf2, the Cz and Cf array, Cp
-out_n         XMbal and the ten units of XMbpz, dummies at the ends
-out_p         XMo1 and the ten units of XMo2, dummies at the ends
-resistors     every rppd and rhigh of both cells, and Rp
-conv_p1 to _3 conveyor follower, mirrors, trip comparators, restore path
-caps_a, c, d  bias filter capacitors XCvcn, XCvcn2, XCvcn3, XCf1, XCf1b and
-              XCf1c
-============  ===========================================================
+==============  ===========================================================
+Row             Contents
+==============  ===========================================================
+input_a         input device units XM1a to XM1d, a dummy at each end
+input_b         XM1e to XM1h, mirrored, a dummy at each end
+sink_a, _b      folding sink XMsink in five units, cascode XMcn in two
+csa_p           cascode load, clamp, Cc, cascode and filter bias mirrors
+csa_n           output follower, bias chain, conveyor bias, recovery sink
+caps_b          bias filter capacitor XCf2, the Cz and Cf array, Cp
+out_n           XMbal and the ten units of XMbpz, dummies at the ends
+out_p           XMo1 and the ten units of XMo2, dummies at the ends
+resistors       every rppd and rhigh of both cells, and Rp
+conv_p1 to _3   conveyor follower, mirrors, trip comparators, restore path
+caps_a, c, d    bias filter capacitors XCvcn, XCvcn2, XCvcn3, XCf1, XCf1b and
+                XCf1c
+==============  ===========================================================
 
 The charge amplifier's rows sit next to the input device, and the Cz array
 next to them, so that in, fb, csa_out, pz and the amplifier's
