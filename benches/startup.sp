@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 .include board.spice
 .param vdd = 3.3
-.param thr = 31m
+.param thr = 34m
 .param powered = 0
 
 Vth       vth_board   0      DC 0 PWL(0 0 10u {0.8 + thr})

@@ -24,7 +24,7 @@ RUNS = [
      ["csa_pm_deg", "csa_crossover_mhz", "shaper_pm_deg", "shaper_crossover_mhz"]),
     ("Start-up", "startup", CROSSINGS, [],
      ["settle_us", "probe_mv", "ringing_swings"]),
-    ("Function, ihyst 1 uA, vth = vref + 31 mV", "function", CROSSINGS, [],
+    ("Function, ihyst 1 uA, vth = vref + 34 mV", "function", CROSSINGS, [],
      ["errors", "recovery_pct", "near_pulses", "near_margin_mv"]),
     ("Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV",
      "function", EVERYWHERE, ["ihyst_a=5e-6", "thr=0.037"],
