@@ -70,8 +70,10 @@ check: netlists test signoff
 # ----------------------------------------------------------------------------
 # Each writes its results, misses too, into doc/ and exits 1 on a failed run.
 
+NETLIST ?= layout
+
 crossings: netlists
-	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+	$(PYTHON) tools/crossings.py --jobs $(JOBS) --netlist $(NETLIST)
 
 mismatch: netlists
 	$(PYTHON) tools/mismatch.py --samples 200 --jobs $(JOBS)

@@ -107,7 +107,6 @@ def main(argv=None):
             section += ["This run judged no row.", ""]
         sections.append(section)
 
-    core = "the extracted core" if args.netlist == "layout" else "the core's schematic"
     head = [
         ".. " + "-" * 75,
         ".. crossings.rst    runs outside the sign-off corners",
@@ -117,15 +116,32 @@ def main(argv=None):
         "Crossings",
         "=========",
         "",
-        f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings`` with {core},",
-        "the shaper and the discriminator as schematics with their estimated wire loads.",
         "The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs",
         "passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C",
-        "(ff_wcs_cold). A figure shown as 'no figure' was not printed by its run, which then failed.",
+        "(ff_wcs_cold). The shaper and the discriminator are schematics with their estimated wire loads in",
+        "every run. A figure shown as 'no figure' was not printed by its run, which then failed.",
         "",
     ]
-    body = [line for section in sections for line in section]
-    Path(args.output).write_text("\n".join(head + body) + "\n")
+    title = {"schematic": "Schematic core", "layout": "Extracted core"}[args.netlist]
+    part = [title, "*" * len(title), "",
+            f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings"
+            f"{' NETLIST=schematic' if args.netlist == 'schematic' else ''}``.", ""]
+    part += [line for section in sections for line in section]
+
+    # The other netlist's part, from an earlier run, is kept as it was.
+    parts = {}
+    output = Path(args.output)
+    if output.is_file():
+        text = output.read_text().splitlines()
+        for name in ("Schematic core", "Extracted core"):
+            if name in text:
+                start = text.index(name)
+                stop = next((index for index in range(start + 1, len(text))
+                             if text[index] in ("Schematic core", "Extracted core")), len(text))
+                parts[name] = text[start:stop]
+    parts[title] = part
+    body = [line for name in ("Schematic core", "Extracted core") if name in parts for line in parts[name]]
+    output.write_text("\n".join(head + body).rstrip() + "\n")
     print(f"wrote {args.output}; {failed} runs without figures")
     return 1 if failed else 0
 
