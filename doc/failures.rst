@@ -97,7 +97,7 @@ Charge amplifier and conveyor
     climbs for about 40 us and is released once the biases have settled,
     and the 2.4 MHz ringing is gone (startup bench at tt and ss_cold).
 
-15. Two or three single recovery pulses then remained after the release
+14. Two or three single recovery pulses then remained after the release
     (aout dips of 140, 60 and 14 mV at tt, up to 390 mV at ff_cold), counted
     as 5 to 7 swings of more than 50 mV against the own row's 1. While in
     climbs, the fold node falls from near vdd to 0.87 V, and the sink's
@@ -107,7 +107,7 @@ Charge amplifier and conveyor
     filter now holds 15 pF of cap_cmim with 0.18 Mohm of rhigh (36 kHz with
     the gate), which shrinks the kick and its recovery.
 
-14. The restore trip was set by bench currents through rppd, as was the
+15. The restore trip was set by bench currents through rppd, as was the
     baseline, so their distance scaled with the sheet resistance: 0.83 V at
     ff_cold, 0.97 V at ss_cold with only 0.37 V to the ceiling. The trip is
     now taken 0.3 V under a replica of the output follower (a 4/0.45 um NMOS
