@@ -59,7 +59,8 @@ def figures(folder):
 
 def run(index, title, bench, corners, parameters, jobs, netlist):
     out = Path("build/crossings") / f"{index:02d}_{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(jobs), "--out", str(out)]
     for parameter in parameters:
         command += ["--at", parameter]
     if netlist == "schematic":
