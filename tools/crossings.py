@@ -24,7 +24,7 @@ RUNS = [
      ["csa_pm_deg", "csa_crossover_mhz", "shaper_pm_deg", "shaper_crossover_mhz"]),
     ("Start-up", "startup", CROSSINGS, [],
      ["settle_us", "probe_mv", "ringing_swings"]),
-    ("Function, ihyst 1 uA, vth = vref + 31 mV", "function", CROSSINGS, [],
+    ("Function, ihyst 1 uA, vth = vref + 34 mV", "function", CROSSINGS, [],
      ["errors", "recovery_pct", "near_pulses", "near_margin_mv"]),
     ("Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV",
      "function", EVERYWHERE, ["ihyst_a=5e-6", "thr=0.037"],
@@ -59,7 +59,8 @@ def figures(folder):
 
 def run(index, title, bench, corners, parameters, jobs, netlist):
     out = Path("build/crossings") / f"{index:02d}_{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(jobs), "--out", str(out)]
     for parameter in parameters:
         command += ["--at", parameter]
     if netlist == "schematic":
@@ -107,7 +108,6 @@ def main(argv=None):
             section += ["This run judged no row.", ""]
         sections.append(section)
 
-    core = "the extracted core" if args.netlist == "layout" else "the core's schematic"
     head = [
         ".. " + "-" * 75,
         ".. crossings.rst    runs outside the sign-off corners",
@@ -117,15 +117,32 @@ def main(argv=None):
         "Crossings",
         "=========",
         "",
-        f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings`` with {core},",
-        "the shaper and the discriminator as schematics with their estimated wire loads.",
         "The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs",
         "passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C",
-        "(ff_wcs_cold). A figure shown as 'no figure' was not printed by its run, which then failed.",
+        "(ff_wcs_cold). The shaper and the discriminator are schematics with their estimated wire loads in",
+        "every run. A figure shown as 'no figure' was not printed by its run, which then failed.",
         "",
     ]
-    body = [line for section in sections for line in section]
-    Path(args.output).write_text("\n".join(head + body) + "\n")
+    title = {"schematic": "Schematic core", "layout": "Extracted core"}[args.netlist]
+    part = [title, "*" * len(title), "",
+            f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings"
+            f"{' NETLIST=schematic' if args.netlist == 'schematic' else ''}``.", ""]
+    part += [line for section in sections for line in section]
+
+    # The other netlist's part, from an earlier run, is kept as it was.
+    parts = {}
+    output = Path(args.output)
+    if output.is_file():
+        text = output.read_text().splitlines()
+        for name in ("Schematic core", "Extracted core"):
+            if name in text:
+                start = text.index(name)
+                stop = next((index for index in range(start + 1, len(text))
+                             if text[index] in ("Schematic core", "Extracted core")), len(text))
+                parts[name] = text[start:stop]
+    parts[title] = part
+    body = [line for name in ("Schematic core", "Extracted core") if name in parts for line in parts[name]]
+    output.write_text("\n".join(head + body).rstrip() + "\n")
     print(f"wrote {args.output}; {failed} runs without figures")
     return 1 if failed else 0
 
