@@ -100,7 +100,7 @@ pulse: netlists
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Every configuration is run whole; the pending list is printed either way.
-signoff: netlists
+signoff: netlists bare layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(JOBS) || status=1; \
 	done; \

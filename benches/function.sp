@@ -1,11 +1,11 @@
 * function.sp    discriminator decisions on a sequence of charges
 
 * ----------------------------------------------------------------------------
-* Channel on its board, threshold 3 fC (34 mV), ihyst 1 uA
+* Channel on its board, threshold 3 fC (30 mV), ihyst 1 uA
 * ----------------------------------------------------------------------------
 .include board.spice
 .param vdd = 3.3
-.param thr = 34m
+.param thr = 30m
 .param ihyst_a = 1u
 
 Vth       vth_board   0      {0.8 + thr}
@@ -16,10 +16,10 @@ Rth       vth_board   vth    1k
 * 5, 20, 60 fC, 20 fC over 105 ns, 1 pC, 5 fC 10 us after the 1 pC, and a
 * charge whose peak passes vth by about 3 mV
 * ----------------------------------------------------------------------------
-* The last charge follows the threshold at the typical gain (11.3 mV/fC), so
+* The last charge follows the threshold at the typical gain (9.9 mV/fC), so
 * it stays near vth in every row that moves thr; post.py prints the margin by
 * which its peak really passed vth at this corner.
-.param qnear = {(thr + 3m) / 11.3m * 1f}
+.param qnear = {(thr + 3m) / 9.9m * 1f}
 
 Iq1       in  vss  PULSE(0 {1f / 1n}      10u 0.1n 0.1n 0.9n   1)
 Iq4       in  vss  PULSE(0 {4f / 1n}      20u 0.1n 0.1n 0.9n   1)

@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 .include board.spice
 .param vdd = 3.3
-.param thr = 34m
+.param thr = 30m
 
 Vth       vth_board   0      {0.8 + thr}
 Rth       vth_board   vth    1k
@@ -34,8 +34,9 @@ set wr_vecnames
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
 op
-let restore_gate_v  = v(xchannel.xcore.xconveyor.restore_gate)
-let recovery_gate_v = v(xchannel.xcore.xconveyor.recovery_gate)
+* the drawn core is flat: its labelled nets are xconveyor_NAME
+let restore_gate_v  = v(xchannel.xcore.xconveyor_restore_gate)
+let recovery_gate_v = v(xchannel.xcore.xconveyor_recovery_gate)
 print restore_gate_v recovery_gate_v
 noise v(aout) Inoise dec 20 100 1g 1
 setplot noise1

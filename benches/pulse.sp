@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 .include board.spice
 .param vdd = 3.3
-.param thr = 34m
+.param thr = 30m
 
 Vth       vth_board   0      {0.8 + thr}
 Rth       vth_board   vth    1k

@@ -23,7 +23,7 @@ Rvss      vss         0      1
 Vref      vref_board  0      0.8
 Rref      vref_board  vref   100
 Cref      vref        vss    100p
-Vth       vth_board   0      0.834
+Vth       vth_board   0      0.830
 Rth       vth_board   vth    1k
 Cdet      in          vss    20p
 Ibcsa     vdd         ib_csa   10u
@@ -53,7 +53,7 @@ Rvss      vss         0      1
 Vref      vref_board  0      0.8
 Rref      vref_board  vref   100
 Cref      vref        vss    100p
-Vth       vth_board   0      0.834
+Vth       vth_board   0      0.830
 Rth       vth_board   vth    1k
 Cdet      in          vss    20p
 Ibcsa     vdd         ib_csa   10u

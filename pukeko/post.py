@@ -53,7 +53,7 @@ STARTUP_PROBE_AT = 100e-6
 STARTUP_PROBE_CHARGE = 5.0
 STARTUP_END = 250e-6
 STARTUP_QUIET = 10e-6                                # settled this long before the probe
-STARTUP_NOMINAL_GAIN = 11.3                          # mV/fC, the typical gain
+STARTUP_NOMINAL_GAIN = 9.9                           # mV/fC, the typical gain
 STARTUP_RAMP_END = 10e-6                             # supplies and biases at their values
 STARTUP_SWING = 50e-3                                # V at aout, a ringing swing
 VREF = 0.8
@@ -245,7 +245,7 @@ def startup():
     say("probe_mv", height * 1e3)
 
     # Ringing is counted from the restore path's last release before the probe: its gate rises to vdd.
-    gate = measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
+    gate = measure.column(data, "v(xchannel.xcore.xconveyor_restore_gate)")
     releases, _ = measure.edges(time[before], gate[before], float(np.max(supply)) / 2)
     release = releases[-1] if releases else STARTUP_RAMP_END
     if not releases:

@@ -24,7 +24,7 @@ RUNS = [
      ["csa_pm_deg", "csa_crossover_mhz", "shaper_pm_deg", "shaper_crossover_mhz"]),
     ("Start-up", "startup", CROSSINGS, [],
      ["settle_us", "probe_mv", "ringing_swings"]),
-    ("Function, ihyst 1 uA, vth = vref + 34 mV", "function", CROSSINGS, [],
+    ("Function, ihyst 1 uA, vth = vref + 30 mV", "function", CROSSINGS, [],
      ["errors", "recovery_pct", "near_pulses", "near_margin_mv"]),
     ("Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV",
      "function", EVERYWHERE, ["ihyst_a=5e-6", "thr=0.037"],
@@ -126,7 +126,8 @@ def main(argv=None):
     title = {"schematic": "Schematic core", "layout": "Extracted core"}[args.netlist]
     part = [title, "*" * len(title), "",
             f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings"
-            f"{' NETLIST=schematic' if args.netlist == 'schematic' else ''}``.", ""]
+            f"{' NETLIST=schematic' if args.netlist == 'schematic' else ''}``"
+            f"{', with the core schematic that LVS compares (no estimated wire loads)' if args.netlist == 'schematic' else ', with the extracted core'}.", ""]
     part += [line for section in sections for line in section]
 
     # The other netlist's part, from an earlier run, is kept as it was.
