@@ -94,7 +94,7 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-pulse: netlists
+pulse: netlists bare layout
 	signoff sim signoff/channel.toml pulse --corner tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

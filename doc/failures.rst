@@ -324,3 +324,21 @@ Figures are from ``make layout`` and from ``signoff extract`` and
    Cc now sits in the cascode load's row and hz is routed as a quiet net
    (151 fF); before the merge of the repaired netlists this gave 9.2 mV/fC
    and 624 e- at tt.
+
+10. On the first channel runs with the extracted core the aout baseline sat
+    15.8 mV above vref at tt (800.6 mV on the schematic), enough to hold
+    dout high at the least threshold of the pin table. The conveyor's out1
+    carried 13.6 nA against 5.2 nA in the balancing sink, and out2's copy of
+    the difference flowed into Rp. The missing 8.3 nA left in through
+    ngspice's 100 Gohm rshunt, which sits on every inner node of every
+    device: the extraction gives the input device as 320 fingers, each with
+    an inner gate node at in, so 320 shunts drew 26 pA each. The shunt is
+    now 1e14 ohm in both configurations (baseline 800.2 mV at tt, pulse
+    bench on the extracted core).
+
+11. The extracted core's gain at aout is 9.8 to 9.9 mV/fC at tt against
+    11.3 mV/fC on the schematic, mostly from the 243 fF that the Cz plates
+    and wiring add at pz (Cz/(Cz + Cp) falls by about 12 %). No row holds
+    the gain, so the benches' threshold moved from 34 to 30 mV for 3 fC
+    instead of the network being resized; Cp could give up that capacitance
+    in a later revision.
