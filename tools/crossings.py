@@ -57,7 +57,7 @@ def figures(folder):
     return found
 
 
-def run(index, title, bench, corners, parameters, jobs, netlist):
+def run(index, title, bench, corners, parameters, jobs, netlist, collect):
     out = Path("build/crossings") / f"{index:02d}_{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(jobs), "--out", str(out)]
@@ -65,12 +65,19 @@ def run(index, title, bench, corners, parameters, jobs, netlist):
         command += ["--at", parameter]
     if netlist == "schematic":
         command.append("--schematic")
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    (out.parent / f"{index:02d}_{bench}.log").write_text(result.stdout + result.stderr)
-    rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+    log = out.parent / f"{index:02d}_{bench}.log"
+    if collect:
+        # Only what an earlier run of this command left behind
+        code = "not finished" if not log.is_file() or "Not a sign-off" not in log.read_text() else 0
+        stdout = log.read_text() if log.is_file() else ""
+    else:
+        print(" ".join(command), flush=True)
+        result = subprocess.run(command, capture_output=True, text=True)
+        stdout, code = result.stdout, result.returncode
+        log.write_text(result.stdout + result.stderr)
+    rows = [line for line in stdout.splitlines() if line.startswith("row ")]
     folders = sorted((out / "spec" / bench).glob("*")) if (out / "spec" / bench).is_dir() else []
-    return command, result.returncode, rows, {folder.name: figures(folder) for folder in folders}
+    return command, code, rows, {folder.name: figures(folder) for folder in folders}
 
 
 def table(names, corners, parameters, results):
@@ -91,17 +98,24 @@ def main(argv=None):
     parser.add_argument("--netlist", choices=["layout", "schematic"], default="layout",
                         help="the core as the configuration gives it (layout), or its schematic")
     parser.add_argument("--output", default="doc/crossings.rst")
+    parser.add_argument("--collect", action="store_true",
+                        help="write the record from the runs already in build/crossings, running none")
     args = parser.parse_args(argv)
 
     sections, failed = [], 0
     for index, (title, bench, corners, parameters, names) in enumerate(RUNS):
-        command, code, rows, results = run(index, title, bench, corners, parameters, args.jobs, args.netlist)
-        missed = [row for row in rows if " missed" in row or " failed" in row]
+        command, code, rows, results = run(index, title, bench, corners, parameters, args.jobs, args.netlist,
+                                           args.collect)
+        missed = [row for row in rows if ", met " not in row]
         failed += int(code != 0 or not results)
-        section = [title, "-" * len(title), "", f"``{' '.join(command)}`` (exit {code})", ""]
+        if code == "not finished":
+            state = "was stopped before it ended; the figures are those of its runs that finished"
+        else:
+            state = f"exited with {code}"
+        section = [title, "-" * len(title), "", f"``{' '.join(command)}`` {state}.", ""]
         section += table(names, corners, parameters, results)
         if missed:
-            section += ["Rows missed in this run:", "", *[f"- ``{row}``" for row in missed], ""]
+            section += ["Rows missed or not measured in this run:", "", *[f"- ``{row}``" for row in missed], ""]
         elif rows:
             section += ["Every row that this run judged was met.", ""]
         else:
@@ -120,7 +134,9 @@ def main(argv=None):
         "The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs",
         "passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C",
         "(ff_wcs_cold). The shaper and the discriminator are schematics with their estimated wire loads in",
-        "every run. A figure shown as 'no figure' was not printed by its run, which then failed.",
+        "every run. A figure shown as 'no figure' was not printed by its run, which then failed. The",
+        "startup bench probes the drawn core's flat net name xconveyor_restore_gate, so it cannot run on the",
+        "core's schematic.",
         "",
     ]
     title = {"schematic": "Schematic core", "layout": "Extracted core"}[args.netlist]
