@@ -24,9 +24,9 @@ Inoise    vss         in     DC 0 AC 1
 * ----------------------------------------------------------------------------
 * Output noise spectrum with each device's part, then the gain from the pulse
 * ----------------------------------------------------------------------------
-* The restore and recovery gate voltages at the operating point are printed,
-* to show that both paths are off there: the restore switch is a PMOS, off
-* with its gate near vdd; the recovery switch an NMOS, off near vss.
+* The noise bench runs on the core's schematic and on its extraction, which
+* name the inner nets differently, so the restore and recovery gates are
+* printed by the offset bench (schematic) and the gates bench (extraction).
 .control
 set wr_singlescale
 set wr_vecnames
@@ -34,10 +34,6 @@ set wr_vecnames
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
 op
-* the drawn core is flat: its labelled nets are xconveyor_NAME
-let restore_gate_v  = v(xchannel.xcore.xconveyor_restore_gate)
-let recovery_gate_v = v(xchannel.xcore.xconveyor_recovery_gate)
-print restore_gate_v recovery_gate_v
 noise v(aout) Inoise dec 20 100 1g 1
 setplot noise1
 set filetype=ascii

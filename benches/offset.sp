@@ -26,9 +26,8 @@ set wr_vecnames
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
 op
-* the drawn core is flat: its labelled nets are xconveyor_NAME
-let restore_gate_v  = v(xchannel.xcore.xconveyor_restore_gate)
-let recovery_gate_v = v(xchannel.xcore.xconveyor_recovery_gate)
+let restore_gate_v  = v(xchannel.xcore.xconveyor.restore_gate)
+let recovery_gate_v = v(xchannel.xcore.xconveyor.recovery_gate)
 print restore_gate_v recovery_gate_v
 tran 1n 31u
 wrdata offset.dat v(aout) v(dout) v(vth) v(vref)

@@ -18,13 +18,13 @@ Iq        in          vss    PULSE(0 {5f / 1n} 100u 0.1n 0.1n 0.9n 1)
 
 * Every node starts at 0 V: uic and no .ic, so no operating point is solved.
 * The restore gate marks the release after which ringing is counted.
-.save v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor_restore_gate)
+.save v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor.restore_gate)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 250u uic
-wrdata startup.dat v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor_restore_gate)
+wrdata startup.dat v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor.restore_gate)
 .endc
 
 .end

@@ -245,7 +245,7 @@ def startup():
     say("probe_mv", height * 1e3)
 
     # Ringing is counted from the restore path's last release before the probe: its gate rises to vdd.
-    gate = measure.column(data, "v(xchannel.xcore.xconveyor_restore_gate)")
+    gate = measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
     releases, _ = measure.edges(time[before], gate[before], float(np.max(supply)) / 2)
     release = releases[-1] if releases else STARTUP_RAMP_END
     if not releases:

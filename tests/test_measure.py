@@ -228,7 +228,7 @@ def test_swings_of_a_garbled_signal_fail():
 def test_startup_without_the_restore_gate_fails():
     data = measure.read_table(CASES / "good.dat")
     with pytest.raises(MeasurementError, match="no column"):
-        measure.column(data, "v(xchannel.xcore.xconveyor_restore_gate)")
+        measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
 
 
 # ----------------------------------------------------------------------------
