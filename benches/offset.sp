@@ -16,9 +16,8 @@ Rth       vth_board   vth    1k
 
 .save v(aout) v(dout) v(vth) v(vref)
 
-* The restore and recovery gate voltages at the operating point are printed,
-* to show that both paths are off there: the restore switch is a PMOS, off
-* with its gate near vdd; the recovery switch an NMOS, off near vss.
+* The restore and recovery gates are printed by the gates bench on the
+* extracted core; in a mismatch sample ngspice refused their schematic names.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,9 +25,6 @@ set wr_vecnames
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
 op
-let restore_gate_v  = v(xchannel.xcore.xconveyor.restore_gate)
-let recovery_gate_v = v(xchannel.xcore.xconveyor.recovery_gate)
-print restore_gate_v recovery_gate_v
 tran 1n 31u
 wrdata offset.dat v(aout) v(dout) v(vth) v(vref)
 .endc
