@@ -16,8 +16,8 @@ Rth       vth_board   vth    1k
 
 .save v(aout) v(dout) v(vth) v(vref)
 
-* The restore and recovery gates are printed by the gates bench on the
-* extracted core; in a mismatch sample ngspice refused their schematic names.
+* The restore and recovery gates are printed by the gates bench, on the
+* extracted core.
 .control
 set wr_singlescale
 set wr_vecnames
