@@ -154,6 +154,21 @@ Benches
    ff_cold. The sweep starts at 10 Hz, and the check allows an integrator's
    -90 deg and rejects only a phase beyond 135 deg.
 
+8. Every threshold_offset sample failed in the first sign-off run of the
+   revised benches: the offset bench printed the restore and recovery gate
+   voltages, but its .save line kept only the nodes that it writes, so
+   ngspice had no such vectors. The gates are now printed by the gates bench
+   on the extracted core.
+
+9. With the core's layout key in the channel's configuration every channel
+   bench simulated the extracted core, 776 devices against about 130, and a
+   run took 5 to 10 minutes; after 28 minutes of a whole sign-off run on
+   8 cores only 11 of about 100 runs had finished (noise, pulse and
+   linearity at the corners), which put the run past 100 minutes. The
+   channel's rows went back to the core's schematic, and signoff/core.toml
+   holds the ENC, pulse, function and switch-gate rows on the extracted
+   core. The figures of the interrupted run are in the README.
+
 Shaper op-amp and Sallen-Key network
 ------------------------------------
 
