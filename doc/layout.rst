@@ -135,40 +135,31 @@ hz carried 340 fF and the 20 fC peak at aout fell from 10.3 mV/fC
 alone brought it back to 9.8 mV/fC. Cc now sits in the row of the cascode
 load, and hz is routed as a quiet net.
 
-5 Noise on the extracted core
------------------------------
+5 Figures on the extracted core
+------------------------------
 
-The table gives the noise bench's figures at each corner with the extracted
-core, a .noise estimate, from ``signoff run --only spec -j 2`` on a copy of
-``signoff/core.toml`` and of the bench (see below), against the schematic
-with estimated wire loads at tt (``signoff sim signoff/channel.toml noise
---corner tt``). All are from the netlists merged after the charge amplifier's
-and conveyor's repairs.
+``signoff run signoff/core.toml`` simulates the extracted core, with the
+shaper and the discriminator as schematics, in the noise, pulse, function and
+gates benches at every corner. Its figures are in the README's table of
+results. An earlier whole run of the channel's configuration with the
+extracted core in every bench was stopped after 28 minutes because of its
+length (design failures, benches note 9); the runs that had finished give the
+figures below, a .noise estimate for the ENC.
 
-=======  ============  ===========  ============  ====================
-Corner   Core          ENC (e-)     Peak (mV/fC)  Restore, recovery
-                                                  gate (V)
-=======  ============  ===========  ============  ====================
-tt       schematic     579          11.30         3.297, 0.0035
-tt       extracted     541          9.93          3.297, 0.0034
-ss_hot   extracted     578          9.35          2.997, 0.0035
-ss_cold  extracted     471          9.34          2.997, 0.0033
-ff_cold  extracted     513          10.50         3.597, 0.0034
-=======  ============  ===========  ============  ====================
+=======  ==========  ============  ============  ========  =========
+Corner   ENC (e-)    Gain (mV/fC)  Peaking (ns)  INL (%)   INL 80 fC
+=======  ==========  ============  ============  ========  =========
+tt       537.2       9.84          99.98         0.664     0.738
+ss_hot   572.6       9.28          120.05        0.551     0.659
+ss_cold  467.0       9.28          111.36        0.555     0.683
+ff_cold  508.4       10.37         83.39         0.768     0.769
+=======  ==========  ============  ============  ========  =========
 
-Every corner is under the specification's 900 e-, and both switches are off
-at every corner. The lower peak on the extracted core comes from the wiring
-at hz and pz.
+The undershoot was zero at every corner. The gain at aout is about 12 %
+under the schematic's, mostly from the capacitance that the Cz plates and
+their wiring add at pz (design failures, core layout note 11). The INL is
+about twice the schematic's (0.27 to 0.45 %) and stays under 1 %.
 
-The bench prints the restore and recovery gate voltages as
-``v(xchannel.xcore.xconveyor.restore_gate)``. On the extracted core that net
-is ``xchannel.xcore.xconveyor_restore_gate``, and ngspice stops on the
-schematic form, so ``signoff run signoff/core.toml`` cannot judge the row
-with the bench as it stands. The runs above used a copy of the bench in
-``build/`` whose only changes are those two names and its include path.
-
-Before the merge, the pulse bench on the extracted core (a copy that differs
-only in its include path) gave a peaking time of 114.5 ns at tt and 137.4 ns
-at ss_hot with no undershoot, against 114.6 ns and 137.3 ns on the schematic
-in the first landing's sign-off run. It was not rerun after the merge, and
-no other bench has run on the extracted core.
+The benches probe the labelled nets of the drawn core by their flat names,
+``xchannel.xcore.xconveyor_restore_gate``: signoff did not map the
+schematic form onto the extracted core below the channel's instance.
