@@ -33,19 +33,51 @@ Every current that the conveyor returns to `in` (out1, the restore path and the 
 
 ## 2 Results
 
-The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). RESULTS_RUN Every channel figure comes from the extracted core with the shaper and discriminator as schematics; mismatch rows use 30 fixed-seed samples at tt.
+The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). The channel's rows are judged on the core's schematic with estimated wire loads, by `signoff run signoff/channel.toml` in the `.ci/run` of a fresh clone with an empty HOME on 2026-12-23 (last line `SIGNOFF OPEN`, only the model row open); mismatch rows use 30 fixed-seed samples at tt. The drawn core's own rows follow in the second table.
 
 | Row | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-RESULTS_ROWS
+| enc (.noise estimate) | at most 900 e- | 613.9 e- | ss_hot | 497.5 to 613.9 | schematic |
+| inl, 1 to 60 fC | at most 1 % | 0.394 % | ff_cold | 0.240 to 0.394 | schematic |
+| peaking_time | 70 to 140 ns | 121.2 ns (84.5 ns) | ss_hot (ff_cold) | 84.5 to 121.2 | schematic |
+| undershoot, 20 fC | at most 2 % | 0.0006 % | ff_cold | 0 to 0.0006 | schematic |
+| baseline_shift, 16 fC at 100 kHz | at most 3 % | 0.020 % | ss_hot | 0.004 to 0.020 | schematic |
+| threshold_offset | sigma at most 0.35 fC | 0.209 fC | tt, 30 samples | | schematic |
+| power | at most 13 mW | 10.32 mW | tt | | schematic |
+| function_typical, function | 0 errors | 0 | every corner | | schematic |
+| csa_stability | at least 45 deg | 84.7 deg | ss_cold | 84.7 to 90.3 | schematic |
+| shaper_stability | at least 45 deg | 73.7 deg | ff_cold | 73.7 to 86.4 | schematic |
+| startup | at most 100 us | 79.0 us | ff_cold | 72.6 to 79.0 | schematic |
+| model_agreement | at most 3 % | not built | | pending | |
+| overload_recovery (own) | at most 10 % | 0.15 % | ss_cold | 0.04 to 0.15 | schematic |
+| function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | | schematic |
+| function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | | schematic |
+| undershoot_mismatch (own) | at most 2 % in every sample | 0.0009 % | tt, 30 samples | | schematic |
+| startup_ringing (own) | at most 1 swing | 1 | every corner | | schematic |
+| enc_stretch (stretch) | at most 650 e- | 613.9 e-, met | ss_hot | 497.5 to 613.9 | schematic |
+| inl_80fc (stretch) | at most 1 % | 0.452 %, met | ff_cold | 0.271 to 0.452 | schematic |
 
-RESULTS_TEXT Every unmet figure and every part not built yet is listed in `signoff/pending`.
+The charge gain at aout is 11.30 mV/fC at tt on the schematic. CORE_TABLE
 
-The ENC at tt splits as follows, from each device's own output spectrum in the noise bench of the same sign-off run (extracted core), beside the plan's budget.
+Every unmet figure and every part not built yet is listed in `signoff/pending`.
+
+The ENC at tt splits as follows, from each device's own output spectrum in the noise bench of the same sign-off run (core schematic; each line is the root sum of squares of its devices), beside the plan's budget. The op-amp and the shaper's resistors still exceed their budget line; the low-pass removed about 100 e- of their share, and the cascode gate feed fell from 233 to 76 e-.
 
 | Source | Simulated (e- rms) | Budget (e- rms) |
 |---|---|---|
-SPLIT_ROWS
+| input device, eight units | 427 | 380 white, 120 1/f |
+| Sallen-Key and gain resistors | 203 | 80, with the op-amp |
+| op-amp | 192 | (in the line above) |
+| folding sink and its 250 ohm degeneration | 177 | 190, with the cascode load |
+| cascode and cascode load | 109 | (in the sink's line) |
+| conveyor | 85 | 120 |
+| CSA bias chain and follower | 83 | 100 |
+| Rp of the pz network | 77 | (in the resistors' line) |
+| cascode gate feed of the CSA | 76 | not budgeted |
+| board source resistors (bench) | 74 | |
+| aout low-pass | 14 | |
+| discriminator | 3 | |
+| total | 579 | 475 |
 
 The runs outside CI are recorded in `doc/crossings.rst` (`make crossings`: the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way, the restore trip against the baseline and ceiling, and the pulse with the largest aout load).
 
@@ -64,8 +96,8 @@ Each supply pin is fed through 1 ohm in the benches. Bias inputs sink a current 
 | ib_disc | bias | 10 uA | discriminator |
 | ihyst | bias | 1 to 5 uA | release-side hysteresis, 3.6 to 4.9 mV per uA at aout over the corners and crossings (hysteresis bench of `make crossings`, schematic); below 1 uA a slow ramp chatters at ff_cold |
 | vref | reference | 0.8 V | DC level of pz and aout; carries the shaper's feedback current, so it must be low impedance (bench: 100 ohm with 100 pF) |
-| vth | reference | vref + 30 mV for 3 fC | threshold; at least vref + 5 mV per uA of ihyst + 12 mV, so that dout always releases |
-| aout | analog output | vref + GAIN_TT mV/fC | behind the on-chip low-pass (2.01 kohm, 4.99 pF); at most 2 pF of load, which moves the pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time at ss_hot; benches load it with 0.5 pF |
+| vth | reference | vref + 30 mV for 3 fC on the drawn core | threshold; at least vref + 5 mV per uA of ihyst + 12 mV, so that dout always releases |
+| aout | analog output | vref + 11.3 mV/fC (schematic), 9.8 mV/fC (extracted core) | behind the on-chip low-pass (2.01 kohm, 4.99 pF); at most 2 pF of load, which moves the pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time at ss_hot; benches load it with 0.5 pF |
 | dout | digital output | 0 or vddd | high from aout rising through vth until aout falls below vth minus the hysteresis; drives 1 pF |
 
 The rising trip point is vth for every ihyst setting, so the threshold in charge does not depend on the hysteresis. The least threshold keeps the release level above the baseline with three sigma of threshold offset and 1 nA of detector leakage. No hysteresis is built in, so at the least ihyst the release lies 3.6 mV or more under vth.
