@@ -2,7 +2,7 @@
 
 pukeko-front is a charge-sensitive readout channel for one strip of a Micromegas-type gaseous detector, built as hard IP on IHP SG13G2 with sg13_hv devices at 3.3 V (3.0 to 3.6 V, -20 to 85 C). A charge amplifier integrates the strip charge on a 100 fF feedback capacitor. An attenuating current conveyor stands in for its 20 Mohm feedback resistor, and the conveyor's second output, scaled by M = Cz/Cf = 10, drives the pole-zero node, so the amplifier's 2 us decay is cancelled by a capacitor ratio and a mirror ratio alone. A Sallen-Key stage shapes the pulse to a peak about 100 ns after the charge, a 15.9 MHz low-pass behind it removes the shaper's noise above the signal band, and a continuous-time discriminator with release-side hysteresis gives the hit output.
 
-The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic and extracted with its wiring capacitance, and every channel bench simulates that extraction. The shaper and the discriminator are schematics with estimated wire loads.
+The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic and extracted with its wiring capacitance. Its own configuration judges the ENC, the pulse, the channel's function and its switch gates on that extraction; the channel's configuration still runs its rows on the core's schematic with estimated wire loads. The shaper and the discriminator are schematics with estimated wire loads.
 
 ## 1 Block diagram
 
@@ -57,7 +57,21 @@ The table gives each row of the specification and the project's own rows, with t
 | enc_stretch (stretch) | at most 650 e- | 613.9 e-, met | ss_hot | 497.5 to 613.9 | schematic |
 | inl_80fc (stretch) | at most 1 % | 0.452 %, met | ff_cold | 0.271 to 0.452 | schematic |
 
-The charge gain at aout is 11.30 mV/fC at tt on the schematic. CORE_TABLE
+The charge gain at aout is 11.30 mV/fC at tt on the schematic. 
+
+The drawn core's rows are judged on its extraction (capacitance only) by `signoff run signoff/core.toml` in the same `.ci/run`, with the shaper and discriminator as schematics: DRC clean, LVS matched, and the rows below. Its area is 238.8 by 660.6 um.
+
+| Row (signoff/core.toml) | Limit | Worst | At | Range over corners | Netlist |
+|---|---|---|---|---|---|
+| enc (.noise estimate) | at most 900 e- | 572.6 e- | ss_hot | 467.0 to 572.6 | extracted core |
+| peaking_time (own) | 70 to 140 ns | 120.0 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.0 | extracted core |
+| undershoot (own) | at most 2 % | 0 % | every corner | | extracted core |
+| function (own) | 0 errors | FUNC_ERR | every corner | | extracted core |
+| function_near_threshold (own) | exactly 1 dout pulse | FUNC_NEAR | every corner | | extracted core |
+| restore_off (own) | gate at least 0.97 of vdd | 1.000 | every corner | | extracted core |
+| recovery_off (own) | gate at most 100 mV | 3.7 mV | ss_hot | 3.4 to 3.7 | extracted core |
+
+The charge gain at aout on the extracted core is 9.28 to 10.37 mV/fC (9.84 at tt), about 12 % under the schematic's, because the Cz plates and their wiring add about 0.24 pF at pz. A whole run of the channel's configuration with the extracted core in every bench was stopped after 28 minutes because it would have taken over 100 minutes; its finished runs gave INL of 0.55 to 0.77 % (1 to 60 fC) and 0.66 to 0.77 % (1 to 80 fC) on the extracted core (`doc/layout.rst`, section 5). The other channel rows have not been run on the extracted core (`signoff/pending`).
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
