@@ -59,15 +59,15 @@ The table gives each row of the specification and the project's own rows, with t
 
 The charge gain at aout is 11.30 mV/fC at tt on the schematic. 
 
-The drawn core's rows are judged on its extraction (capacitance only) by `signoff run signoff/core.toml` in the same `.ci/run`, with the shaper and discriminator as schematics: DRC clean, LVS matched, and the rows below. Its area is 238.8 by 660.6 um.
+The drawn core's rows are judged on its extraction (capacitance only) by `signoff run signoff/core.toml` in the same `.ci/run`, with the shaper and discriminator as schematics: DRC clean, LVS matched, and the rows below; the function row is missed and stands in `signoff/pending`. Its area is 238.8 by 660.6 um.
 
 | Row (signoff/core.toml) | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
 | enc (.noise estimate) | at most 900 e- | 572.6 e- | ss_hot | 467.0 to 572.6 | extracted core |
 | peaking_time (own) | 70 to 140 ns | 120.0 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.0 | extracted core |
 | undershoot (own) | at most 2 % | 0 % | every corner | | extracted core |
-| function (own) | 0 errors | FUNC_ERR | every corner | | extracted core |
-| function_near_threshold (own) | exactly 1 dout pulse | FUNC_NEAR | every corner | | extracted core |
+| function (own) | 0 errors | 1, missed: 1 pC gives two dout pulses | tt, ff_cold | 0 at ss_hot | extracted core |
+| function_near_threshold (own) | exactly 1 dout pulse | 1 | tt, ss_hot, ff_cold | | extracted core |
 | restore_off (own) | gate at least 0.97 of vdd | 1.000 | every corner | | extracted core |
 | recovery_off (own) | gate at most 100 mV | 3.7 mV | ss_hot | 3.4 to 3.7 | extracted core |
 
