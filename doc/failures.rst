@@ -359,7 +359,7 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     in a later revision.
 
 12. On the extracted core (signoff/core.toml, function bench) a 1 pC charge
-    gave two dout pulses at tt and at ff_cold, one at ss_hot, while the
+    gave two dout pulses at tt and at ff_cold, one at ss_hot and ss_cold, while the
     core's schematic gives one at every corner. The cause is not found yet;
     the release of the overload through the restore and recovery paths is
     the first suspect, as in the charge amplifier's note 10. The row stands

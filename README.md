@@ -66,8 +66,8 @@ The drawn core's rows are judged on its extraction (capacitance only) by `signof
 | enc (.noise estimate) | at most 900 e- | 572.6 e- | ss_hot | 467.0 to 572.6 | extracted core |
 | peaking_time (own) | 70 to 140 ns | 120.0 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.0 | extracted core |
 | undershoot (own) | at most 2 % | 0 % | every corner | | extracted core |
-| function (own) | 0 errors | 1, missed: 1 pC gives two dout pulses | tt, ff_cold | 0 at ss_hot | extracted core |
-| function_near_threshold (own) | exactly 1 dout pulse | 1 | tt, ss_hot, ff_cold | | extracted core |
+| function (own) | 0 errors | 1, missed: 1 pC gives two dout pulses | tt, ff_cold | 0 at ss_hot and ss_cold | extracted core |
+| function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | | extracted core |
 | restore_off (own) | gate at least 0.97 of vdd | 1.000 | every corner | | extracted core |
 | recovery_off (own) | gate at most 100 mV | 3.7 mV | ss_hot | 3.4 to 3.7 | extracted core |
 
