@@ -16,7 +16,8 @@ Rth       vth_board   vth    1k
 * 5, 20, 60 fC, 20 fC over 105 ns, 1 pC, 5 fC 10 us after the 1 pC, and a
 * charge whose peak passes vth by about 3 mV
 * ----------------------------------------------------------------------------
-* The last charge follows the threshold at the typical gain (9.9 mV/fC), so
+* The last charge follows the threshold at the drawn core's typical gain
+* (9.9 mV/fC; the schematic's 11.3 mV/fC puts it about 7 mV past vth), so
 * it stays near vth in every row that moves thr; post.py prints the margin by
 * which its peak really passed vth at this corner.
 .param qnear = {(thr + 3m) / 9.9m * 1f}

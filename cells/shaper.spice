@@ -31,7 +31,7 @@ XRs2  n1    inp   vss  rppd      w=0.5u    l=59.98u   b=0  m=1  $ 30.6 kohm
 XCs1  n1    out        cap_cmim  w=15.63u  l=15.63u        m=1  $ 0.369 pF
 XCs2  inp   vref       cap_cmim  w=20.51u  l=20.51u        m=1  $ 0.634 pF
 
-* gain 3.0, for about 10.8 mV/fC at aout at tt
+* gain 3.0, for about 11.3 mV/fC at aout at tt on the core's schematic
 XRf1  out   inn   vss  rppd      w=0.5u    l=39.1u    b=0  m=1  $ 20.0 kohm
 XRf2  inn   vref  vss  rppd      w=0.5u    l=19.42u   b=0  m=1  $ 10 kohm
 
