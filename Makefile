@@ -10,7 +10,7 @@ JOBS     ?= 8
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
 .PHONY: all setup netlists bare layout picture test signoff pulse check crossings \
-        mismatch clean
+        mismatch extracted clean
 
 all: netlists
 
@@ -115,11 +115,14 @@ check: netlists test signoff
 
 NETLIST ?= layout
 
-crossings: netlists
+crossings: netlists bare layout
 	$(PYTHON) tools/crossings.py --jobs $(JOBS) --netlist $(NETLIST)
 
 mismatch: netlists
 	$(PYTHON) tools/mismatch.py --samples 200 --jobs $(JOBS)
+
+extracted: netlists bare layout
+	$(PYTHON) tools/extracted.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

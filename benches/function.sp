@@ -16,11 +16,16 @@ Rth       vth_board   vth    1k
 * 5, 20, 60 fC, 20 fC over 105 ns, 1 pC, 5 fC 10 us after the 1 pC, and a
 * charge whose peak passes vth by about 3 mV
 * ----------------------------------------------------------------------------
-* The last charge follows the threshold at the drawn core's typical gain
-* (9.9 mV/fC; the schematic's 11.3 mV/fC puts it about 7 mV past vth), so
-* it stays near vth in every row that moves thr; post.py prints the margin by
-* which its peak really passed vth at this corner.
-.param qnear = {(thr + 3m) / 9.9m * 1f}
+* The last charge is sized in this run for this corner and netlist: a peak
+* follower holds the top of the 20 fC pulse at 40 us, and the charge at 90 us
+* is (thr + 3 mV) divided by the gain read from it, so that it passes vth by
+* about 3 mV in every row that moves thr. post.py prints the margin by which
+* its peak really passed vth.
+Cpk       pk    0      1p
+Rpk       pk    0      1T
+Bpk       0     pk     I = ((time > 39u) && (time < 45u)) ? 1m * max(v(aout) - v(pk), 0) : 0
+Vshape    shape 0      PULSE(0 1 90u 0.1n 0.1n 0.9n 1)
+Bnear     in    vss    I = v(shape) * (thr + 3m) * 20f / 1n / max(v(pk) - v(vref), 1m)
 
 Iq1       in  vss  PULSE(0 {1f / 1n}      10u 0.1n 0.1n 0.9n   1)
 Iq4       in  vss  PULSE(0 {4f / 1n}      20u 0.1n 0.1n 0.9n   1)
@@ -30,9 +35,8 @@ Iq60      in  vss  PULSE(0 {60f / 1n}     50u 0.1n 0.1n 0.9n   1)
 Iq20slow  in  vss  PULSE(0 {20f / 105n}   60u 0.1n 0.1n 104.9n 1)
 Iq1000    in  vss  PULSE(0 {1000f / 1n}   70u 0.1n 0.1n 0.9n   1)
 Iq5late   in  vss  PULSE(0 {5f / 1n}      80u 0.1n 0.1n 0.9n   1)
-Iqnear    in  vss  PULSE(0 {qnear / 1n}   90u 0.1n 0.1n 0.9n   1)
 
-.save v(aout) v(dout) v(vddd) v(vth) v(vref)
+.save v(aout) v(dout) v(vddd) v(vth) v(vref) v(pk)
 
 .control
 set wr_singlescale
@@ -40,7 +44,10 @@ set wr_vecnames
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
-tran 1n 100u
+* steps of at most 5 ns between events (the pulses, the discriminator's
+* edges and the overload's release set their own): 1 ns steps took 20 to 26
+* minutes on the drawn core, and 5 ns move no edge of the 1 pC release
+tran 1n 100u 0 5n
 wrdata function.dat v(aout) v(dout) v(vddd) v(vth) v(vref)
 .endc
 

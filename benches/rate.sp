@@ -23,7 +23,8 @@ set wr_vecnames
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
-tran 1n 151u
+* steps of at most 5 ns between events: the shift is read from baselines
+tran 1n 151u 0 5n
 wrdata rate.dat v(aout)
 .endc
 

@@ -17,14 +17,17 @@ Rth       vth_board   vth    1k
 Iq        in          vss    PULSE(0 {5f / 1n} 100u 0.1n 0.1n 0.9n 1)
 
 * Every node starts at 0 V: uic and no .ic, so no operating point is solved.
-* The restore gate marks the release after which ringing is counted.
-.save v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor.restore_gate)
+* post.py finds the restore path's release from aout, which stands at its
+* ceiling while the restore runs; no net inside the core is probed, so the
+* bench runs on the core's schematic and on its extraction alike.
+.save v(aout) v(dout) v(vddd)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 250u uic
-wrdata startup.dat v(aout) v(dout) v(vddd) v(xchannel.xcore.xconveyor.restore_gate)
+* steps of at most 5 ns between events: settling is read to 1 us
+tran 1n 250u 0 5n uic
+wrdata startup.dat v(aout) v(dout) v(vddd)
 .endc
 
 .end

@@ -56,6 +56,7 @@ STARTUP_QUIET = 10e-6                                # settled this long before 
 STARTUP_NOMINAL_GAIN = 9.9                           # mV/fC, the drawn core's typical gain
 STARTUP_RAMP_END = 10e-6                             # supplies and biases at their values
 STARTUP_SWING = 50e-3                                # V at aout, a ringing swing
+STARTUP_OVERLOAD = 0.5                               # V at aout above its final level while restoring
 VREF = 0.8
 
 
@@ -244,12 +245,14 @@ def startup():
     say("settle_us", settle * 1e6)
     say("probe_mv", height * 1e3)
 
-    # Ringing is counted from the restore path's last release before the probe: its gate rises to vdd.
-    gate = measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
-    releases, _ = measure.edges(time[before], gate[before], float(np.max(supply)) / 2)
-    release = releases[-1] if releases else STARTUP_RAMP_END
-    if not releases:
-        note("the restore path did not turn on; ringing counted from the end of the supply ramp")
+    # Ringing is counted from the restore path's last release before the probe. While it restores,
+    # csa_out stands at its ceiling and aout far above its final level; the release is the last
+    # moment aout stood STARTUP_OVERLOAD above that level (within 0.1 us of the restore gate's rise).
+    overload = np.flatnonzero(before & (aout > final + STARTUP_OVERLOAD))
+    release = float(time[overload[-1]]) if overload.size else STARTUP_RAMP_END
+    if not overload.size:
+        note("aout never stood above its final level by the overload margin; "
+             "ringing counted from the end of the supply ramp")
     say("ringing_swings", measure.swing_count(time, aout, release, STARTUP_PROBE_AT, STARTUP_SWING))
     say("release_us", release * 1e6)
 

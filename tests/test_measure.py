@@ -225,10 +225,10 @@ def test_swings_of_a_garbled_signal_fail():
         measure.swing_count(time, signal, time[-1] + 1e-6, time[-1] + 2e-6, 0.05)
 
 
-def test_startup_without_the_restore_gate_fails():
+def test_a_column_that_the_table_lacks_fails():
     data = measure.read_table(CASES / "good.dat")
     with pytest.raises(MeasurementError, match="no column"):
-        measure.column(data, "v(xchannel.xcore.xconveyor.restore_gate)")
+        measure.column(data, "v(xchannel.csa_out)")
 
 
 # ----------------------------------------------------------------------------

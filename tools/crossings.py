@@ -65,6 +65,9 @@ def run(index, title, bench, corners, parameters, jobs, netlist, collect):
         command += ["--at", parameter]
     if netlist == "schematic":
         command.append("--schematic")
+    else:
+        # the drawn core in place of the schematic that the configuration names
+        command += ["-D", "core_layout=build/layout/core.gds", "-D", "core_schematic=build/cells/bare/core.spice"]
     log = out.parent / f"{index:02d}_{bench}.log"
     if collect:
         # Only what an earlier run of this command left behind
@@ -134,9 +137,7 @@ def main(argv=None):
         "The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs",
         "passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C",
         "(ff_wcs_cold). The shaper and the discriminator are schematics with their estimated wire loads in",
-        "every run. A figure shown as 'no figure' was not printed by its run, which then failed. The",
-        "startup bench probes the drawn core's flat net name xconveyor_restore_gate, so it cannot run on the",
-        "core's schematic.",
+        "every run. A figure shown as 'no figure' was not printed by its run, which then failed.",
         "",
     ]
     title = {"schematic": "Schematic core", "layout": "Extracted core"}[args.netlist]

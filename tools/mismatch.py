@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from stamp import commit
+
 FIGURE = re.compile(r"^\s*threshold_fc\s*=\s*([-+0-9.eE]+)\s*$")
 LIMIT_FC = 0.35
 TARGET_FC = 0.28
@@ -31,16 +33,30 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--output", default="doc/mismatch.rst")
+    parser.add_argument("--collect", action="store_true",
+                        help="write the record from the last run in build/mismatch, simulating nothing")
     args = parser.parse_args(argv)
 
     out = Path("build/mismatch")
-    command = ["signoff", "sim", "signoff/channel.toml", "offset", "--corner", "tt",
-               "--samples", str(args.samples), "-j", str(args.jobs), "--out", str(out)]
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    (out.parent / "mismatch.log").write_text(result.stdout + result.stderr)
-    rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
-    netlist = next((line for line in result.stdout.splitlines() if line.startswith("Not a sign-off")), "")
+    log = out.parent / "mismatch.log"
+    stamp = out.parent / "mismatch.commit"
+    if args.collect:
+        # the record of an earlier run: its log and the commit it ran on
+        if not log.is_file() or not stamp.is_file():
+            print(f"mismatch: --collect needs {log} and {stamp} from a run", file=sys.stderr)
+            return 2
+        stdout, returncode = log.read_text(), 0
+    else:
+        stamp.write_text(commit() + "\n")
+        command = ["signoff", "sim", "signoff/channel.toml", "offset", "--corner", "tt",
+                   "--samples", str(args.samples), "-j", str(args.jobs), "--out", str(out)]
+        print(" ".join(command), flush=True)
+        result = subprocess.run(command, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        stdout, returncode = result.stdout, result.returncode
+    ran_on = stamp.read_text().strip()
+    rows = [line for line in stdout.splitlines() if line.startswith("row ")]
+    netlist = next((line for line in stdout.splitlines() if line.startswith("Not a sign-off")), "")
 
     folders = sorted((out / "spec" / "offset").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     values = {folder.name: threshold(folder) for folder in folders}
@@ -60,7 +76,8 @@ def main(argv=None):
         "==================================",
         "",
         f"This run was made on {datetime.date.today().isoformat()} by ``make mismatch``: the offset bench at tt",
-        f"over {args.samples} fixed-seed mismatch samples, outside CI. signoff reported: {netlist}",
+        f"over {args.samples} fixed-seed mismatch samples, outside CI, on the sources of commit {ran_on}.",
+        f"signoff reported: {netlist}",
         "",
         "The table gives the threshold referred to input charge, in fC.",
         "",
@@ -93,7 +110,7 @@ def main(argv=None):
         lines += ["Every sample gave a figure.", ""]
     Path(args.output).write_text("\n".join(lines))
     print(f"wrote {args.output}: sigma {sigma:.4f} fC over {len(good)} samples")
-    return 1 if lost or result.returncode else 0
+    return 1 if lost or returncode else 0
 
 
 if __name__ == "__main__":
