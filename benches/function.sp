@@ -16,16 +16,24 @@ Rth       vth_board   vth    1k
 * 5, 20, 60 fC, 20 fC over 105 ns, 1 pC, 5 fC 10 us after the 1 pC, and a
 * charge whose peak passes vth by about 3 mV
 * ----------------------------------------------------------------------------
-* The last charge is sized in this run for this corner and netlist: a peak
-* follower holds the top of the 20 fC pulse at 40 us, and the charge at 90 us
-* is (thr + 3 mV) divided by the gain read from it, so that it passes vth by
-* about 3 mV in every row that moves thr. post.py prints the margin by which
-* its peak really passed vth.
+* The last charge is sized in this run for this corner and netlist. Ideal
+* track-and-holds keep aout's level before the 5 fC pulse at 30 us, that
+* pulse's top, and aout's level before 90 us; the charge at 90 us is the
+* distance from that level to vth plus 3 mV, divided by the gain read from
+* the 5 fC pulse (the 20 fC pulse's gain is 2 % higher, which left the peak
+* only 2.2 mV past vth), so that its peak passes vth by about 3 mV in every
+* row that moves thr. post.py prints the margin by which it really passed.
+Cb0       base0 0      1p
+Rb0       base0 0      1T
+Bb0       0     base0  I = ((time > 25u) && (time < 29.9u)) ? 1m * (v(aout) - v(base0)) : 0
 Cpk       pk    0      1p
 Rpk       pk    0      1T
-Bpk       0     pk     I = ((time > 39u) && (time < 45u)) ? 1m * max(v(aout) - v(pk), 0) : 0
+Bpk       0     pk     I = ((time > 29.9u) && (time < 35u)) ? 1m * max(v(aout) - v(pk), 0) : 0
+Cb1       base1 0      1p
+Rb1       base1 0      1T
+Bb1       0     base1  I = ((time > 85u) && (time < 89.9u)) ? 1m * (v(aout) - v(base1)) : 0
 Vshape    shape 0      PULSE(0 1 90u 0.1n 0.1n 0.9n 1)
-Bnear     in    vss    I = v(shape) * (thr + 3m) * 20f / 1n / max(v(pk) - v(vref), 1m)
+Bnear     in    vss    I = v(shape) * (v(vth) - v(base1) + 3m) * 5f / 1n / max(v(pk) - v(base0), 1m)
 
 Iq1       in  vss  PULSE(0 {1f / 1n}      10u 0.1n 0.1n 0.9n   1)
 Iq4       in  vss  PULSE(0 {4f / 1n}      20u 0.1n 0.1n 0.9n   1)
@@ -36,7 +44,7 @@ Iq20slow  in  vss  PULSE(0 {20f / 105n}   60u 0.1n 0.1n 104.9n 1)
 Iq1000    in  vss  PULSE(0 {1000f / 1n}   70u 0.1n 0.1n 0.9n   1)
 Iq5late   in  vss  PULSE(0 {5f / 1n}      80u 0.1n 0.1n 0.9n   1)
 
-.save v(aout) v(dout) v(vddd) v(vth) v(vref) v(pk)
+.save v(aout) v(dout) v(vddd) v(vth) v(vref)
 
 .control
 set wr_singlescale

@@ -80,6 +80,8 @@ Cdout     dout        vss    1p
 * this deck failed at ss_cold, so all four injections share one solve. That
 * solve is a 200 us transient from power-up: Newton's method and source
 * stepping can end in a false state with the restore path on (ss_cold).
+* Its steps are 20 ns: with 100 ns the transient stopped with too small a
+* step at ff transistors, 3.0 V and 85 C.
 xcsa_v     drive_cv  load_cv  csa_loop     vinj=1
 xcsa_i     drive_ci  load_ci  csa_loop     iinj=1
 xshaper_v  drive_sv  load_sv  shaper_loop  vinj=1
@@ -88,7 +90,7 @@ xshaper_i  drive_si  load_si  shaper_loop  iinj=1
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 100n 200u 0
+optran 0 0 0 20n 200u 0
 ac dec 20 10 10g
 
 let vdriver_v_re  = real(v(drive_cv))

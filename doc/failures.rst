@@ -359,8 +359,43 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     in a later revision.
 
 12. On the extracted core (signoff/core.toml, function bench) a 1 pC charge
-    gave two dout pulses at tt and at ff_cold, one at ss_hot and ss_cold, while the
-    core's schematic gives one at every corner. The cause is not found yet;
-    the release of the overload through the restore and recovery paths is
-    the first suspect, as in the charge amplifier's note 10. The row stands
-    in signoff/pending.
+    gave two dout pulses at tt and at ff_cold, one at ss_hot and ss_cold,
+    while the core's schematic gave one at every corner. A run of the 1 pC
+    alone with the gate nets saved (extracted core, tt) found the cause in the
+    restore comparator. When the charge amplifier leaves its ceiling, csa_out
+    falls at about 15 V/us (the 1 uA restore on Cf) and passes the trip 1.4 V
+    above its baseline; the restore must stop within about 0.1 us. On the
+    drawn core the comparator's mirror nodes carry about 100 fF of wiring each
+    (3 fF estimated) and its 1 uA tail moved them slowly, and the 1 uA load on
+    restore_gate (56 fF) took another 0.2 us to lift it past the switches'
+    threshold. The restore ran 0.3 us past the trip, drove csa_out to 0.06 V,
+    the recovery comparator then pulled it 0.7 V above its baseline, and
+    aout's return passed vth by 0.6 mV: the second pulse. The comparator's
+    tail and the gate load are now about 4 uA each (l 1 um in place of 4 um),
+    which stops the restore within 0.1 us; csa_out falls to 0.31 V, the
+    recovery path stays off and one pulse is left at every corner (extracted
+    core, function bench, each corner run alone). A 4 uA tail alone (gate
+    load at 1 uA) left csa_out at 0.12 V and a return 2 mV under vth.
+
+13. The function bench then missed its near-threshold charge at ss_cold on the
+    extracted core: the charge was sized for a fixed gain of 9.9 mV/fC, so at
+    9.3 mV/fC its peak passed vth by only 1.0 mV, and no pulse came. Sized
+    from the gain of the run's own 20 fC pulse, the peak still passed vth by
+    only 2.2 mV (at ss_bcs_hot, ihyst 5 uA, with no pulse there): the gain at
+    3 to 5 fC is about 2 % under that at 20 fC. The bench now holds aout's
+    level and the top of its own 5 fC pulse with ideal track-and-holds and
+    sizes the charge from them and from aout's level just before it; its
+    peak passes vth by 2.9 to 3.4 mV (schematic core, ss_hot and ss_bcs_hot,
+    each row's threshold and ihyst), with one pulse in each.
+
+14. The function bench took 20 to 26 minutes a corner on the extracted core.
+    A later CI run of signoff/core.toml ended SIGNOFF FAIL although its
+    function row stood on the pending list; the part of that run's log on
+    record does not name the failed item. The ss_cold run, 26 minutes on
+    this machine, stood close to signoff's 30-minute limit for one run, and a
+    time-out there would fail the near-threshold row too: the likely cause,
+    not confirmed. The bench's 1 ns step limit set 100,000 steps; a limit of
+    5 ns, with the events setting their own steps, gave the same dout edges
+    and peaks within 2 mV (1 pC alone, extracted core, tt) and takes 4.5 to 6
+    minutes. The rate and startup benches, which read baselines and settling
+    to 1 us, have the same limit now.

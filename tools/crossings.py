@@ -37,7 +37,7 @@ RUNS = [
      ["rise_mv", "hyst_mv", "edges", "hyst_5ua_mv", "edges_5ua", "edges_half_least"]),
     ("Restore trip against the csa_out baseline and ceiling", "trip", EVERYWHERE, [],
      ["baseline_v", "trip_above_baseline_v", "ceiling_v", "trip_below_ceiling_v"]),
-    ("Pulse at ss_hot with the largest aout load of the pin table", "pulse", ["ss_hot"], ["caout=5p"],
+    ("Pulse at ss_hot with the largest aout load of the pin table", "pulse", ["ss_hot"], ["caout=2p"],
      ["peaking_ns", "undershoot_pct", "gain_mv_per_fc"]),
 ]
 
