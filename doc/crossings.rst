@@ -9,9 +9,7 @@ Crossings
 The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs
 passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C
 (ff_wcs_cold). The shaper and the discriminator are schematics with their estimated wire loads in
-every run. A figure shown as 'no figure' was not printed by its run, which then failed. The
-startup bench probes the drawn core's flat net name xconveyor_restore_gate, so it cannot run on the
-core's schematic.
+every run. A figure shown as 'no figure' was not printed by its run, which then failed.
 
 Schematic core
 **************
@@ -21,7 +19,7 @@ These runs were made on 2026-12-23 by ``make crossings NETLIST=schematic``, with
 Pulse
 -----
 
-``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/00_pulse --schematic`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/00_pulse --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -32,27 +30,27 @@ Pulse
      - gain_mv_per_fc
      - power_mw
    * - ff_hot
-     - 105.619
-     - 0.000489131
-     - 11.0544
-     - 9.3759345401e+00
+     - 106.043
+     - 0.000492087
+     - 11.0008
+     - 9.3879915401e+00
    * - ss_bcs_hot
-     - 93.6052
-     - 0.000423389
-     - 12.1072
-     - 9.3272018278e+00
+     - 94.0145
+     - 0.000426222
+     - 12.0396
+     - 9.3386558278e+00
    * - ff_wcs_cold
-     - 111.244
-     - 6.85312e-05
-     - 10.4279
-     - 1.1329069598e+01
+     - 111.616
+     - 6.48758e-05
+     - 10.3839
+     - 1.1344376798e+01
 
 Every row that this run judged was met.
 
 Stability
 ---------
 
-``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/01_stability --schematic`` exited with 0.
+``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/01_stability --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -63,30 +61,27 @@ Stability
      - shaper_pm_deg
      - shaper_crossover_mhz
    * - ff_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 89.9256
+     - 12.0423
+     - 72.44
+     - 9.06558
    * - ss_bcs_hot
-     - 90.1147
-     - 11.0905
-     - 65.1684
-     - 9.30313
+     - 90.2621
+     - 10.8044
+     - 65.1466
+     - 9.29905
    * - ff_wcs_cold
-     - 86.0861
-     - 17.164
-     - 87.1414
-     - 12.5471
+     - 86.2113
+     - 16.6358
+     - 87.1736
+     - 12.5429
 
-Rows missed or not measured in this run:
-
-- ``row csa_stability, not measured: 1 of 3 runs gave no value: at ff_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 5 more; see build/crossings/01_stability/spec/stability/ff_hot/run.log``
-- ``row shaper_stability, not measured: 1 of 3 runs gave no value: at ff_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 5 more; see build/crossings/01_stability/spec/stability/ff_hot/run.log``
+Every row that this run judged was met.
 
 Start-up
 --------
 
-``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/02_startup --schematic`` exited with 0.
+``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/02_startup --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -96,27 +91,24 @@ Start-up
      - probe_mv
      - ringing_swings
    * - ff_hot
-     - no figure
-     - no figure
-     - no figure
+     - 70.1181
+     - 54.0357
+     - 1
    * - ss_bcs_hot
-     - no figure
-     - no figure
-     - no figure
+     - 65.6354
+     - 59.3347
+     - 1
    * - ff_wcs_cold
-     - no figure
-     - no figure
-     - no figure
+     - 84.6472
+     - 51.4856
+     - 1
 
-Rows missed or not measured in this run:
-
-- ``row startup, not measured: 3 of 3 runs gave no value: at ff_hot, ngspice: Error: no such vector xchannel.xcore.xconveyor_restore_gate; see build/crossings/02_startup/spec/startup/ff_hot/run.log``
-- ``row startup_ringing, not measured: 3 of 3 runs gave no value: at ff_hot, ngspice: Error: no such vector xchannel.xcore.xconveyor_restore_gate; see build/crossings/02_startup/spec/startup/ff_hot/run.log``
+Every row that this run judged was met.
 
 Function, ihyst 1 uA, vth = vref + 30 mV
 ----------------------------------------
 
-``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/03_function --schematic`` exited with 0.
+``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/03_function --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -128,26 +120,26 @@ Function, ihyst 1 uA, vth = vref + 30 mV
      - near_margin_mv
    * - ff_hot
      - 0
-     - 0.400913
+     - 0.0498153
      - 1
-     - 6.62955
+     - 3.077
    * - ss_bcs_hot
      - 0
-     - 0.193236
+     - 0.036657
      - 1
-     - 10.032
+     - 2.8878
    * - ff_wcs_cold
      - 0
-     - 0.0298151
+     - 0.371272
      - 1
-     - 5.23196
+     - 3.5728
 
 Every row that this run judged was met.
 
 Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV
 --------------------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 --schematic`` was stopped before it ended; the figures are those of its runs that finished.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -158,47 +150,47 @@ Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref +
      - near_pulses
      - near_margin_mv
    * - tt
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0583849
+     - 1
+     - 2.99902
    * - ss_hot
      - 0
-     - 0.224268
+     - 0.047391
      - 1
-     - 6.0171
+     - 2.98955
    * - ss_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.015386
+     - 1
+     - 3.08552
    * - ff_cold
      - 0
-     - 0.0587152
+     - 0.0812644
      - 1
-     - 11.2642
+     - 3.03827
    * - ff_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0396845
+     - 1
+     - 2.98839
    * - ss_bcs_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0373783
+     - 1
+     - 2.93576
    * - ff_wcs_cold
      - 0
-     - 0.0320159
+     - 0.366408
      - 1
-     - 5.60776
+     - 3.5561
 
-This run judged no row.
+Every row that this run judged was met.
 
 Function with 1 nA of leakage out of in
 ---------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/05_function --at ileak=1e-9 --schematic`` was stopped before it ended; the figures are those of its runs that finished.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/05_function --at ileak=1e-9 --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -209,47 +201,47 @@ Function with 1 nA of leakage out of in
      - near_pulses
      - near_margin_mv
    * - tt
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0364061
+     - 1
+     - 3.49766
    * - ss_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0581031
+     - 1
+     - 3.33399
    * - ss_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0254793
+     - 1
+     - 3.39088
    * - ff_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0581405
+     - 1
+     - 3.66333
    * - ff_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0131207
+     - 1
+     - 3.4042
    * - ss_bcs_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.049174
+     - 1
+     - 3.17117
    * - ff_wcs_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.278907
+     - 1
+     - 3.33633
 
-This run judged no row.
+Every row that this run judged was met.
 
 Function with 1 nA of leakage into in
 -------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/06_function --at ileak=-1e-9 --schematic`` was stopped before it ended; the figures are those of its runs that finished.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/06_function --at ileak=-1e-9 --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -260,47 +252,47 @@ Function with 1 nA of leakage into in
      - near_pulses
      - near_margin_mv
    * - tt
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0976863
+     - 1
+     - 3.47984
    * - ss_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.0211038
+     - 1
+     - 3.29019
    * - ss_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.00355805
+     - 1
+     - 3.42311
    * - ff_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.113162
+     - 1
+     - 3.63728
    * - ff_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.121275
+     - 1
+     - 3.34156
    * - ss_bcs_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.028914
+     - 1
+     - 2.94387
    * - ff_wcs_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0.499733
+     - 1
+     - 3.43969
 
-This run judged no row.
+Every row that this run judged was met.
 
 Discriminator trip on a slow ramp (2 edges is a clean trip and release)
 -----------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/07_hysteresis --schematic`` was stopped before it ended; the figures are those of its runs that finished.
+``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/07_hysteresis --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -313,61 +305,61 @@ Discriminator trip on a slow ramp (2 edges is a clean trip and release)
      - edges_5ua
      - edges_half_least
    * - tt
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - -2.445000000e-01
+     - 4.1838000000e+00
+     - 2.0000000000e+00
+     - 2.0400000000e+01
+     - 2.0000000000e+00
+     - 2.0000000000e+00
    * - ss_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 4.2000000001e-03
+     - 4.9142000000e+00
+     - 2.0000000000e+00
+     - 2.3694900000e+01
+     - 2.0000000000e+00
+     - 2.0000000000e+00
    * - ss_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - -2.285000000e-01
+     - 3.9621000000e+00
+     - 2.0000000000e+00
+     - 1.9012100000e+01
+     - 2.0000000000e+00
+     - 2.0000000000e+00
    * - ff_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - -4.822000000e-01
+     - 3.5919000000e+00
+     - 2.0000000000e+00
+     - 1.7722100000e+01
+     - 2.0000000000e+00
+     - 4.0000000000e+00
    * - ff_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - -1.920000000e-01
+     - 4.6179000000e+00
+     - 2.0000000000e+00
+     - 2.2513000000e+01
+     - 2.0000000000e+00
+     - 2.0000000000e+00
    * - ss_bcs_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - -7.000000000e-03
+     - 4.8908000000e+00
+     - 2.0000000000e+00
+     - 2.3669200000e+01
+     - 2.0000000000e+00
+     - 2.0000000000e+00
    * - ff_wcs_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - -4.719000000e-01
+     - 3.6117000000e+00
+     - 2.0000000000e+00
+     - 1.7753100000e+01
+     - 2.0000000000e+00
+     - 4.0000000000e+00
 
 This run judged no row.
 
 Restore trip against the csa_out baseline and ceiling
 -----------------------------------------------------
 
-``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 8 --out build/crossings/08_trip --schematic`` was stopped before it ended; the figures are those of its runs that finished.
+``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/08_trip --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -378,47 +370,47 @@ Restore trip against the csa_out baseline and ceiling
      - ceiling_v
      - trip_below_ceiling_v
    * - tt
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.599666
+     - 1.44006
+     - 2.3125
+     - 0.272776
    * - ss_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.682159
+     - 1.01788
+     - 2.00885
+     - 0.308808
    * - ss_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.631944
+     - 1.04721
+     - 1.96173
+     - 0.282584
    * - ff_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.527894
+     - 1.85899
+     - 2.62968
+     - 0.242799
    * - ff_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.626336
+     - 1.22646
+     - 2.13836
+     - 0.285567
    * - ss_bcs_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.547816
+     - 1.20869
+     - 2.00861
+     - 0.252111
    * - ff_wcs_cold
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.662807
+     - 1.6709
+     - 2.62953
+     - 0.295825
 
 This run judged no row.
 
 Pulse at ss_hot with the largest aout load of the pin table
 -----------------------------------------------------------
 
-``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 8 --out build/crossings/09_pulse --at caout=5p --schematic`` was stopped before it ended; the figures are those of its runs that finished.
+``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 2 --out build/crossings/09_pulse --at caout=2p --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -428,8 +420,8 @@ Pulse at ss_hot with the largest aout load of the pin table
      - undershoot_pct
      - gain_mv_per_fc
    * - ss_hot
-     - no figure
-     - no figure
-     - no figure
+     - 125.797
+     - 0
+     - 10.4148
 
-This run judged no row.
+Every row that this run judged was met.

@@ -399,3 +399,21 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     and peaks within 2 mV (1 pC alone, extracted core, tt) and takes 4.5 to 6
     minutes. The rate and startup benches, which read baselines and settling
     to 1 us, have the same limit now.
+
+15. In ``make extracted`` (the channel's benches on the extracted core, the
+    record doc/extracted.rst) start-up gave 3 aout swings over 50 mV after
+    the restore's release at tt, ss_cold and ff_cold, against the own row's
+    one (1 at ss_hot); the core's schematic gives 1 at every corner and
+    crossing. It is no ringing but one kick: a run to 75 us at tt with the
+    gate nets saved shows csa_out falling from the ceiling to 0.37 V at the
+    release, then sagging to 0.24 V over 3 us, through the recovery trip
+    (vls, 0.26 V). The recovery gate, 131 fF of drawn wiring lifted by its
+    0.1 uA load, took about 2 us to turn the sink on, when csa_out was already
+    turning back; the sink then threw csa_out to 0.9 V and aout dipped by
+    160 mV. Two attempts, on the extracted netlist at tt alone, were not
+    adopted: a 1 uA gate load turned the sink on sooner, but aout still
+    dipped by 125 mV; a recovery trip lowered to 0.20 V (a resistor across
+    Rtl) gave no kick, with csa_out's sag stopping 23 mV above the trip, too
+    thin a margin to carry to the other corners. The sag itself, csa_out
+    falling below its baseline for some 10 us after the release, is the
+    cause to remove; the row stands in signoff/pending.

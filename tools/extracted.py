@@ -75,6 +75,7 @@ def main(argv=None):
     if args.samples == 0:
         lines += ["With no mismatch samples, the rows threshold_offset and undershoot_mismatch were not run",
                   "on the extracted core; CI runs them on the core's schematic.", ""]
+    lines += ["The row model_agreement has no bench yet and was not run.", ""]
     lines += [".. list-table::", "   :header-rows: 1", "",
               "   * - row", "     - verdict", "     - worst value as signoff printed it"]
     for match in rows:

@@ -32,7 +32,7 @@ def runs(base, bench):
     return found
 
 
-def pulse_plot(base, target):
+def pulse_plot(base, target, label):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, folder in runs(base, "pulse"):
         data = measure.read_table(folder / "pulse.dat")
@@ -41,14 +41,14 @@ def pulse_plot(base, target):
         axes.plot((time[chosen] - post.PULSE_AT) * 1e9, aout[chosen] * 1e3, label=corner)
     axes.set_xlabel("time after the charge (ns)")
     axes.set_ylabel("aout (mV)")
-    axes.set_title("20 fC at 20 pF, schematic")
+    axes.set_title(f"20 fC at 20 pF, {label}")
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()
     figure.savefig(target)
 
 
-def linearity_plot(base, target):
+def linearity_plot(base, target, label):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     charges = np.array(post.LINEARITY_CHARGES, float)
     for corner, folder in runs(base, "linearity"):
@@ -69,7 +69,7 @@ def linearity_plot(base, target):
     axes.set_ylim(-1.6, 1.6)
     axes.set_xlabel("charge (fC)")
     axes.set_ylabel("deviation from 1-60 fC line (%)")
-    axes.set_title("Linearity, schematic")
+    axes.set_title(f"Linearity, {label}")
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -77,11 +77,13 @@ def linearity_plot(base, target):
 
 
 def main():
+    # plots.py [RUN FOLDER] [NETLIST WORDS]: build/extracted "extracted core" for `make extracted`
     base = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/channel"
+    label = sys.argv[2] if len(sys.argv) > 2 else "schematic"
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
-    pulse_plot(base, out / "pulse.png")
-    linearity_plot(base, out / "linearity.png")
+    pulse_plot(base, out / "pulse.png", label)
+    linearity_plot(base, out / "linearity.png", label)
 
 
 if __name__ == "__main__":
