@@ -141,18 +141,19 @@ load, and hz is routed as a quiet net.
 ``signoff run signoff/core.toml`` simulates the extracted core, with the
 shaper and the discriminator as schematics, in the noise, pulse, function and
 gates benches at every corner. Its figures are in the README's table of
-results. An earlier whole run of the channel's configuration with the
-extracted core in every bench was stopped after 28 minutes because of its
-length (design failures, benches note 9); the runs that had finished give the
-figures below, a .noise estimate for the ENC.
+results. ``make extracted`` ran every bench of the channel's configuration
+once with the extracted core at the four corners (``doc/extracted.rst``,
+sources of commit 1bd0948); an earlier whole run was stopped after 28 minutes
+because of its length (design failures, benches note 9). The figures below
+are from ``make extracted``, a .noise estimate for the ENC.
 
 =======  ==========  ============  ============  ========  =========
 Corner   ENC (e-)    Gain (mV/fC)  Peaking (ns)  INL (%)   INL 80 fC
 =======  ==========  ============  ============  ========  =========
-tt       537.2       9.84          99.98         0.664     0.738
-ss_hot   572.6       9.28          120.05        0.551     0.659
-ss_cold  467.0       9.28          111.36        0.555     0.683
-ff_cold  508.4       10.37         83.39         0.768     0.769
+tt       537.2       9.84          99.99         0.663     0.737
+ss_hot   572.6       9.28          120.06        0.554     0.660
+ss_cold  467.0       9.28          111.36        0.554     0.682
+ff_cold  508.4       10.37         83.39         0.766     0.767
 =======  ==========  ============  ============  ========  =========
 
 The undershoot was zero at every corner. The gain at aout is about 12 %
@@ -160,6 +161,6 @@ under the schematic's, mostly from the capacitance that the Cz plates and
 their wiring add at pz (design failures, core layout note 11). The INL is
 about twice the schematic's (0.27 to 0.45 %) and stays under 1 %.
 
-The benches probe the labelled nets of the drawn core by their flat names,
-``xchannel.xcore.xconveyor_restore_gate``: signoff did not map the
+The gates bench probes the labelled nets of the drawn core by their flat
+names, ``xchannel.xcore.xconveyor_restore_gate``: signoff did not map the
 schematic form onto the extracted core below the channel's instance.

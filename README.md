@@ -2,7 +2,7 @@
 
 pukeko-front is a charge-sensitive readout channel for one strip of a Micromegas-type gaseous detector, built as hard IP on IHP SG13G2 with sg13_hv devices at 3.3 V (3.0 to 3.6 V, -20 to 85 C). A charge amplifier integrates the strip charge on a 100 fF feedback capacitor. An attenuating current conveyor stands in for its 20 Mohm feedback resistor, and the conveyor's second output, scaled by M = Cz/Cf = 10, drives the pole-zero node, so the amplifier's 2 us decay is cancelled by a capacitor ratio and a mirror ratio alone. A Sallen-Key stage shapes the pulse to a peak about 100 ns after the charge, a 15.9 MHz low-pass behind it removes the shaper's noise above the signal band, and a continuous-time discriminator with release-side hysteresis gives the hit output.
 
-The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic and extracted with its wiring capacitance. Its own configuration judges the ENC, the pulse, the channel's function and its switch gates on that extraction; the channel's configuration still runs its rows on the core's schematic with estimated wire loads. The shaper and the discriminator are schematics with estimated wire loads.
+The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic and extracted with its wiring capacitance. Its own configuration judges the ENC, the pulse, the channel's function and its switch gates on that extraction in CI; the channel's configuration runs its rows in CI on the core's schematic with estimated wire loads, and `make extracted` runs them once on the extraction, outside CI. The shaper and the discriminator are schematics with estimated wire loads.
 
 ## 1 Block diagram
 
@@ -71,7 +71,30 @@ The drawn core's rows are judged on its extraction (capacitance only) by `signof
 | restore_off (own) | gate at least 0.97 of vdd | 1.000 | every corner | | extracted core |
 | recovery_off (own) | gate at most 100 mV | 3.7 mV | ss_hot | 3.4 to 3.7 | extracted core |
 
-The charge gain at aout on the extracted core is 9.28 to 10.37 mV/fC (9.84 at tt), about 12 % under the schematic's, because the Cz plates and their wiring add about 0.24 pF at pz. A whole run of the channel's configuration with the extracted core in every bench was stopped after 28 minutes because it would have taken over 100 minutes; its finished runs gave INL of 0.55 to 0.77 % (1 to 60 fC) and 0.66 to 0.77 % (1 to 80 fC) on the extracted core (`doc/layout.rst`, section 5). The other channel rows have not been run on the extracted core (`signoff/pending`).
+The charge gain at aout on the extracted core is 9.28 to 10.37 mV/fC (9.84 at tt), about 12 % under the schematic's, because the Cz plates and their wiring add about 0.24 pF at pz.
+
+`make extracted` ran every bench of the channel's configuration once at the four corners with the extracted core in place of its schematic, outside CI, on the sources of commit 1bd0948 (`doc/extracted.rst`, `signoff sim` with `--samples 0`). Every row it judged was met except startup_ringing:
+
+| Row (signoff/channel.toml, `make extracted`) | Limit | Worst | At | Range over corners | Netlist |
+|---|---|---|---|---|---|
+| enc | at most 900 e- | 572.6 e- | ss_hot | 467.0 to 572.6 | extracted core |
+| inl, 1 to 60 fC | at most 1 % | 0.766 % | ff_cold | 0.554 to 0.766 | extracted core |
+| peaking_time | 70 to 140 ns | 120.1 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.1 | extracted core |
+| undershoot | at most 2 % | 0 % | every corner | | extracted core |
+| baseline_shift | at most 3 % | 0.046 % | ss_hot | 0.021 to 0.046 | extracted core |
+| power | at most 13 mW | 10.30 mW | tt | | extracted core |
+| function_typical, function | 0 errors | 0 | every corner | | extracted core |
+| csa_stability | at least 45 deg | 78.3 deg | ss_cold | 78.3 to 83.2 | extracted core |
+| shaper_stability | at least 45 deg | 72.7 deg | ff_cold | 72.7 to 86.0 | extracted core |
+| startup | at most 100 us | 78.2 us | ff_cold | 74.8 to 78.2 | extracted core |
+| overload_recovery (own) | at most 10 % | 2.45 % | ss_hot | 0.72 to 2.45 | extracted core |
+| function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | | extracted core |
+| function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | | extracted core |
+| startup_ringing (own) | at most 1 swing | 3, missed | tt, ss_cold, ff_cold | 1 to 3 | extracted core |
+| enc_stretch (stretch) | at most 650 e- | 572.6 e-, met | ss_hot | 467.0 to 572.6 | extracted core |
+| inl_80fc (stretch) | at most 1 % | 0.767 %, met | ff_cold | 0.660 to 0.767 | extracted core |
+
+The start-up miss is one kick, not a ringing: csa_out sags through the recovery trip some 3 us after the restore's release and the recovery sink, slowed by its gate's drawn wiring, then throws it back (failure note 15 of the core layout; `signoff/pending`). The mismatch rows threshold_offset and undershoot_mismatch were not run on the extracted core. That run used the earlier sizing of the function bench's near charge (from the 20 fC pulse's gain); the near-threshold rows of signoff/core.toml in CI use the present one.
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
@@ -93,7 +116,7 @@ The ENC at tt splits as follows, from each device's own output spectrum in the n
 | discriminator | 3 | |
 | total | 579 | 475 |
 
-The runs outside CI are recorded in `doc/crossings.rst` (`make crossings`: the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way, the restore trip against the baseline and ceiling, and the pulse with the largest aout load).
+The other runs outside CI are recorded in `doc/crossings.rst` and `doc/mismatch.rst`. `make crossings NETLIST=schematic` ran the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way at all seven corners, the hysteresis and restore-trip benches, and the pulse with the largest aout load (2 pF), all on the core's schematic: every run met its rows. No crossing has been run on the extracted core (`signoff/pending`). `make mismatch` ran the offset bench over 200 fixed-seed samples at tt on the core's schematic (sources of commit 21e5831): threshold offset sigma 0.202 fC, least -0.502 fC and largest 0.541 fC, against the limit of 0.35 fC and the target of 0.28 fC.
 
 ## 3 Pins
 
@@ -127,7 +150,7 @@ make check
 
 The first line installs the Python packages in `build/venv`, netlists the xschem cells, draws the core and runs the channel's main bench (`signoff sim signoff/channel.toml pulse --corner tt`). The second is the test command that CI runs: it netlists the cells, draws the core, runs the pytest cases of the measurement code, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the packages it needs and calls `make check`.
 
-Other targets: `make layout` draws the core into `build/layout/core.gds`, `make picture` redraws `doc/plots/core_layout.png`, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst`, and `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`. The last two run outside CI.
+Other targets: `make layout` draws the core into `build/layout/core.gds`, `make picture` redraws `doc/plots/core_layout.png`, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`, and `make extracted` runs the channel's benches on the extracted core into `doc/extracted.rst`. The last three run outside CI; each record names the commit it ran on.
 
 ## 5 Tools
 
@@ -139,10 +162,10 @@ Other targets: `make layout` draws the core into `build/layout/core.gds`, `make 
 | KLayout (the klayout module of $PYTHON_EXE) | the GDS mend of IHP resistors, and the layout picture |
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off: corners, mismatch, rows, DRC, LVS, extraction and planted faults from `signoff/channel.toml` and `signoff/core.toml` |
-| Python 3 with numpy, matplotlib, pytest | measurement code in `pukeko/`, its tests, plots, the crossings and mismatch records |
+| Python 3 with numpy, matplotlib, pytest | measurement code in `pukeko/`, its tests, plots, the crossings, mismatch and extracted-core records |
 | GNU make | the build |
 
-signoff is the sign-off tool that the project needs. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this version. The benches probe the labelled nets of the drawn core by their flat names (`xchannel.xcore.xconveyor_restore_gate`), because signoff did not map the schematic form (`xconveyor.restore_gate`) onto the extracted core below the channel's instance.
+signoff is the sign-off tool that the project needs. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this version. The gates bench probes the labelled nets of the drawn core by their flat names (`xchannel.xcore.xconveyor_restore_gate`), because signoff did not map the schematic form (`xconveyor.restore_gate`) onto the extracted core below the channel's instance; no other channel bench probes a net inside the core.
 
 ## 6 Files
 
@@ -154,11 +177,11 @@ signoff is the sign-off tool that the project needs. Only a last line of `SIGNOF
 | pukeko/ | measurement code: ENC integration, peaking time, undershoot, INL, logic edges, Tian loop gain, ringing count |
 | tests/ | pytest cases of known answer; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, layout notes, crossings, plots |
-| tools/ | `plots.py` (datasheet curves), `layout_picture.py`, `crossings.py` and `mismatch.py` |
+| doc/ | design review, design failures, layout notes, the records of the crossings, of the mismatch run and of the channel on the extracted core, plots |
+| tools/ | `plots.py` (datasheet curves), `layout_picture.py`, `crossings.py`, `mismatch.py`, `extracted.py` and `stamp.py` (the commit a record ran on) |
 
 ![20 fC pulse at the four corners](doc/plots/pulse.png)
 
 ![Linearity at the four corners](doc/plots/linearity.png)
 
-The two plots above are drawn by `tools/plots.py` from `signoff sim` runs of the pulse and linearity benches of the first landing, on the schematic with estimated wire loads, and have not been redrawn for this version.
+The two plots above are drawn by `tools/plots.py build/extracted "extracted core"` from the pulse and linearity runs of `make extracted` (extracted core, sources of commit 1bd0948). The linearity plot shows each height's deviation from the line fitted over 1 to 60 fC, in percent of the 60 fC height; the inl_80fc row fits its own line over 1 to 80 fC.
