@@ -14,12 +14,12 @@ every run. A figure shown as 'no figure' was not printed by its run, which then 
 Schematic core
 **************
 
-These runs were made on 2026-12-23 by ``make crossings NETLIST=schematic``, with the core schematic that LVS compares (no estimated wire loads).
+These runs were made on 2026-12-23 by ``make crossings NETLIST=schematic``, with the core schematic and its estimated wire loads (cells/core.spice), on the sources of commit 7094ed2.
 
 Pulse
 -----
 
-``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/00_pulse --schematic`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/00_pulse --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ Every row that this run judged was met.
 Stability
 ---------
 
-``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/01_stability --schematic`` exited with 0.
+``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/01_stability --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ Every row that this run judged was met.
 Start-up
 --------
 
-``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/02_startup --schematic`` exited with 0.
+``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/02_startup --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ Every row that this run judged was met.
 Function, ihyst 1 uA, vth = vref + 30 mV
 ----------------------------------------
 
-``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/03_function --schematic`` exited with 0.
+``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/03_function --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ Every row that this run judged was met.
 Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV
 --------------------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 --schematic`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ Every row that this run judged was met.
 Function with 1 nA of leakage out of in
 ---------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/05_function --at ileak=1e-9 --schematic`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/05_function --at ileak=1e-9 --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ Every row that this run judged was met.
 Function with 1 nA of leakage into in
 -------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/06_function --at ileak=-1e-9 --schematic`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/06_function --at ileak=-1e-9 --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +292,7 @@ Every row that this run judged was met.
 Discriminator trip on a slow ramp (2 edges is a clean trip and release)
 -----------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/07_hysteresis --schematic`` exited with 0.
+``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/07_hysteresis --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +359,7 @@ This run judged no row.
 Restore trip against the csa_out baseline and ceiling
 -----------------------------------------------------
 
-``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 2 --out build/crossings/08_trip --schematic`` exited with 0.
+``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/08_trip --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +410,7 @@ This run judged no row.
 Pulse at ss_hot with the largest aout load of the pin table
 -----------------------------------------------------------
 
-``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 2 --out build/crossings/09_pulse --at caout=2p --schematic`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 6 --out build/crossings/09_pulse --at caout=2p --schematic`` exited with 0.
 
 .. list-table::
    :header-rows: 1

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from stamp import commit
+
 CONFIG = "benches/crossings.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CROSSINGS = ["ff_hot", "ss_bcs_hot", "ff_wcs_cold"]
@@ -105,6 +107,12 @@ def main(argv=None):
                         help="write the record from the runs already in build/crossings, running none")
     args = parser.parse_args(argv)
 
+    stamp = Path("build") / f"crossings.{args.netlist}.commit"
+    if not args.collect:
+        stamp.parent.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(commit() + "\n")
+    ran_on = stamp.read_text().strip() if stamp.is_file() else "unknown (no record of the commit)"
+
     sections, failed = [], 0
     for index, (title, bench, corners, parameters, names) in enumerate(RUNS):
         command, code, rows, results = run(index, title, bench, corners, parameters, args.jobs, args.netlist,
@@ -144,7 +152,8 @@ def main(argv=None):
     part = [title, "*" * len(title), "",
             f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings"
             f"{' NETLIST=schematic' if args.netlist == 'schematic' else ''}``"
-            f"{', with the core schematic that LVS compares (no estimated wire loads)' if args.netlist == 'schematic' else ', with the extracted core'}.", ""]
+            f"{', with the core schematic and its estimated wire loads (cells/core.spice)' if args.netlist == 'schematic' else ', with the extracted core'}"
+            f", on the sources of commit {ran_on}.", ""]
     part += [line for section in sections for line in section]
 
     # The other netlist's part, from an earlier run, is kept as it was.
