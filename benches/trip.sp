@@ -27,7 +27,7 @@ set wr_vecnames
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
 optran 1 1 1 100n 200u 0
-* steps of at most 5 ns between events: the ramp rises 1 mV per us
+* steps of at most 5 ns between events: the ramp takes 100 us
 tran 1n 130u 0 5n
 wrdata trip.dat v(xchannel.csa_out)
 .endc
