@@ -64,7 +64,7 @@ The drawn core's rows are judged on its extraction (capacitance only) by `signof
 | Row (signoff/core.toml) | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
 | enc (.noise estimate) | at most 900 e- | 572.6 e- | ss_hot | 467.0 to 572.6 | extracted core |
-| peaking_time (own) | 70 to 140 ns | 120.0 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.0 | extracted core |
+| peaking_time (own) | 70 to 140 ns | 120.1 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.1 | extracted core |
 | undershoot (own) | at most 2 % | 0 % | every corner | | extracted core |
 | function (own) | 0 errors | 0 (one pulse after 1 pC) | every corner | | extracted core |
 | function_near_threshold (own) | exactly 1 dout pulse | 1, its peak 3.09 to 3.39 mV past vth | every corner | | extracted core |
