@@ -417,3 +417,25 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     thin a margin to carry to the other corners. The sag itself, csa_out
     falling below its baseline for some 10 us after the release, is the
     cause to remove; the row stands in signoff/pending.
+
+16. At the crossings on the extracted core (``make crossings``, the record
+    doc/crossings.rst) the overload still fails at 85 C: at ff_hot (ff
+    transistors, 3.0 V) the 5 fC charge 10 us after 1 pC peaks 32 to 33 %
+    low and gives no pulse at thresholds of 30 and 35 mV; at ss_bcs_hot (ss
+    transistors, bcs passives, 3.0 V) 1 pC gives two dout pulses, at every
+    threshold and ihyst of the function rows. The core's schematic meets
+    both at every crossing, and the extracted core meets them at the four
+    CI corners. The release after 1 pC through the restore and recovery
+    paths, as in note 12, is the first suspect; it has not been analysed
+    yet, and the rows stand in signoff/pending.
+
+17. In the same record, the function bench at ihyst 5 uA and the pin
+    table's least threshold there (vth = vref + 37 mV) gave no pulse for the
+    4 fC charge on the extracted core at ss_hot, ss_cold, ff_hot and
+    ff_wcs_cold (tt and ff_cold gave one). The drawn core's gain at aout,
+    9.3 mV/fC at the ss corners, puts 4 fC at 37 mV, on the threshold
+    itself, where the schematic's 10.6 to 12 mV/fC left it 5 mV or more
+    above. The least threshold of the pin table was set in mV on the
+    schematic's gain; in charge it is now 4.0 fC at 5 uA. The network's
+    lost gain (note 11) or the table's bound is to be revised; the case
+    stands in signoff/pending.
