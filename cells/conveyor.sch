@@ -135,12 +135,12 @@ C {devices/lab_pin.sym} 2220 520 0 0 {name=l90 lab=ib}
 C {devices/lab_pin.sym} 2260 550 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2260 520 0 0 {name=l92 lab=vss}
 T {1 uA through the replica and Rt} 2220 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=Mtail l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=Mtail l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l93 lab=tail}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l94 lab=pb}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l96 lab=vdd}
-T {comparator tail about 4 uA (l 1 um against the bias diode's 4 um): its mirror nodes carry about 100 fF of wiring on the drawn core, where 1 uA held the restore on 0.25 us past the trip} -20 825 0 0 0.15 0.15 {}
+T {comparator tail about 16 uA (8/1 um against the bias diode's 8/4 um): ca and co carry about 100 fF each of drawn wiring, and at 4 uA the restore stayed on 0.12 us past the trip, long enough at 10 V/us on csa_out to throw it under its baseline} -20 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 780 0 0 {name=Mca l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 810 0 0 {name=l97 lab=ca}
 C {devices/lab_pin.sym} 300 780 0 0 {name=l98 lab=sense}
@@ -171,12 +171,12 @@ C {devices/lab_pin.sym} 1580 780 0 0 {name=l114 lab=co}
 C {devices/lab_pin.sym} 1620 810 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l116 lab=vss}
 T {gain stage: pulls restore_gate low when tripped} 1580 825 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 780 0 0 {name=Mgp l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 780 0 0 {name=Mgp l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 810 0 0 {name=l117 lab=restore_gate}
 C {devices/lab_pin.sym} 1900 780 0 0 {name=l118 lab=pb}
 C {devices/lab_pin.sym} 1940 750 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 1940 780 0 0 {name=l120 lab=vdd}
-T {gain stage load about 4 uA: holds restore_gate at vdd when off, and lifts it with its 60 fF of drawn wiring past the switches' threshold within about 50 ns, so that the restore cannot overshoot in} 1900 825 0 0 0.15 0.15 {}
+T {gain stage load about 16 uA, drawn only while the restore is on: holds restore_gate at vdd when off, and lifts it with its 55 fF of drawn wiring past the switches' threshold within about 15 ns} 1900 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 780 0 0 {name=Mrs l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 810 0 0 {name=l121 lab=rs}
 C {devices/lab_pin.sym} 2220 780 0 0 {name=l122 lab=restore_gate}

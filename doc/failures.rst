@@ -439,3 +439,24 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     schematic's gain; in charge it is now 4.0 fC at 5 uA. The network's
     lost gain (note 11) or the table's bound is to be revised; the case
     stands in signoff/pending.
+
+18. Notes 15 and 16 have one cause: the restore comparator, slowed by the
+    drawn wiring on its mirror nodes (ca 100 fF, co 106 fF) and on
+    restore_gate (54 fF), held the 1 uA restore on about 0.12 us past the
+    trip. Out of the overload csa_out falls at 1 uA over Cf, 10 V/us, so it
+    fell 1.2 V more, through its baseline, before in was released (ff_hot:
+    from the trip at about 1.95 V to 0.42 V, then 0.36 V against a baseline
+    of 0.62 V). Under its baseline csa_out can only climb back at the
+    balancing sinks' few nA, so the 5 fC 10 us later met an amplifier still
+    0.18 V low, or the recovery sink kicked it back up (the start-up
+    swings and the second pulse at ss_bcs_hot). Runs of 24 us (5 fC, 1 pC
+    at 10 us, 5 fC at 20 us) on the extracted netlist, with the comparator
+    tail and the gate load widened from 2 to 8 um in that netlist, gave at
+    every one of the seven corners and crossings one dout pulse per charge
+    and the late 5 fC within 0.3 % of the first (ff_hot 32.6 % low before);
+    csa_out stopped 0.1 V or less under its baseline except at ss_bcs_hot
+    (0.23 V, recovered within 10 us, no second pulse). The startup bench on
+    the same netlist at tt gave one swing (three before). The tail and the
+    gate load are now 8/1 um, about 16 uA each; the load draws current only
+    while the restore is on. The channel's runs on the redrawn core are in
+    the crossings and extracted-core records.
