@@ -454,8 +454,8 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     tail and the gate load widened from 2 to 8 um in that netlist, gave at
     every one of the seven corners and crossings one dout pulse per charge
     and the late 5 fC within 0.3 % of the first (ff_hot 32.6 % low before);
-    csa_out stopped 0.1 V or less under its baseline except at ss_bcs_hot
-    (0.23 V, recovered within 10 us, no second pulse). The startup bench on
+    csa_out stopped at most 0.13 V under its baseline (ss_hot), except at
+    ss_bcs_hot (0.23 V, back within 10 us, no second pulse). The startup bench on
     the same netlist at tt gave one swing (three before). The tail and the
     gate load are now 8/1 um, about 16 uA each; the load draws current only
     while the restore is on. The channel's runs on the redrawn core are in
