@@ -43,6 +43,9 @@ RUNS = [
      ["peaking_ns", "undershoot_pct", "gain_mv_per_fc"]),
 ]
 
+# what the runs read: a resumed run must find these as the earlier one did
+SOURCES = ["cells", "layout", "benches", "signoff", "pukeko", "Makefile"]
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -71,15 +74,22 @@ def run(index, title, bench, corners, parameters, jobs, netlist, collect):
         # the drawn core in place of the schematic that the configuration names
         command += ["-D", "core_layout=build/layout/core.gds", "-D", "core_schematic=build/cells/bare/core.spice"]
     log = out.parent / f"{index:02d}_{bench}.log"
+    if collect == "resume":
+        # a section that an earlier run of this command finished is kept
+        collect = log.is_file() and "Not a sign-off" in log.read_text()
     if collect:
         # Only what an earlier run of this command left behind
-        code = "not finished" if not log.is_file() or "Not a sign-off" not in log.read_text() else 0
         stdout = log.read_text() if log.is_file() else ""
+        recorded = re.search(r"^crossings: signoff sim exited with (\S+)$", stdout, re.M)
+        if "Not a sign-off" not in stdout:
+            code = "not finished"
+        else:
+            code = int(recorded.group(1)) if recorded else "not recorded"
     else:
         print(" ".join(command), flush=True)
         result = subprocess.run(command, capture_output=True, text=True)
         stdout, code = result.stdout, result.returncode
-        log.write_text(result.stdout + result.stderr)
+        log.write_text(result.stdout + result.stderr + f"\ncrossings: signoff sim exited with {code}\n")
     rows = [line for line in stdout.splitlines() if line.startswith("row ")]
     folders = sorted((out / "spec" / bench).glob("*")) if (out / "spec" / bench).is_dir() else []
     return command, code, rows, {folder.name: figures(folder) for folder in folders}
@@ -105,10 +115,19 @@ def main(argv=None):
     parser.add_argument("--output", default="doc/crossings.rst")
     parser.add_argument("--collect", action="store_true",
                         help="write the record from the runs already in build/crossings, running none")
+    parser.add_argument("--resume", action="store_true",
+                        help="run only the sections that an earlier run of the same commit left unfinished")
     args = parser.parse_args(argv)
 
     stamp = Path("build") / f"crossings.{args.netlist}.commit"
-    if not args.collect:
+    if args.resume:
+        # the sections still to run must simulate what the finished ones did
+        earlier = stamp.read_text().strip() if stamp.is_file() else "none"
+        same = subprocess.run(["git", "diff", "--quiet", earlier, "--", *SOURCES]).returncode == 0
+        if earlier.endswith("-dirty") or not same:
+            print(f"crossings: the sources differ from those of the earlier run ({earlier}); run without --resume")
+            return 1
+    elif not args.collect:
         stamp.parent.mkdir(parents=True, exist_ok=True)
         stamp.write_text(commit() + "\n")
     ran_on = stamp.read_text().strip() if stamp.is_file() else "unknown (no record of the commit)"
@@ -116,11 +135,13 @@ def main(argv=None):
     sections, failed = [], 0
     for index, (title, bench, corners, parameters, names) in enumerate(RUNS):
         command, code, rows, results = run(index, title, bench, corners, parameters, args.jobs, args.netlist,
-                                           args.collect)
+                                           "resume" if args.resume else args.collect)
         missed = [row for row in rows if ", met " not in row]
         failed += int(code != 0 or not results)
         if code == "not finished":
             state = "was stopped before it ended; the figures are those of its runs that finished"
+        elif code == "not recorded":
+            state = "finished, in a run of this command that did not record its exit code"
         else:
             state = f"exited with {code}"
         section = [title, "-" * len(title), "", f"``{' '.join(command)}`` {state}.", ""]
@@ -170,7 +191,7 @@ def main(argv=None):
     parts[title] = part
     body = [line for name in ("Schematic core", "Extracted core") if name in parts for line in parts[name]]
     output.write_text("\n".join(head + body).rstrip() + "\n")
-    print(f"wrote {args.output}; {failed} runs without figures")
+    print(f"wrote {args.output}; {failed} sections without figures or without a zero exit code")
     return 1 if failed else 0
 
 
