@@ -7,11 +7,11 @@ The channel on the extracted core
 =================================
 
 This run was made on 2026-12-23 by ``make extracted``, outside CI, on the sources of commit
-1bd0948: every bench of the channel at the four corners, with the drawn core's extraction
+c7d9fb9: every bench of the channel at the four corners, with the drawn core's extraction
 (capacitance only) in place of its schematic; the shaper and the discriminator are schematics
 with their estimated wire loads. signoff reported: Not a sign-off. Schematic of shaper, discriminator; runs in build/extracted/spec
 
-``signoff sim signoff/channel.toml pulse noise linearity rate function stability startup -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice --samples 0 -j 6 --out build/extracted`` exited with 0.
+``signoff sim signoff/channel.toml pulse noise linearity rate function stability startup -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice --samples 0 -j 3 --out build/extracted`` exited with 0.
 
 With no mismatch samples, the rows threshold_offset and undershoot_mismatch were not run
 on the extracted core; CI runs them on the core's schematic.
@@ -26,22 +26,22 @@ The row model_agreement has no bench yet and was not run.
      - worst value as signoff printed it
    * - enc
      - met
-     - 572.603 e- rms (at most 900) at ss_hot; 4 values from 467.03 to 572.6
+     - 572.588 e- rms (at most 900) at ss_hot; 4 values from 467.02 to 572.59
    * - inl
      - met
-     - 0.766226 % of full scale (at most 1) at ff_cold; 4 values from 0.55351 to 0.76623
+     - 0.766293 % of full scale (at most 1) at ff_cold; 4 values from 0.55448 to 0.76629
    * - peaking_time
      - met
-     - 83.3936 ns (at least 70, at most 140) at ff_cold; 4 values from 83.394 to 120.06
+     - 83.393 ns (at least 70, at most 140) at ff_cold; 4 values from 83.393 to 120.05
    * - undershoot
      - met
      - 0 % of peak (at most 2) at tt; 4 values from 0 to 0
    * - baseline_shift
      - met
-     - 0.0457247 % of peak (at most 3) at ss_hot; 4 values from 0.020558 to 0.045725
+     - 0.0454518 % of peak (at most 3) at ss_hot; 4 values from 0.020568 to 0.045452
    * - power
      - met
-     - 10.30292 mW (at most 13) at tt
+     - 10.35025 mW (at most 13) at tt
    * - function_typical
      - met
      - 0 wrong decisions (at most 0) at tt
@@ -50,22 +50,22 @@ The row model_agreement has no bench yet and was not run.
      - 0 wrong decisions (at most 0) at tt; 4 values from 0 to 0
    * - csa_stability
      - met
-     - 78.3118 deg (at least 45) at ss_cold; 4 values from 78.312 to 83.187
+     - 78.3135 deg (at least 45) at ss_cold; 4 values from 78.314 to 83.193
    * - shaper_stability
      - met
-     - 72.7222 deg (at least 45) at ff_cold; 4 values from 72.722 to 86.006
+     - 72.7226 deg (at least 45) at ff_cold; 4 values from 72.723 to 86.006
    * - startup
      - met
-     - 78.2435 us (at most 100) at ff_cold; 4 values from 74.804 to 78.243
+     - 80.0574 us (at most 100) at ff_cold; 4 values from 73.966 to 80.057
    * - enc_stretch
      - met
-     - 572.603 e- rms (at most 650) at ss_hot; 4 values from 467.03 to 572.6
+     - 572.588 e- rms (at most 650) at ss_hot; 4 values from 467.02 to 572.59
    * - inl_80fc
      - met
-     - 0.766996 % of full scale (at most 1) at ff_cold; 4 values from 0.65997 to 0.767
+     - 0.766855 % of full scale (at most 1) at ff_cold; 4 values from 0.66578 to 0.76685
    * - overload_recovery
      - met
-     - 2.446 % (at most 10) at ss_hot; 4 values from 0.71565 to 2.446
+     - 0.155832 % (at most 10) at ss_hot; 4 values from 0.084555 to 0.15583
    * - function_hysteresis_max
      - met
      - 0 wrong decisions (at most 0) at tt ihyst_a=5e-06 thr=0.035; 4 values from 0 to 0
@@ -76,7 +76,7 @@ The row model_agreement has no bench yet and was not run.
      - met
      - 1 dout pulses (at least 1, at most 1) at tt; 4 values from 1 to 1
    * - startup_ringing
-     - missed
-     - 3 swings (at most 1) at tt; 4 values from 1 to 3, 3 outside
+     - met
+     - 1 swings (at most 1) at tt; 4 values from 1 to 1
 
-Rows missed: startup_ringing.
+Every row that this run judged was met.

@@ -436,9 +436,13 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     9.3 mV/fC at the ss corners, puts 4 fC at 37 mV, on the threshold
     itself, where the schematic's 10.6 to 12 mV/fC left it 5 mV or more
     above. The least threshold of the pin table was set in mV on the
-    schematic's gain; in charge it is now 4.0 fC at 5 uA. The network's
-    lost gain (note 11) or the table's bound is to be revised; the case
-    stands in signoff/pending.
+    schematic's gain; in charge it is now 4.0 fC at 5 uA. The run of the
+    redrawn core (note 18) gave the same four misses, and with 1 nA of
+    leakage into in the own row function_hysteresis_max (5 uA, vth = vref
+    + 35 mV) also lost the 4 fC pulse at those four corners, where its CI
+    run without leakage meets it. The network's lost gain (note 11) or
+    the table's bound is to be revised; the cases stand in
+    signoff/pending.
 
 18. Notes 15 and 16 have one cause: the restore comparator, slowed by the
     drawn wiring on its mirror nodes (ca 100 fF, co 106 fF) and on
@@ -460,3 +464,39 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     gate load are now 8/1 um, about 16 uA each; the load draws current only
     while the restore is on. The channel's runs on the redrawn core are in
     the crossings and extracted-core records.
+
+19. After that fix, start-up at the crossing ss_bcs_hot (ss transistors,
+    bcs passives, 3.0 V, 85 C) on the extracted core still gives 2 aout
+    swings over 50 mV after the release against the own row's 1 (``make
+    crossings``). The 1 pC run of note 18 at that crossing, with the
+    charge amplifier's nets saved, shows the rest of the sag: csa_out falls
+    from 1.0 V at the release to 0.33 V over 1.7 us with the restore
+    already off. During the overload the fold node rose from 0.79 to 1.51 V
+    and fell back; through the sink's gate-drain capacitance this kicked
+    its filtered gate vbn up by 25 mV and, after 1 us of relaxing through
+    the filter, down again, to 5.8 mV under its rest; the cascode gate vcn
+    sat 64 mV low. With the sink weaker, in settles 1.5 mV higher, and as
+    vbn recovers (its filter's few us) in comes back down; that 1.5 mV on
+    the 20 pF detector and the input device's gate, about 37 fC, passes
+    through Cf and pulls csa_out some 0.3 V down, from where only the
+    balancing sinks' few nA lift it. The start-up run at that crossing was
+    not probed; the same kick is the likely cause there. Not mended yet (a
+    fold clamp nearer the fold's rest level would bound the kick); the row
+    stands in signoff/pending.
+
+20. The restore trip on the extracted core (trip bench of ``make
+    crossings``) lies 1.11 to 1.95 V above the csa_out baseline at every
+    corner and crossing, as V2 asks, but only 0.162 V under the ceiling at
+    ss_cold, against the at least 0.25 V that V2 asks there (0.156 to
+    0.200 V over all seven); the core's schematic gave 0.283 V at ss_cold
+    (0.243 to 0.309 V). A trip bench at ss_cold on the
+    extracted netlists with the trip reference vts saved, before and after
+    the comparator of note 18 (both gave the same figures), shows the
+    restore first turning on at csa_out = 1.70 V, 0.26 V under the ceiling,
+    with vts at 1.675 V; while the slow ramp then holds the restore
+    switching on and off, vts climbs to 1.70 to 1.72 V and csa_out's
+    highest point with it, to 1.80 V. The drawn core couples co, which
+    swings 2.8 V at each switching, to vts through 24 fF of wiring, and vts
+    is a high-impedance node of the replica; that coupling is the suspect,
+    not confirmed. A shielded or shorter vts route, or a lower impedance at
+    vts, is the repair to try; the case stands in signoff/pending.

@@ -75,7 +75,7 @@ The 5 fC charge 10 us after 1 pC peaks within 0.7 to 2.4 % of the earlier 5 fC p
 
 The charge gain at aout on the extracted core is 9.28 to 10.37 mV/fC (9.84 at tt), about 12 % under the schematic's, because the Cz plates and their wiring add about 0.24 pF at pz.
 
-`make extracted` ran every bench of the channel's configuration once at the four corners with the extracted core in place of its schematic, outside CI, on the sources of commit 1bd0948 (`doc/extracted.rst`, `signoff sim` with `--samples 0`). Every row it judged was met except startup_ringing:
+`make extracted` ran every bench of the channel's configuration once at the four corners with the extracted core in place of its schematic, outside CI, on the sources of commit c7d9fb9 (`doc/extracted.rst`, `signoff sim` with `--samples 0`). Every row it judged was met:
 
 | Row (signoff/channel.toml, `make extracted`) | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
@@ -83,20 +83,20 @@ The charge gain at aout on the extracted core is 9.28 to 10.37 mV/fC (9.84 at tt
 | inl, 1 to 60 fC | at most 1 % | 0.766 % | ff_cold | 0.554 to 0.766 | extracted core |
 | peaking_time | 70 to 140 ns | 120.1 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.1 | extracted core |
 | undershoot | at most 2 % | 0 % | every corner | | extracted core |
-| baseline_shift | at most 3 % | 0.046 % | ss_hot | 0.021 to 0.046 | extracted core |
-| power | at most 13 mW | 10.30 mW | tt | | extracted core |
+| baseline_shift | at most 3 % | 0.045 % | ss_hot | 0.021 to 0.045 | extracted core |
+| power | at most 13 mW | 10.35 mW | tt | | extracted core |
 | function_typical, function | 0 errors | 0 | every corner | | extracted core |
 | csa_stability | at least 45 deg | 78.3 deg | ss_cold | 78.3 to 83.2 | extracted core |
 | shaper_stability | at least 45 deg | 72.7 deg | ff_cold | 72.7 to 86.0 | extracted core |
-| startup | at most 100 us | 78.2 us | ff_cold | 74.8 to 78.2 | extracted core |
-| overload_recovery (own) | at most 10 % | 2.45 % | ss_hot | 0.72 to 2.45 | extracted core |
+| startup | at most 100 us | 80.1 us | ff_cold | 74.0 to 80.1 | extracted core |
+| overload_recovery (own) | at most 10 % | 0.16 % | ss_hot | 0.08 to 0.16 | extracted core |
 | function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | | extracted core |
 | function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | | extracted core |
-| startup_ringing (own) | at most 1 swing | 3, missed | tt, ss_cold, ff_cold | 1 to 3 | extracted core |
+| startup_ringing (own) | at most 1 swing | 1 | every corner | | extracted core |
 | enc_stretch (stretch) | at most 650 e- | 572.6 e-, met | ss_hot | 467.0 to 572.6 | extracted core |
-| inl_80fc (stretch) | at most 1 % | 0.767 %, met | ff_cold | 0.660 to 0.767 | extracted core |
+| inl_80fc (stretch) | at most 1 % | 0.767 %, met | ff_cold | 0.666 to 0.767 | extracted core |
 
-The start-up miss is one kick, not a ringing: csa_out sags through the recovery trip some 3 us after the restore's release and the recovery sink, slowed by its gate's drawn wiring, then throws it back (failure note 15 of the core layout; `signoff/pending`). The mismatch rows threshold_offset and undershoot_mismatch were not run on the extracted core. That run used the earlier sizing of the function bench's near charge (from the 20 fC pulse's gain); the near-threshold rows of signoff/core.toml in CI use the present one.
+Before the restore comparator ran at 16 uA (commit 1bd0948, the same run) start-up gave 3 swings at tt, ss_cold and ff_cold on the extracted core: the restore stayed on past its trip, csa_out fell through its baseline and the recovery sink kicked it back (failure notes 15 and 18 of the core layout). The mismatch rows threshold_offset and undershoot_mismatch were not run on the extracted core.
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
@@ -118,7 +118,7 @@ The ENC at tt splits as follows, from each device's own output spectrum in the n
 | discriminator | 3 | |
 | total | 579 | 475 |
 
-The other runs outside CI are recorded in `doc/crossings.rst` and `doc/mismatch.rst`. `make crossings NETLIST=schematic` ran the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way at all seven corners, the hysteresis and restore-trip benches, and the pulse with the largest aout load (2 pF), all on the core's schematic: every run met its rows. No crossing has been run on the extracted core (`signoff/pending`). `make mismatch` ran the offset bench over 200 fixed-seed samples at tt on the core's schematic (sources of commit 21e5831): threshold offset sigma 0.202 fC, least -0.502 fC and largest 0.541 fC, against the limit of 0.35 fC and the target of 0.28 fC.
+The other runs outside CI are recorded in `doc/crossings.rst` and `doc/mismatch.rst`. `make crossings NETLIST=schematic` ran the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way at all seven corners, the hysteresis and restore-trip benches, and the pulse with the largest aout load (2 pF), all on the core's schematic (sources of commit 7094ed2): every run met its rows. `make crossings` ran the same on the extracted core (sources of commit c7d9fb9). There, peaking time at the crossings is 93.1 to 110.6 ns, 124.8 ns at ss_hot with 2 pF on aout, both loops keep at least 63.9 deg, the 1 pC overload gives one pulse and the 5 fC after it peaks within 0.6 % everywhere, and with 1 nA of leakage out of in every function row is met. It missed: start-up at ss_bcs_hot with 2 swings against 1; the 4 fC pulse at ihyst 5 uA at ss_hot, ss_cold, ff_hot and ff_wcs_cold, at vth = vref + 37 mV and, with 1 nA of leakage into in, at vref + 35 mV, because the drawn core's gain is 12 % lower; and the restore trip's distance to the csa_out ceiling at ss_cold, 0.162 V against at least 0.25 V (failure notes 17, 19 and 20 of the core layout; `signoff/pending`). `make mismatch` ran the offset bench over 200 fixed-seed samples at tt on the core's schematic (sources of commit 21e5831): threshold offset sigma 0.202 fC, least -0.502 fC and largest 0.541 fC, against the limit of 0.35 fC and the target of 0.28 fC.
 
 ## 3 Pins
 
@@ -152,7 +152,7 @@ make check
 
 The first line installs the Python packages in `build/venv`, netlists the xschem cells, draws the core and runs the channel's main bench (`signoff sim signoff/channel.toml pulse --corner tt`). The second is the test command that CI runs: it netlists the cells, draws the core, runs the pytest cases of the measurement code, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the packages it needs and calls `make check`.
 
-Other targets: `make layout` draws the core into `build/layout/core.gds`, `make picture` redraws `doc/plots/core_layout.png`, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`, and `make extracted` runs the channel's benches on the extracted core into `doc/extracted.rst`. The last three run outside CI; each record names the commit it ran on.
+Other targets: `make layout` draws the core into `build/layout/core.gds`, `make picture` redraws `doc/plots/core_layout.png`, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst` (`python3 tools/crossings.py --netlist layout --resume` finishes a stopped run whose sources have not changed), `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`, and `make extracted` runs the channel's benches on the extracted core into `doc/extracted.rst`. The last three run outside CI; each record names the commit it ran on.
 
 ## 5 Tools
 
