@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 20 810 0 0 {name=l93 lab=tail}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l94 lab=pb}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l96 lab=vdd}
-T {comparator tail about 16 uA (8/1 um against the bias diode's 8/4 um): ca and co carry about 100 fF each of drawn wiring, and at 4 uA the restore stayed on 0.12 us past the trip, long enough at 10 V/us on csa_out to throw it under its baseline} -20 825 0 0 0.15 0.15 {}
+T {comparator tail 8/1 um against the bias diode's 8/4 um, 19.4 uA at tt on the drawn core: ca and co carry about 100 fF each of drawn wiring, and at 2/1 um the restore stayed on 0.12 us past the trip, long enough at 10 V/us on csa_out to throw it under its baseline} -20 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 780 0 0 {name=Mca l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 810 0 0 {name=l97 lab=ca}
 C {devices/lab_pin.sym} 300 780 0 0 {name=l98 lab=sense}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 1940 810 0 0 {name=l117 lab=restore_gate}
 C {devices/lab_pin.sym} 1900 780 0 0 {name=l118 lab=pb}
 C {devices/lab_pin.sym} 1940 750 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 1940 780 0 0 {name=l120 lab=vdd}
-T {gain stage load about 16 uA, drawn only while the restore is on: holds restore_gate at vdd when off, and lifts it with its 55 fF of drawn wiring past the switches' threshold within about 15 ns} 1900 825 0 0 0.15 0.15 {}
+T {gain stage load sized as the tail, its current drawn only while the restore is on: holds restore_gate at vdd when off, and lifts it with its 55 fF of drawn wiring past the switches' threshold within about 15 ns} 1900 825 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 780 0 0 {name=Mrs l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 810 0 0 {name=l121 lab=rs}
 C {devices/lab_pin.sym} 2220 780 0 0 {name=l122 lab=restore_gate}

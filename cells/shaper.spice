@@ -16,7 +16,7 @@ xfilter    out   aout  vss   lowpass
 * ----------------------------------------------------------------------------
 * Loaded together with the pz network in the core, the network's poles are a
 * real pole and a complex pair. Every feedback element sits on the op-amp
-* output, ahead of the low-pass: a lead capacitor fed through the low-pass
+* output, ahead of the low-pass: a feedback-zero capacitor fed through the low-pass
 * would cost the loop about 35 degrees. The stability bench breaks the loop
 * between xopamp and both this subcircuit and the low-pass.
 
@@ -35,7 +35,8 @@ XCs2  inp   vref       cap_cmim  w=20.51u  l=20.51u        m=1  $ 0.634 pF
 XRf1  out   inn   vss  rppd      w=0.5u    l=39.1u    b=0  m=1  $ 20.0 kohm
 XRf2  inn   vref  vss  rppd      w=0.5u    l=19.42u   b=0  m=1  $ 10 kohm
 
-* phase lead past the pole of Rf1 || Rf2 with the op-amp input
+* feedback zero at the pole of Rf1 || Rf2 with the op-amp input, for phase
+* margin
 XCf   out   inn        cap_cmim  w=8.89u   l=8.89u         m=1  $ 0.12 pF
 
 .ends sallen_key

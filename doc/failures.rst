@@ -198,7 +198,7 @@ Shaper op-amp and Sallen-Key network
    length mismatch is a fixed 3 nm per device, 0.6 % of 0.5 um. The pair
    moved to L = 1 um.
 
-7. A mirror at L = 3 um, or a 0.08 pF phase-lead capacitor across Rf1, put
+7. A mirror at L = 3 um, or a 0.08 pF feedback-zero capacitor across Rf1, put
    the mirror pole below three times the loop crossover or the unity-gain
    frequency below 150 MHz at ss_hot. Both were rejected.
 
@@ -209,10 +209,10 @@ Shaper op-amp and Sallen-Key network
    against the pair's), with the second stage at the mirror's current
    density: 0.68 mV over 60 samples of the op-amp offset block bench.
 
-9. With the larger pair, a lead capacitor of 0.24 to 0.48 pF across Rf1 (to
+9. With the larger pair, a feedback-zero capacitor of 0.24 to 0.48 pF across Rf1 (to
    restore the loop crossover that the pair's gate capacitance lowers) gave
    0.9 to 2.3 % undershoot and 133 to 141 ns in the shaper pulse block bench,
-   because it cuts the stage gain inside the signal band. The lead capacitor
+   because it cuts the stage gain inside the signal band. The capacitor
    stayed at 0.12 pF and the loop crosses over near 10 MHz with about 75 deg.
 
 10. The first channel noise run with the aout low-pass gave 737 e- at tt
@@ -274,7 +274,7 @@ Discriminator
 8. At ff transistors with wcs passives, 3.6 V and -20 C, ihyst 5 uA gave four
    edges at the release: dout fell, rose for 25 ns and fell again. Turning off
    the 2 um source switch MN7 pulled its source down through its gate
-   capacitance, so MN6 briefly sank more current from n1 and the first stage
+   capacitance, so MN6 for a moment sank more current from n1 and the first stage
    swung back over the trip. MN7 (and MN9, which matches its drop) went to
    1 um; the hysteresis moved by under 0.1 mV and every corner and crossing
    gives two edges (hysteresis bench of the crossings).
@@ -416,7 +416,7 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     Rtl) gave no kick, with csa_out's sag stopping 23 mV above the trip, too
     thin a margin to carry to the other corners. The sag itself, csa_out
     falling below its baseline for some 10 us after the release, is the
-    cause to remove; the row stands in signoff/pending.
+    cause to remove; note 18 removes it.
 
 16. At the crossings on the extracted core (``make crossings``, the record
     doc/crossings.rst) the overload still fails at 85 C: at ff_hot (ff
@@ -426,8 +426,8 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     threshold and ihyst of the function rows. The core's schematic meets
     both at every crossing, and the extracted core meets them at the four
     CI corners. The release after 1 pC through the restore and recovery
-    paths, as in note 12, is the first suspect; it has not been analysed
-    yet, and the rows stand in signoff/pending.
+    paths, as in note 12, was the first suspect; note 18 gives the cause
+    and the fix.
 
 17. In the same record, the function bench at ihyst 5 uA and the pin
     table's least threshold there (vth = vref + 37 mV) gave no pulse for the
@@ -461,8 +461,9 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     csa_out stopped at most 0.13 V under its baseline (ss_hot), except at
     ss_bcs_hot (0.23 V, back within 10 us, no second pulse). The startup bench on
     the same netlist at tt gave one swing (three before). The tail and the
-    gate load are now 8/1 um, about 16 uA each; the load draws current only
-    while the restore is on. The channel's runs on the redrawn core are in
+    gate load are now 8/1 um: the tail carries 19.4 uA at tt (operating
+    point of the extracted core), and the load, of the same size, draws
+    current only while the restore is on. The channel's runs on the redrawn core are in
     the crossings and extracted-core records.
 
 19. After that fix, start-up at the crossing ss_bcs_hot (ss transistors,

@@ -116,7 +116,7 @@ def main(argv=None):
     parser.add_argument("--collect", action="store_true",
                         help="write the record from the runs already in build/crossings, running none")
     parser.add_argument("--resume", action="store_true",
-                        help="run only the sections that an earlier run of the same commit left unfinished")
+                        help="run only the sections that an earlier run on the same sources left unfinished")
     args = parser.parse_args(argv)
 
     stamp = Path("build") / f"crossings.{args.netlist}.commit"

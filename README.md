@@ -96,7 +96,7 @@ The charge gain at aout on the extracted core is 9.28 to 10.37 mV/fC (9.84 at tt
 | enc_stretch (stretch) | at most 650 e- | 572.6 e-, met | ss_hot | 467.0 to 572.6 | extracted core |
 | inl_80fc (stretch) | at most 1 % | 0.767 %, met | ff_cold | 0.666 to 0.767 | extracted core |
 
-Before the restore comparator ran at 16 uA (commit 1bd0948, the same run) start-up gave 3 swings at tt, ss_cold and ff_cold on the extracted core: the restore stayed on past its trip, csa_out fell through its baseline and the recovery sink kicked it back (failure notes 15 and 18 of the core layout). The mismatch rows threshold_offset and undershoot_mismatch were not run on the extracted core.
+In the earlier `make extracted` run (commit 1bd0948), with the restore comparator's tail and gate load at 2/1 um, start-up gave 3 swings at tt, ss_cold and ff_cold on the extracted core: the restore stayed on past its trip, csa_out fell through its baseline and the recovery sink kicked it back (failure notes 15 and 18 of the core layout). The mismatch rows threshold_offset and undershoot_mismatch were not run on the extracted core.
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
