@@ -217,12 +217,12 @@ C {devices/lab_pin.sym} 1580 1040 0 0 {name=l144 lab=ib}
 C {devices/lab_pin.sym} 1620 1070 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 1620 1040 0 0 {name=l146 lab=vss}
 T {1 uA out of the replica} 1580 1085 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1040 0 0 {name=Mtail2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1040 0 0 {name=Mtail2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1070 0 0 {name=l147 lab=tail2}
 C {devices/lab_pin.sym} 1900 1040 0 0 {name=l148 lab=pb}
 C {devices/lab_pin.sym} 1940 1010 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 1940 1040 0 0 {name=l150 lab=vdd}
-T {comparator tail 1 uA: one bias unit} 1900 1085 0 0 0.15 0.15 {}
+T {comparator tail 8/1 um as the restore comparator's: at 1 uA the drawn wiring on dm and do held the recovery sink on past its trip, and csa_out was thrown from under the low trip to 1.2 V after start-up} 1900 1085 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1040 0 0 {name=Mda l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 1070 0 0 {name=l151 lab=dm}
 C {devices/lab_pin.sym} 2220 1040 0 0 {name=l152 lab=sense}

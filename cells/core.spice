@@ -29,8 +29,10 @@ XCz7  csa_out  pz    cap_cmim  w=8.12u   l=8.12u   m=1
 XCz8  csa_out  pz    cap_cmim  w=8.12u   l=8.12u   m=1
 XCz9  csa_out  pz    cap_cmim  w=8.12u   l=8.12u   m=1
 
-* Cp 0.70 pF: with Rp, the shaper's first pole (43 ns)
-XCp   pz       vss   cap_cmim  w=21.55u  l=21.55u  m=1
+* Cp 0.47 pF: with the 0.24 pF that Cz's bottom plates and the drawn wiring
+* put on pz, 0.71 pF as before the layout, which with Rp sets the shaper's
+* first pole (43 ns) and Cz/(Cz + Cp) the gain
+XCp   pz       vss   cap_cmim  w=17.65u  l=17.65u  m=1
 
 * Rp 62 kohm to vref: carries out2, which cancels the 2 us pole
 XRp   pz       vref  vss  rppd  w=0.5u  l=121.8u  m=1  b=0

@@ -60,6 +60,10 @@ set segments {
     xnetwork.XRp      {n 4 dummies 1}
 }
 
+# In conv_p3, Mrl, whose drain is in, sits at the right end, next to the
+# spines: in's track there runs nowhere beside restore_gate's, which swings
+# 3 V when the restore switches and through 7 fF of wiring pulled charge out
+# of in.
 set rows {
     {name input_a  down 1 abut 1 items {
         dummy:sg13_hv_pmos:10:0.45:4 xcsa.XM1a xcsa.XM1b xcsa.XM1c xcsa.XM1d
@@ -94,11 +98,11 @@ set rows {
     {name conv_p2  items {xconveyor.XMpd xconveyor.XMlsb xconveyor.XMls
         xconveyor.XMfb xconveyor.XMq1 xconveyor.XMpq3 xconveyor.XMtail
         xconveyor.XMca xconveyor.XMcb}}
-    {name conv_p3  items {xconveyor.XMgp xconveyor.XMrs xconveyor.XMrl
+    {name conv_p3  items {xconveyor.XMgp xconveyor.XMrs
         xconveyor.XMtl xconveyor.XMtlp xconveyor.XMtail2 xconveyor.XMda
         xconveyor.XMdb xconveyor.XMrs2 xconveyor.XMnq1 xconveyor.XMnq2
         xconveyor.XMnq3 xconveyor.XMtr xconveyor.XMtps xconveyor.XMna
-        xconveyor.XMnb xconveyor.XMgn xconveyor.XMtlr}}
+        xconveyor.XMnb xconveyor.XMgn xconveyor.XMtlr xconveyor.XMrl}}
     {name caps_a   items {cap:xcsa.XCvcn cap:xcsa.XCvcn2}}
     {name caps_c   items {cap:xcsa.XCvcn3 cap:xcsa.XCf1}}
     {name caps_d   items {cap:xcsa.XCf1b cap:xcsa.XCf1c}}
@@ -635,8 +639,11 @@ set strap_space [iu 0.25]
 # Centres of a stack of parallel routes from offset off; the nets whose
 # wiring capacitance the channel's gain and noise feel keep wider gaps.
 # The charge amplifier's high-impedance node hz is one of them: wiring there
-# adds to its compensation capacitor and slows the amplifier.
-set quiet {in fb csa_out pz xcsa_hz}
+# adds to its compensation capacitor and slows the amplifier. The restore
+# trip level vts is another: a high-impedance node of the replica, which the
+# comparator's output co, swinging 2.8 V, moved through 24 fF of wiring when
+# both ran on neighbouring spines.
+set quiet {in fb csa_out pz xcsa_hz xconveyor_vts}
 set quiet_space [iu 1.0]
 
 proc stack {nets off} {
