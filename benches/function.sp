@@ -1,7 +1,7 @@
 * function.sp    discriminator decisions on a sequence of charges
 
 * ----------------------------------------------------------------------------
-* Channel on its board, threshold 3 fC (30 mV), ihyst 1 uA
+* Channel on its board, threshold 30 mV (2.8 fC at the drawn core's typical gain), ihyst 1 uA
 * ----------------------------------------------------------------------------
 .include board.spice
 .param vdd = 3.3

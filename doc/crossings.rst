@@ -428,12 +428,12 @@ Every row that this run judged was met.
 Extracted core
 **************
 
-These runs were made on 2026-12-23 by ``make crossings``, with the extracted core, on the sources of commit c7d9fb9.
+These runs were made on 2026-12-23 by ``make crossings``, with the extracted core, on the sources of commit 5b63549.
 
 Pulse
 -----
 
-``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/00_pulse -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/00_pulse -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -444,27 +444,27 @@ Pulse
      - gain_mv_per_fc
      - power_mw
    * - ff_hot
-     - 104.809
+     - 104.039
      - 0
-     - 9.67181
-     - 9.4108906464e+00
+     - 10.4211
+     - 9.4661236458e+00
    * - ss_bcs_hot
-     - 93.143
+     - 92.337
      - 0
-     - 10.45
-     - 9.3603741027e+00
+     - 11.2165
+     - 9.4136780969e+00
    * - ff_wcs_cold
-     - 110.585
+     - 109.978
      - 0
-     - 9.11732
-     - 1.1360771151e+01
+     - 9.88734
+     - 1.1429603151e+01
 
 Every row that this run judged was met.
 
 Stability
 ---------
 
-``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/01_stability -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/01_stability -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -475,27 +475,27 @@ Stability
      - shaper_pm_deg
      - shaper_crossover_mhz
    * - ff_hot
-     - 83.5443
-     - 13.4868
-     - 71.409
-     - 9.03585
+     - 83.1014
+     - 13.7051
+     - 72.2808
+     - 9.07699
    * - ss_bcs_hot
-     - 85.3955
-     - 11.7769
-     - 63.8764
-     - 9.30525
+     - 84.9684
+     - 11.9927
+     - 64.8705
+     - 9.3118
    * - ff_wcs_cold
-     - 79.0196
-     - 18.6059
-     - 86.816
-     - 12.4566
+     - 78.5625
+     - 18.8708
+     - 87.025
+     - 12.5447
 
 Every row that this run judged was met.
 
 Start-up
 --------
 
-``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/02_startup -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 1.
+``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/02_startup -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 1.
 
 .. list-table::
    :header-rows: 1
@@ -505,26 +505,26 @@ Start-up
      - probe_mv
      - ringing_swings
    * - ff_hot
-     - 73.1368
-     - 47.5742
+     - 73.6051
+     - 51.3299
      - 1
    * - ss_bcs_hot
-     - 68.1003
-     - 51.3937
-     - 2
+     - 77.3763
+     - 55.222
+     - 1
    * - ff_wcs_cold
-     - 89.2832
-     - 45.1884
+     - 250
+     - 49.1169
      - 1
 
 Rows missed or not measured in this run:
 
-- ``row startup_ringing, missed on the schematic: 2 swings (at most 1) at ss_bcs_hot; 3 values from 1 to 2, 1 outside``
+- ``row startup, missed on the schematic: 250 us (at most 100) at ff_wcs_cold; 3 values from 73.605 to 250, 1 outside``
 
 Function, ihyst 1 uA, vth = vref + 30 mV
 ----------------------------------------
 
-``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/03_function -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/03_function -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -536,26 +536,26 @@ Function, ihyst 1 uA, vth = vref + 30 mV
      - near_margin_mv
    * - ff_hot
      - 0
-     - 0.280832
+     - 0.406551
      - 1
-     - 3.19097
+     - 3.0985
    * - ss_bcs_hot
      - 0
-     - 0.157639
+     - 0.111628
      - 1
-     - 2.98309
+     - 2.96706
    * - ff_wcs_cold
      - 0
-     - 0.0116395
+     - 0.0364103
      - 1
-     - 3.61928
+     - 3.60043
 
 Every row that this run judged was met.
 
 Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV
 --------------------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 1.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -567,51 +567,46 @@ Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref +
      - near_margin_mv
    * - tt
      - 0
-     - 0.0794598
+     - 0.0880931
      - 1
-     - 3.01059
+     - 3.03264
    * - ss_hot
+     - 0
+     - 0.128461
      - 1
-     - 0.148005
-     - 1
-     - 2.96194
+     - 2.98154
    * - ss_cold
+     - 0
+     - 0.0709179
      - 1
-     - 0.0829748
-     - 1
-     - 3.09533
+     - 3.13209
    * - ff_cold
      - 0
-     - 0.09117
+     - 0.122438
      - 1
-     - 3.10531
+     - 3.06632
    * - ff_hot
+     - 0
+     - 0.370525
      - 1
-     - 0.264889
-     - 1
-     - 2.92385
+     - 2.96711
    * - ss_bcs_hot
      - 0
-     - 0.140004
+     - 0.0912794
      - 1
-     - 2.9265
+     - 2.94525
    * - ff_wcs_cold
+     - 0
+     - 0.0361113
      - 1
-     - 0.00520105
-     - 1
-     - 3.59254
+     - 3.56978
 
-Rows missed or not measured in this run:
-
-- ``row function_typical, missed on the schematic: 1 wrong decisions (at most 0) at ss_hot ihyst_a=5e-06 thr=0.037; 7 values from 0 to 1, 4 outside``
-- ``row function, missed on the schematic: 1 wrong decisions (at most 0) at ss_hot ihyst_a=5e-06 thr=0.037; 7 values from 0 to 1, 4 outside``
-- ``row function_hysteresis_max, missed on the schematic: 1 wrong decisions (at most 0) at ss_hot ihyst_a=5e-06 thr=0.037; 7 values from 0 to 1, 4 outside``
-- ``row function_threshold_min, missed on the schematic: 1 wrong decisions (at most 0) at ss_hot ihyst_a=5e-06 thr=0.037; 7 values from 0 to 1, 4 outside``
+Every row that this run judged was met.
 
 Function with 1 nA of leakage out of in
 ---------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/05_function --at ileak=1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/05_function --at ileak=1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -623,46 +618,46 @@ Function with 1 nA of leakage out of in
      - near_margin_mv
    * - tt
      - 0
-     - 0.0769555
+     - 0.0852982
      - 1
-     - 3.51281
+     - 3.50453
    * - ss_hot
      - 0
-     - 0.139078
+     - 0.130373
      - 1
-     - 3.34175
+     - 3.34064
    * - ss_cold
      - 0
-     - 0.0801442
+     - 0.0734313
      - 1
-     - 3.38958
+     - 3.39939
    * - ff_cold
      - 0
-     - 0.0861369
+     - 0.109861
      - 1
-     - 3.69512
+     - 3.71266
    * - ff_hot
      - 0
-     - 0.24464
+     - 0.306066
      - 1
-     - 3.41076
+     - 3.41582
    * - ss_bcs_hot
      - 0
-     - 0.0429231
+     - 0.0358851
      - 1
-     - 3.24259
+     - 3.24111
    * - ff_wcs_cold
      - 0
-     - 0.00322704
+     - 0.0196746
      - 1
-     - 3.3482
+     - 3.35183
 
 Every row that this run judged was met.
 
 Function with 1 nA of leakage into in
 -------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/06_function --at ileak=-1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 1.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/06_function --at ileak=-1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -674,48 +669,46 @@ Function with 1 nA of leakage into in
      - near_margin_mv
    * - tt
      - 0
-     - 0.0980194
+     - 0.128801
      - 1
-     - 3.47503
+     - 3.46317
    * - ss_hot
      - 0
-     - 0.183338
+     - 0.188518
      - 1
-     - 3.34236
+     - 3.31773
    * - ss_cold
      - 0
-     - 0.101155
+     - 0.0971175
      - 1
-     - 3.41968
+     - 3.42675
    * - ff_cold
      - 0
-     - 0.10416
+     - 0.163953
      - 1
-     - 3.67232
+     - 3.631
    * - ff_hot
      - 0
-     - 0.34993
+     - 0.542382
      - 1
-     - 3.36782
+     - 3.33188
    * - ss_bcs_hot
      - 0
-     - 0.54348
+     - 0.480956
      - 1
-     - 3.02676
+     - 2.98053
    * - ff_wcs_cold
      - 0
-     - 0.0300776
+     - 0.0577605
      - 1
-     - 3.45366
+     - 3.44911
 
-Rows missed or not measured in this run:
-
-- ``row function_hysteresis_max, missed on the schematic: 1 wrong decisions (at most 0) at ss_hot ihyst_a=5e-06 ileak=-1e-09 thr=0.035; 7 values from 0 to 1, 4 outside``
+Every row that this run judged was met.
 
 Discriminator trip on a slow ramp (2 edges is a clean trip and release)
 -----------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/07_hysteresis -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/07_hysteresis -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -782,7 +775,7 @@ This run judged no row.
 Restore trip against the csa_out baseline and ceiling
 -----------------------------------------------------
 
-``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/08_trip -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/08_trip -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -793,47 +786,47 @@ Restore trip against the csa_out baseline and ceiling
      - ceiling_v
      - trip_below_ceiling_v
    * - tt
-     - 0.592708
-     - 1.54944
-     - 2.31124
-     - 0.169088
+     - 0.592726
+     - 1.46074
+     - 2.31128
+     - 0.257813
    * - ss_hot
-     - 0.696037
-     - 1.11247
-     - 2.00845
-     - 0.199934
+     - 0.696057
+     - 1.02709
+     - 2.00844
+     - 0.285294
    * - ss_cold
-     - 0.623225
-     - 1.17638
+     - 0.623242
+     - 1.07616
      - 1.96134
-     - 0.161731
+     - 0.261938
    * - ff_cold
-     - 0.520314
-     - 1.95109
-     - 2.62724
-     - 0.155836
+     - 0.520333
+     - 1.86268
+     - 2.62727
+     - 0.24425
    * - ff_hot
-     - 0.621128
-     - 1.32606
-     - 2.13747
-     - 0.190284
+     - 0.621145
+     - 1.24866
+     - 2.13748
+     - 0.267677
    * - ss_bcs_hot
-     - 0.560938
-     - 1.2765
-     - 2.00816
-     - 0.170718
+     - 0.560956
+     - 1.21343
+     - 2.0082
+     - 0.233817
    * - ff_wcs_cold
-     - 0.652225
-     - 1.80633
-     - 2.62729
-     - 0.16873
+     - 0.652243
+     - 1.69073
+     - 2.62727
+     - 0.284294
 
 This run judged no row.
 
 Pulse at ss_hot with the largest aout load of the pin table
 -----------------------------------------------------------
 
-``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 5 --out build/crossings/09_pulse --at caout=2p -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 7 --out build/crossings/09_pulse --at caout=2p -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -843,8 +836,8 @@ Pulse at ss_hot with the largest aout load of the pin table
      - undershoot_pct
      - gain_mv_per_fc
    * - ss_hot
-     - 124.751
+     - 123.97
      - 0
-     - 9.14392
+     - 9.88485
 
 Every row that this run judged was met.

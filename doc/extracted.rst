@@ -7,7 +7,7 @@ The channel on the extracted core
 =================================
 
 This run was made on 2026-12-23 by ``make extracted``, outside CI, on the sources of commit
-c7d9fb9: every bench of the channel at the four corners, with the drawn core's extraction
+5b63549: every bench of the channel at the four corners, with the drawn core's extraction
 (capacitance only) in place of its schematic; the shaper and the discriminator are schematics
 with their estimated wire loads. signoff reported: Not a sign-off. Schematic of shaper, discriminator; runs in build/extracted/spec
 
@@ -26,22 +26,22 @@ The row model_agreement has no bench yet and was not run.
      - worst value as signoff printed it
    * - enc
      - met
-     - 572.588 e- rms (at most 900) at ss_hot; 4 values from 467.02 to 572.59
+     - 560.857 e- rms (at most 900) at ss_hot; 4 values from 456.33 to 560.86
    * - inl
      - met
-     - 0.766293 % of full scale (at most 1) at ff_cold; 4 values from 0.55448 to 0.76629
+     - 0.730989 % of full scale (at most 1) at ff_cold; 4 values from 0.5017 to 0.73099
    * - peaking_time
      - met
-     - 83.393 ns (at least 70, at most 140) at ff_cold; 4 values from 83.393 to 120.05
+     - 82.7427 ns (at least 70, at most 140) at ff_cold; 4 values from 82.743 to 119.28
    * - undershoot
      - met
      - 0 % of peak (at most 2) at tt; 4 values from 0 to 0
    * - baseline_shift
      - met
-     - 0.0454518 % of peak (at most 3) at ss_hot; 4 values from 0.020568 to 0.045452
+     - 0.0387976 % of peak (at most 3) at ss_hot; 4 values from 0.018446 to 0.038798
    * - power
      - met
-     - 10.35025 mW (at most 13) at tt
+     - 10.41093 mW (at most 13) at tt
    * - function_typical
      - met
      - 0 wrong decisions (at most 0) at tt
@@ -50,22 +50,22 @@ The row model_agreement has no bench yet and was not run.
      - 0 wrong decisions (at most 0) at tt; 4 values from 0 to 0
    * - csa_stability
      - met
-     - 78.3135 deg (at least 45) at ss_cold; 4 values from 78.314 to 83.193
+     - 77.8465 deg (at least 45) at ss_cold; 4 values from 77.847 to 82.669
    * - shaper_stability
      - met
-     - 72.7226 deg (at least 45) at ff_cold; 4 values from 72.723 to 86.006
+     - 73.3908 deg (at least 45) at ff_cold; 4 values from 73.391 to 86.284
    * - startup
      - met
-     - 80.0574 us (at most 100) at ff_cold; 4 values from 73.966 to 80.057
+     - 79.0704 us (at most 100) at ss_cold; 4 values from 74.385 to 79.07
    * - enc_stretch
      - met
-     - 572.588 e- rms (at most 650) at ss_hot; 4 values from 467.02 to 572.59
+     - 560.857 e- rms (at most 650) at ss_hot; 4 values from 456.33 to 560.86
    * - inl_80fc
      - met
-     - 0.766855 % of full scale (at most 1) at ff_cold; 4 values from 0.66578 to 0.76685
+     - 0.741362 % of full scale (at most 1) at ff_cold; 4 values from 0.61907 to 0.74136
    * - overload_recovery
      - met
-     - 0.155832 % (at most 10) at ss_hot; 4 values from 0.084555 to 0.15583
+     - 0.138398 % (at most 10) at ss_hot; 4 values from 0.086303 to 0.1384
    * - function_hysteresis_max
      - met
      - 0 wrong decisions (at most 0) at tt ihyst_a=5e-06 thr=0.035; 4 values from 0 to 0

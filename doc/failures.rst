@@ -356,7 +356,7 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     and wiring add at pz (Cz/(Cz + Cp) falls by about 12 %). No row holds
     the gain, so the benches' threshold moved from 34 to 30 mV for 3 fC
     instead of the network being resized; Cp could give up that capacitance
-    in a later revision.
+    in a later revision. Note 22 does that.
 
 12. On the extracted core (signoff/core.toml, function bench) a 1 pC charge
     gave two dout pulses at tt and at ff_cold, one at ss_hot and ss_cold,
@@ -440,9 +440,7 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     redrawn core (note 18) gave the same four misses, and with 1 nA of
     leakage into in the own row function_hysteresis_max (5 uA, vth = vref
     + 35 mV) also lost the 4 fC pulse at those four corners, where its CI
-    run without leakage meets it. The network's lost gain (note 11) or
-    the table's bound is to be revised; the cases stand in
-    signoff/pending.
+    run without leakage meets it. Note 22 restores the network's gain.
 
 18. Notes 15 and 16 have one cause: the restore comparator, slowed by the
     drawn wiring on its mirror nodes (ca 100 fF, co 106 fF) and on
@@ -481,9 +479,9 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     the 20 pF detector and the input device's gate, about 37 fC, passes
     through Cf and pulls csa_out some 0.3 V down, from where only the
     balancing sinks' few nA lift it. The start-up run at that crossing was
-    not probed; the same kick is the likely cause there. Not mended yet (a
-    fold clamp nearer the fold's rest level would bound the kick); the row
-    stands in signoff/pending.
+    not probed; the same kick is the likely cause there. Note 23 gives the
+    repair that brought the row back to one swing; the kick itself stays
+    (a fold clamp nearer the fold's rest level would bound it).
 
 20. The restore trip on the extracted core (trip bench of ``make
     crossings``) lies 1.11 to 1.95 V above the csa_out baseline at every
@@ -499,5 +497,81 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     highest point with it, to 1.80 V. The drawn core couples co, which
     swings 2.8 V at each switching, to vts through 24 fF of wiring, and vts
     is a high-impedance node of the replica; that coupling is the suspect,
-    not confirmed. A shielded or shorter vts route, or a lower impedance at
-    vts, is the repair to try; the case stands in signoff/pending.
+    not confirmed at the time. Note 21 gives the cause and the repair.
+
+21. The cause of note 20 lay in two couplings of the drawn wiring. Trip
+    benches at ss_cold on the extracted netlist of commit c7d9fb9, with vts,
+    co, restore_gate and csa_out saved, each run with one element of the
+    netlist changed: the 24 fF between co and vts removed gave 0.179 V under
+    the ceiling (0.162 V as drawn); 1 pF added from vts to vss gave 0.173 V;
+    the 7.1 fF between restore_gate and in removed gave 0.238 V; both
+    couplings removed gave 0.274 V. At each switching restore_gate falls
+    by 3 V, and through those 7 fF it pulled charge out of in: csa_out
+    climbed a further 55 mV in 18 ns after the comparator had tripped. As
+    csa_out nears the trip, co rises and pulled vts up by about 40 mV. The
+    same run shows the comparator's tail at 2.76 to 2.82 V against a vdd
+    of 3.0 V: at ss_cold the 8/1 um tail source has about 0.2 V and works in
+    its linear region near the trip, which slows the comparator; that was
+    not changed. Repair in layout/core.tcl: vts is drawn as a quiet net
+    (1 um gaps in every stack, an outer spine between vss spines), and Mrl,
+    the only device of its row on in, sits at the row's right end beside
+    the spines, so that in's track no longer runs beside restore_gate's.
+    The extraction now gives 0 fF between restore_gate and in and 5.9 fF
+    between co and vts (vts 67 fF in all, 152 fF before). The trip bench
+    at ss_cold on it (``signoff sim benches/crossings.toml trip --corner
+    ss_cold``, extracted core, commit 5b63549): 0.262 V under the ceiling
+    and 1.076 V above the baseline.
+
+22. The gain of note 17 was restored in the network, not in the pin table.
+    Cp is now 0.47 pF (17.65 um square) in place of 0.70 pF, so that with
+    the 0.24 pF that Cz's bottom plates and the drawn wiring put on pz
+    (note 11), pz carries 0.71 pF as the schematic did before the layout.
+    The estimated wire load of pz in cells/wires/conveyor.spice is now the
+    extracted 240 fF in place of 10 fF, so the core's schematic keeps the
+    same 0.71 pF, and its figures stay where they were. The function bench
+    at ihyst 5 uA and vth = vref + 37 mV at ss_hot on the extracted core
+    (commit 5b63549) gave 0 errors, with the 4 fC pulse seen; it lost
+    that pulse before.
+
+23. The start-up at ss_bcs_hot on the extracted core of notes 21 and 22
+    gave 4 aout swings over 50 mV after the release (2 before). A run to
+    62 us with the core's nets saved: csa_out sags after the release from
+    the ceiling to 0.19 V over 3 us, as in note 19, while vbn recovers from
+    its kick and in drifts 3 mV down; there the recovery comparator, with
+    its 1 uA tail (2/4 um) on about 100 fF of drawn wiring, turned the
+    recovery sink on 1.3 us after csa_out crossed its low trip and held it
+    on some 0.5 us too long. The sink threw csa_out from 0.19 V to 1.16 V,
+    and aout swung from -63 to +99 mV around its level. The recovery
+    comparator's tail is now 8/1 um, as the restore comparator's. The same
+    run then shows the recovery acting for about 1 us at 59 us, lifting
+    csa_out by 13 mV, with aout moving 2 mV; the startup bench at
+    ss_bcs_hot (``signoff sim benches/crossings.toml startup --corner
+    ss_bcs_hot``, extracted core, commit 5b63549) gives 1 swing, settling
+    at 77.4 us. The sag itself is not removed: at that crossing csa_out
+    then stays about 0.45 V under its baseline for tens of us after
+    start-up, held at the recovery trip, and climbs back at the balancing
+    sinks' rate.
+
+24. The crossings on the core of notes 21 to 23 (``make crossings``,
+    commit 5b63549) gave one new miss: start-up at ff_wcs_cold (ff
+    transistors, wcs passives, 3.6 V, -20 C) settles aout to within 1 mV at
+    90.0 us, and the startup bench, which wants 10 us of quiet before its
+    probe at 100 us, reports the run as not settled (250 us against at
+    most 100 us). Before Cp was resized it settled at 89.3 us. A run to
+    95 us with the core's nets saved (extracted core, ff_wcs_cold): at the
+    release the fold node falls from 1.92 to 1.0 V; the cascode gate vcn
+    jumps 80 mV and the sink gate vbn sits 35 mV low, and both relax over
+    some 30 us; csa_out dips to 0.52 V and climbs back; pz sits 3.3 mV under
+    vref at 70 us and 0.2 mV under it at 90 us, and aout follows it at the
+    shaper's gain, from -104 mV at the release to -1.0 mV at 90 us. The
+    larger gain makes the same tail about 10 % taller. The fold node's rise
+    during the overload (to 1.9 V at ff_wcs_cold, against its 1.0 V rest)
+    is behind this tail and behind the sag of note 19. One attempt, on the
+    extracted netlist alone and not adopted: the fold clamp's gate moved
+    from vss to the sink's source (0.52 V) and its well onto the fold node,
+    so that it would turn on nearer the rest level. In the same start-up
+    runs the fold node still rose to 2.6 V at ff_wcs_cold and 1.8 V at
+    ss_bcs_hot, since during the overload the clamp carries the input
+    device's excess of several mA and its threshold hardly matters; aout
+    was again 1.0 mV under its level at 90 us. The case stands in
+    signoff/pending.

@@ -43,12 +43,16 @@ caps_a, c, d    bias filter capacitors XCvcn, XCvcn2, XCvcn3, XCf1, XCf1b and
 
 The charge amplifier's rows sit next to the input device, and the Cz array
 next to them, so that in, fb, csa_out, pz and the amplifier's
-high-impedance node hz stay short. These five nets also keep 1 um gaps to
-their neighbours in every strap and channel, are spread apart in each
-stack, and run on the outermost spines, each between two narrow vss spines.
+high-impedance node hz stay short. These five nets, and the restore trip
+level vts, also keep 1 um gaps to their neighbours in every strap and
+channel, are spread apart in each stack, and run on the outermost spines,
+each between two narrow vss spines. In the row conv_p3, Mrl, the only
+device there on in, sits at the right end beside the spines, so that in's
+track runs nowhere beside restore_gate's.
 
-The core measures 238.8 um by 660.6 um (157 750 um2, the ``core.area_um2``
-figure of ``signoff run signoff/core.toml --only drc,lvs``). The bias filter
+The core measures 240.9 um by 662.1 um (159 500 um2, the ``core.area_um2``
+figure of ``signoff run signoff/core.toml --only drc,lvs``, commit
+5b63549). The bias filter
 capacitors take about a fifth of it.
 
 2 Matched groups
@@ -112,16 +116,19 @@ for the net.
 =====================  ==========  =========
 Net                    Extracted   Estimated
 =====================  ==========  =========
-in                     631 fF      70 fF
-csa_out and fb joined  181 fF      30 fF
-pz                     243 fF      10 fF
+in                     626 fF      70 fF
+csa_out and fb joined  175 fF      30 fF
+pz                     242 fF      240 fF
 hz (charge amplifier)  154 fF      15 fF
 =====================  ==========  =========
 
 At in, about 300 fF couple to vdd and 90 fF to the folding node, mostly inside the
 input device's own finger wiring, which adds about 2 % to the 26 pF that the
 input sees. At pz, about 120 fF go to vss, mostly through the Cz plates and
-Cp.
+Cp. The estimate of pz is this extracted figure, and Cp is 0.47 pF in place
+of the 0.70 pF of the plan, so that pz carries 0.71 pF on either netlist
+(failure note 22 of the core layout). The figures are from the extraction
+of commit 5b63549.
 Wiring between fb and in adds to Cf and wiring between fb and pz adds to Cz,
 so both move the ratio Cz/Cf that the pole-zero cancellation rests on: the
 extraction gives 2.5 fF and 11.3 fF (each with 0.56 fF for every unit that
