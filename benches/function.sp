@@ -51,7 +51,9 @@ set wr_singlescale
 set wr_vecnames
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
-optran 1 1 1 100n 200u 0
+* in 10 ns steps: with 100 ns steps it failed at tt on the core whose
+* recovery comparator carries 19 uA
+optran 1 1 1 10n 200u 0
 * steps of at most 5 ns between events (the pulses, the discriminator's
 * edges and the overload's release set their own): 1 ns steps took 20 to 26
 * minutes on the drawn core, and 5 ns move no edge of the 1 pC release

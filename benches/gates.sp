@@ -20,7 +20,9 @@ Rth       vth_board   vth    1k
 .control
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
-optran 1 1 1 100n 200u 0
+* in 10 ns steps: with 100 ns steps it failed at tt on the core whose
+* recovery comparator carries 19 uA
+optran 1 1 1 10n 200u 0
 op
 let restore_gate_of_vdd = v(xchannel.xcore.xconveyor_restore_gate) / v(vdd)
 let recovery_gate_mv    = v(xchannel.xcore.xconveyor_recovery_gate) * 1e3

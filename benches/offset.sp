@@ -23,7 +23,9 @@ set wr_singlescale
 set wr_vecnames
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
-optran 1 1 1 100n 200u 0
+* in 10 ns steps: with 100 ns steps it failed at tt on the core whose
+* recovery comparator carries 19 uA
+optran 1 1 1 10n 200u 0
 op
 tran 1n 31u
 wrdata offset.dat v(aout) v(dout) v(vth) v(vref)

@@ -22,7 +22,9 @@ set wr_singlescale
 set wr_vecnames
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
-optran 1 1 1 100n 200u 0
+* in 10 ns steps: with 100 ns steps it failed at tt on the core whose
+* recovery comparator carries 19 uA
+optran 1 1 1 10n 200u 0
 * steps of at most 5 ns between events: the shift is read from baselines
 tran 1n 151u 0 5n
 wrdata rate.dat v(aout)

@@ -575,3 +575,13 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     device's excess of several mA and its threshold hardly matters; aout
     was again 1.0 mV under its level at 90 us. The case stands in
     signoff/pending.
+
+25. The CI run of commit 6b9a937 (core schematic) ended SIGNOFF FAIL: the
+    operating point of three runs at tt (mismatch sample 11 of the offset
+    and pulse benches, and the function bench at ihyst 1 uA and vth = vref
+    + 15 mV) failed in gmin and source stepping and then in the benches'
+    fallback transient from power-up, with "timestep too small". The
+    same decks with the recovery comparator's tail back at 2/4 um
+    converged; with the tail at 8/1 um and the fallback transient in 10 ns
+    steps in place of 100 ns, all three converged too (runs of those decks
+    alone, to 1 us). Every bench's fallback now takes 10 ns steps.
