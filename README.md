@@ -33,7 +33,7 @@ Every current that the conveyor returns to `in` (out1, the restore path and the 
 
 ## 2 Results
 
-The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). The channel's rows are judged on the core's schematic with estimated wire loads, by `signoff run signoff/channel.toml` in the `.ci/run` of a fresh clone of commit e5beee6 with an empty HOME on 2026-12-23 (last line `SIGNOFF OPEN`, only the model row open; spec 477 s; the whole `.ci/run` took 1247 s); mismatch rows use 30 fixed-seed samples at tt. The drawn core's own rows follow in the second table, and the channel's rows on the extracted core in the third.
+The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). The channel's rows are judged on the core's schematic with estimated wire loads, by `signoff run signoff/channel.toml` in the `.ci/run` of a fresh clone of commit 93204e6 with an empty HOME on 2026-12-23 (last line `SIGNOFF OPEN`, only the model row open; spec 610 s; the whole `.ci/run` took 1521 s); mismatch rows use 30 fixed-seed samples at tt. The drawn core's own rows follow in the second table, and the channel's rows on the extracted core in the third.
 
 | Row | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
@@ -43,11 +43,11 @@ The table gives each row of the specification and the project's own rows, with t
 | undershoot, 20 fC | at most 2 % | 0.0006 % | ff_cold | 0 to 0.0006 | schematic |
 | baseline_shift, 16 fC at 100 kHz | at most 3 % | 0.020 % | ss_hot | 0.004 to 0.020 | schematic |
 | threshold_offset | sigma at most 0.35 fC | 0.209 fC | tt, 30 samples | | schematic |
-| power | at most 13 mW | 10.38 mW | tt | | schematic |
+| power | at most 13 mW | 10.44 mW | tt | | schematic |
 | function_typical, function | 0 errors | 0 | every corner | | schematic |
 | csa_stability | at least 45 deg | 84.7 deg | ss_cold | 84.7 to 90.3 | schematic |
 | shaper_stability | at least 45 deg | 73.7 deg | ff_cold | 73.7 to 86.4 | schematic |
-| startup | at most 100 us | 76.8 us | ff_cold | 72.2 to 76.8 | schematic |
+| startup | at most 100 us | 76.9 us | ff_cold | 72.3 to 76.9 | schematic |
 | model_agreement | at most 3 % | not built | | pending | |
 | overload_recovery (own) | at most 10 % | 0.116 % | ff_cold | 0.017 to 0.116 | schematic |
 | function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | | schematic |
@@ -59,19 +59,19 @@ The table gives each row of the specification and the project's own rows, with t
 
 The charge gain at aout is 11.30 mV/fC at tt on the schematic. 
 
-The drawn core's rows are judged on its extraction (capacitance only) by `signoff run signoff/core.toml` in the same `.ci/run`, with the shaper and discriminator as schematics: DRC clean, LVS matched, the planted layout fault caught, and every row below met (last line `SIGNOFF PASS`; spec 702 s). Its area is 240.9 by 662.1 um.
+The drawn core's rows are judged on its extraction (capacitance only) by `signoff run signoff/core.toml` in the same `.ci/run`, with the shaper and discriminator as schematics: DRC clean, LVS matched, the planted layout fault caught, and every row below met (last line `SIGNOFF PASS`; spec 836 s). Its area is 240.9 by 662.1 um.
 
 | Row (signoff/core.toml) | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| enc (.noise estimate) | at most 900 e- | 572.6 e- | ss_hot | 467.0 to 572.6 | extracted core |
-| peaking_time (own) | 70 to 140 ns | 120.1 ns (83.4 ns) | ss_hot (ff_cold) | 83.4 to 120.1 | extracted core |
+| enc (.noise estimate) | at most 900 e- | 560.9 e- | ss_hot | 456.3 to 560.9 | extracted core |
+| peaking_time (own) | 70 to 140 ns | 119.3 ns (82.7 ns) | ss_hot (ff_cold) | 82.7 to 119.3 | extracted core |
 | undershoot (own) | at most 2 % | 0 % | every corner | | extracted core |
 | function (own) | 0 errors | 0 (one pulse after 1 pC) | every corner | | extracted core |
-| function_near_threshold (own) | exactly 1 dout pulse | 1, its peak 3.08 to 3.38 mV past vth | every corner | | extracted core |
+| function_near_threshold (own) | exactly 1 dout pulse | 1, its peak 3.01 to 3.34 mV past vth | every corner | | extracted core |
 | restore_off (own) | gate at least 0.97 of vdd | 1.000 | every corner | | extracted core |
-| recovery_off (own) | gate at most 100 mV | 3.7 mV | ss_hot | 3.4 to 3.7 | extracted core |
+| recovery_off (own) | gate at most 100 mV | 3.5 mV | ss_hot | 3.3 to 3.5 | extracted core |
 
-The 5 fC charge 10 us after 1 pC peaks within 0.08 to 0.16 % of the earlier 5 fC peak on the extracted core (function bench of the same run).
+The 5 fC charge 10 us after 1 pC peaks within 0.09 to 0.14 % of the earlier 5 fC peak on the extracted core (function bench of the same run).
 
 The charge gain at aout on the extracted core is 10.04 to 11.16 mV/fC (10.62 at tt; noise bench of `make extracted`, commit 5b63549), 6 % under the schematic's at tt. The Cz plates and their wiring add about 0.24 pF at pz; Cp is 0.47 pF so that pz carries 0.71 pF on either netlist, where the drawn core of commit c7d9fb9 with Cp at 0.70 pF gave 9.28 to 10.37 mV/fC (failure note 22 of the core layout).
 
