@@ -26,8 +26,9 @@ set wr_singlescale
 set wr_vecnames
 * a failed operating point falls back to a transient from power-up, long
 * enough for the restore path to bring the channel up
-* in 10 ns steps: with 100 ns steps it failed at tt on the core whose
-* recovery comparator carries 19 uA
+* in 10 ns steps: with 100 ns steps it failed at tt on the core's schematic
+* with the recovery comparator's tail at 8/1 um (failure note 25 of the core
+* layout)
 optran 1 1 1 10n 200u 0
 * steps of at most 5 ns between events: the ramp takes 100 us
 tran 1n 130u 0 5n

@@ -528,7 +528,8 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     (note 11), pz carries 0.71 pF as the schematic did before the layout.
     The estimated wire load of pz in cells/wires/conveyor.spice is now the
     extracted 240 fF in place of 10 fF, so the core's schematic keeps the
-    same 0.71 pF, and its figures stay where they were. The function bench
+    same 0.71 pF, and its figures stay where they were (CI run of commit
+    93204e6: 11.30 mV/fC at tt and ENC 497.5 to 613.9 e-, as before). The function bench
     at ihyst 5 uA and vth = vref + 37 mV at ss_hot on the extracted core
     (commit 5b63549) gave 0 errors, with the 4 fC pulse seen; it lost
     that pulse before.
@@ -538,7 +539,8 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     62 us with the core's nets saved: csa_out sags after the release from
     the ceiling to 0.19 V over 3 us, as in note 19, while vbn recovers from
     its kick and in drifts 3 mV down; there the recovery comparator, with
-    its 1 uA tail (2/4 um) on about 100 fF of drawn wiring, turned the
+    its 1 uA tail (2/4 um) on about 185 fF of drawn wiring on each of
+    dm and do (extraction of commit c7d9fb9), turned the
     recovery sink on 1.3 us after csa_out crossed its low trip and held it
     on some 0.5 us too long. The sink threw csa_out from 0.19 V to 1.16 V,
     and aout swung from -63 to +99 mV around its level. The recovery
@@ -564,7 +566,8 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     some 30 us; csa_out dips to 0.52 V and climbs back; pz sits 3.3 mV under
     vref at 70 us and 0.2 mV under it at 90 us, and aout follows it at the
     shaper's gain, from -104 mV at the release to -1.0 mV at 90 us. The
-    larger gain makes the same tail about 10 % taller. The fold node's rise
+    larger gain should make the same tail about 10 % taller; the two were
+    not run apart. The fold node's rise
     during the overload (to 1.9 V at ff_wcs_cold, against its 1.0 V rest)
     is behind this tail and behind the sag of note 19. One attempt, on the
     extracted netlist alone and not adopted: the fold clamp's gate moved
@@ -581,7 +584,7 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     and pulse benches, and the function bench at ihyst 1 uA and vth = vref
     + 15 mV) failed in gmin and source stepping and then in the benches'
     fallback transient from power-up, with "timestep too small". The
-    same decks with the recovery comparator's tail back at 2/4 um
+    function deck with the recovery comparator's tail back at 2/4 um
     converged; with the tail at 8/1 um and the fallback transient in 10 ns
     steps in place of 100 ns, all three converged too (runs of those decks
     alone, to 1 us). Every bench's fallback now takes 10 ns steps.

@@ -108,9 +108,9 @@ planted fault ``tests/faults/cz_unit_as_dummy.patch`` is caught by LVS
 
 The table compares the wiring capacitance of the extracted core with the
 estimated wire loads that the schematic carries (``cells/wires``). Each
-extracted figure is the sum of every capacitor on the net in
-``build/extracted/core.spice`` from ``signoff extract signoff/core.toml
-core``; the estimate sums the charge amplifier's and the conveyor's entries
+extracted figure is the sum of every capacitor on the net in the
+netlist that ``signoff run signoff/core.toml --only pex`` extracted from
+the layout of commit 5b63549; the estimate sums the charge amplifier's and the conveyor's entries
 for the net.
 
 =====================  ==========  =========
@@ -131,7 +131,7 @@ of the 0.70 pF of the plan, so that pz carries 0.71 pF on either netlist
 of commit 5b63549.
 Wiring between fb and in adds to Cf and wiring between fb and pz adds to Cz,
 so both move the ratio Cz/Cf that the pole-zero cancellation rests on: the
-extraction gives 2.5 fF and 11.3 fF (each with 0.56 fF for every unit that
+extraction gives 2.4 fF and 11.3 fF (each with 0.56 fF for every unit that
 Magic reports beside the capacitor itself), which puts the ratio at 9.87
 against 10.
 
