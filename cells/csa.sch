@@ -119,10 +119,10 @@ C {sg13g2_pr/rppd.sym} 960 520 0 0 {name=Rb1 w=0.5u l=103.1u model=rppd body=vss
 C {devices/lab_pin.sym} 960 490 0 0 {name=l71 lab=sb1}
 C {devices/lab_pin.sym} 960 550 0 0 {name=l72 lab=vss}
 T {52.5 kohm: 210 x Rdeg, keeps the mirror ratio} 940 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1280 520 0 0 {name=Rf1 w=0.5u l=55u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1280 520 0 0 {name=Rf1 w=0.5u l=13.75u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 490 0 0 {name=l73 lab=ib}
 C {devices/lab_pin.sym} 1280 550 0 0 {name=l74 lab=vbn}
-T {0.18 Mohm filter: with Cf1 to Cf1c and the sink gate (25 pF), pole 36 kHz, about 45 kHz at bcs} 1260 565 0 0 0.15 0.15 {}
+T {45 kohm filter: with Cf1 to Cf1c and the sink gate (25 pF), pole 140 kHz, still a decade under the shaper's band (+2 e- at ss_hot); a 1.1 us time constant lets the sink gate settle after the restore's release} 1260 565 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=Cf1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 490 0 0 {name=l75 lab=vbn}
 C {devices/lab_pin.sym} 1600 550 0 0 {name=l76 lab=vss}

@@ -52,7 +52,7 @@ set segments {
     xcsa.XRb3         {n 4 dummies 0}
     xcsa.XRcn         {n 2 dummies 0}
     xcsa.XRcp         {n 2 dummies 0}
-    xcsa.XRf1         {n 4 dummies 0}
+    xcsa.XRf1         {n 2 dummies 0}
     xcsa.XRf2         {n 8 dummies 0}
     xconveyor.XR      {n 14 dummies 1}
     xconveyor.XRt     {n 16 dummies 0}
