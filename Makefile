@@ -6,6 +6,7 @@ LEAVES   := csa conveyor opamp discriminator
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 JOBS     ?= 8
+MISMATCH_JOBS ?= 2
 
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
@@ -122,7 +123,7 @@ mismatch: netlists
 	$(PYTHON) tools/mismatch.py --samples 200 --jobs $(JOBS)
 
 extracted: netlists bare layout
-	$(PYTHON) tools/extracted.py --jobs $(JOBS)
+	$(PYTHON) tools/extracted.py --jobs $(JOBS) --mismatch-jobs $(MISMATCH_JOBS)
 
 clean:
 	rm -rf build
