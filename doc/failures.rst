@@ -588,3 +588,37 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     converged; with the tail at 8/1 um and the fallback transient in 10 ns
     steps in place of 100 ns, all three converged too (runs of those decks
     alone, to 1 us). Every bench's fallback now takes 10 ns steps.
+
+26. The miss of note 24, second attempt, adopted. Runs of the startup deck
+    on the extracted core of commit 5b63549 at ff_wcs_cold to 120 us, with
+    the core's nets saved and one element changed per run in the extracted
+    netlist (settling read against aout's mean over 95 to 100 us, so about
+    3 us earlier than the bench reads it):
+
+    - As drawn: the fold node stands at 3.5 V through the restore, because
+      in starts at 0 V and the input device is fully on; it falls to 1.0 V
+      over the last 5 us before the release at 65.3 us (note 24's 1.92 V
+      was read during that fall). The restore charges in at 41 mV/us, about
+      1.1 uA on 27 pF, from 1.06 V at 20 us to 2.92 V. Through the sink's
+      gate-drain capacitance the fall pulls vbn 60 mV low, and the 0.18
+      Mohm filter gives it back over some 30 us; the input device has to
+      carry more current as vbn returns, so in drifts 4 mV down, and the
+      conveyor moves that charge out of 27 pF through a sag of csa_out.
+      Settling 86.7 us.
+    - Rf2 at a quarter of its length: 86.0 us. Rf1 at a quarter: 76.1 us;
+      at an eighth: 74.5 us.
+    - The restore current doubled (Mrl and Mrl2 at 2 um long): release at
+      39.6 us and settling 69.6 us, but csa_out sank to the recovery trip
+      (0.28 V) for 20 us after the release.
+    - Rf1 at a quarter with a start-up NMOS from vdd to in, its gate on the
+      fold node (on only while in lies a threshold below fold): release at
+      25.1 us and settling 56.8 us, but csa_out fell to 0.04 V at the
+      release, and the cascode gate vcn, still charging, then set the pace.
+      Not adopted: a new device on in, for margin that was not needed.
+
+    The noise bench at ss_hot (core schematic) with Rf1 at 55, 27.5, 13.75
+    and 6.88 um: ENC 613.9, 614.9, 616.0 and 617.0 e-. Rf1 is now 13.75 um
+    (45 kohm, pole 140 kHz with 25 pF), drawn as two segments. The startup
+    bench on the new extraction (``signoff sim benches/crossings.toml
+    startup``, commit c7947a5): 75.9 us at ff_wcs_cold (release 66.7 us),
+    73.9 us at ss_bcs_hot, 68.5 us at ff_hot, one swing at each.

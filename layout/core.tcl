@@ -391,6 +391,8 @@ proc mos_item {model w l nf nets flip x y name {dummy 0}} {
 # Resistor segments in series; ends and dummies come out at the bottom.
 proc res_item {model w l n dummies nets x y name} {
     lassign $nets a b bulk
+    # with an odd count the last segment's free end lies at the top
+    if {$n % 2} {error "$name: $n segments; the ends come out at the bottom only for an even count"}
     set count [expr {$n + 2 * $dummies}]
     set info [make_cell $model w $w l $l nx $count m 1 bar 0 guard 1 doports 1]
     lassign [dict get $info bbox] bx0 by0 bx1 by1

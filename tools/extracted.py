@@ -6,8 +6,11 @@
 # the channel's benches with the extracted core in place of its schematic, in
 # two parts side by side, and records every row line, misses too:
 #   corners    every bench but the offset bench, once at the four corners
-#   mismatch   the offset and pulse benches at tt over the 30 fixed-seed
-#              samples that the rows threshold_offset and undershoot_mismatch ask
+#   mismatch   the pulse bench at tt over the 30 fixed-seed samples that the
+#              row undershoot_mismatch asks
+# The offset bench's 30 samples (threshold_offset) are left out: one sample
+# took 9.2 minutes on the extracted core; CI runs that row on the core's
+# schematic.
 
 import argparse
 import datetime
@@ -28,11 +31,11 @@ PARTS = {
         "about": "every bench of the channel but the offset bench, at the four corners, without mismatch",
     },
     "mismatch": {
-        "benches": ["offset", "pulse"],
+        "benches": ["pulse"],
         "options": ["--corner", "tt", "--samples", "30"],
         "out": Path("build/extracted_mismatch"),
-        "about": "the offset and pulse benches at tt over 30 fixed-seed mismatch samples, for the rows "
-                 "threshold_offset and undershoot_mismatch",
+        "about": "the pulse bench at tt over 30 fixed-seed mismatch samples, for the row "
+                 "undershoot_mismatch",
     },
 }
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*)$")
@@ -128,7 +131,9 @@ def main(argv=None):
         "These runs were made by ``make extracted``, outside CI: the channel's benches with the drawn",
         "core's extraction (capacitance only) in place of its schematic; the shaper and the",
         "discriminator are schematics with their estimated wire loads. The row model_agreement has no",
-        "bench yet and was not run.",
+        "bench yet and was not run. The row threshold_offset (the offset bench over 30 mismatch samples)",
+        "was not run on the extracted core: one sample took 9.2 minutes there; CI runs it on the core's",
+        "schematic.",
         "",
     ]
     clean = True
