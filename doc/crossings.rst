@@ -428,12 +428,12 @@ Every row that this run judged was met.
 Extracted core
 **************
 
-These runs were made on 2026-12-23 by ``make crossings``, with the extracted core, on the sources of commit 5b63549.
+These runs were made on 2026-12-23 by ``make crossings``, with the extracted core, on the sources of commit c7947a5.
 
 Pulse
 -----
 
-``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/00_pulse -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/00_pulse -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -444,27 +444,27 @@ Pulse
      - gain_mv_per_fc
      - power_mw
    * - ff_hot
-     - 104.039
+     - 104.075
      - 0
-     - 10.4211
-     - 9.4661236458e+00
+     - 10.4187
+     - 9.4661266457e+00
    * - ss_bcs_hot
-     - 92.337
+     - 92.3788
      - 0
-     - 11.2165
-     - 9.4136780969e+00
+     - 11.2133
+     - 9.4137349037e+00
    * - ff_wcs_cold
-     - 109.978
+     - 109.997
      - 0
-     - 9.88734
-     - 1.1429603151e+01
+     - 9.88534
+     - 1.1429606751e+01
 
 Every row that this run judged was met.
 
 Stability
 ---------
 
-``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/01_stability -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/01_stability -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -475,27 +475,27 @@ Stability
      - shaper_pm_deg
      - shaper_crossover_mhz
    * - ff_hot
-     - 83.1014
-     - 13.7051
-     - 72.2808
-     - 9.07699
+     - 83.195
+     - 13.6956
+     - 72.2844
+     - 9.07708
    * - ss_bcs_hot
-     - 84.9684
-     - 11.9927
-     - 64.8705
-     - 9.3118
+     - 85.0615
+     - 11.9753
+     - 64.8746
+     - 9.31176
    * - ff_wcs_cold
-     - 78.5625
-     - 18.8708
-     - 87.025
-     - 12.5447
+     - 78.6022
+     - 18.8738
+     - 87.0255
+     - 12.5453
 
 Every row that this run judged was met.
 
 Start-up
 --------
 
-``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/02_startup -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 1.
+``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/02_startup -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -505,26 +505,24 @@ Start-up
      - probe_mv
      - ringing_swings
    * - ff_hot
-     - 73.6051
-     - 51.3299
+     - 68.5103
+     - 51.3182
      - 1
    * - ss_bcs_hot
-     - 77.3763
-     - 55.222
+     - 73.8772
+     - 55.2078
      - 1
    * - ff_wcs_cold
-     - 250
-     - 49.1169
+     - 75.9236
+     - 49.1126
      - 1
 
-Rows missed or not measured in this run:
-
-- ``row startup, missed on the schematic: 250 us (at most 100) at ff_wcs_cold; 3 values from 73.605 to 250, 1 outside``
+Every row that this run judged was met.
 
 Function, ihyst 1 uA, vth = vref + 30 mV
 ----------------------------------------
 
-``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/03_function -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/03_function -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -536,26 +534,26 @@ Function, ihyst 1 uA, vth = vref + 30 mV
      - near_margin_mv
    * - ff_hot
      - 0
-     - 0.406551
+     - 0.413417
      - 1
-     - 3.0985
+     - 3.10937
    * - ss_bcs_hot
      - 0
-     - 0.111628
+     - 0.647016
      - 1
-     - 2.96706
+     - 2.96865
    * - ff_wcs_cold
      - 0
-     - 0.0364103
+     - 0.0371463
      - 1
-     - 3.60043
+     - 3.59937
 
 Every row that this run judged was met.
 
 Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV
 --------------------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -567,46 +565,46 @@ Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref +
      - near_margin_mv
    * - tt
      - 0
-     - 0.0880931
+     - 0.0681578
      - 1
-     - 3.03264
+     - 3.03566
    * - ss_hot
      - 0
-     - 0.128461
+     - 0.107862
      - 1
-     - 2.98154
+     - 2.98307
    * - ss_cold
      - 0
-     - 0.0709179
+     - 0.0391128
      - 1
-     - 3.13209
+     - 3.12782
    * - ff_cold
      - 0
-     - 0.122438
+     - 0.103677
      - 1
-     - 3.06632
+     - 3.07947
    * - ff_hot
      - 0
-     - 0.370525
+     - 0.377996
      - 1
-     - 2.96711
+     - 2.97441
    * - ss_bcs_hot
      - 0
-     - 0.0912794
+     - 0.64679
      - 1
-     - 2.94525
+     - 2.94821
    * - ff_wcs_cold
      - 0
-     - 0.0361113
+     - 0.0435586
      - 1
-     - 3.56978
+     - 3.59296
 
 Every row that this run judged was met.
 
 Function with 1 nA of leakage out of in
 ---------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/05_function --at ileak=1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/05_function --at ileak=1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -618,46 +616,46 @@ Function with 1 nA of leakage out of in
      - near_margin_mv
    * - tt
      - 0
-     - 0.0852982
+     - 0.0627045
      - 1
-     - 3.50453
+     - 3.50461
    * - ss_hot
      - 0
-     - 0.130373
+     - 0.105559
      - 1
-     - 3.34064
+     - 3.34052
    * - ss_cold
      - 0
-     - 0.0734313
+     - 0.0393292
      - 1
-     - 3.39939
+     - 3.39821
    * - ff_cold
      - 0
-     - 0.109861
+     - 0.0906429
      - 1
-     - 3.71266
+     - 3.71307
    * - ff_hot
      - 0
-     - 0.306066
+     - 0.305713
      - 1
-     - 3.41582
+     - 3.41682
    * - ss_bcs_hot
      - 0
-     - 0.0358851
+     - 0.180403
      - 1
-     - 3.24111
+     - 3.24603
    * - ff_wcs_cold
      - 0
-     - 0.0196746
+     - 0.0328275
      - 1
-     - 3.35183
+     - 3.35244
 
 Every row that this run judged was met.
 
 Function with 1 nA of leakage into in
 -------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/06_function --at ileak=-1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/06_function --at ileak=-1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -669,46 +667,46 @@ Function with 1 nA of leakage into in
      - near_margin_mv
    * - tt
      - 0
-     - 0.128801
+     - 0.112782
      - 1
-     - 3.46317
+     - 3.46593
    * - ss_hot
      - 0
-     - 0.188518
+     - 0.176686
      - 1
-     - 3.31773
+     - 3.3192
    * - ss_cold
      - 0
-     - 0.0971175
+     - 0.0696685
      - 1
-     - 3.42675
+     - 3.42801
    * - ff_cold
      - 0
-     - 0.163953
+     - 0.144912
      - 1
-     - 3.631
+     - 3.63442
    * - ff_hot
      - 0
-     - 0.542382
+     - 0.543705
      - 1
-     - 3.33188
+     - 3.33906
    * - ss_bcs_hot
      - 0
-     - 0.480956
+     - 1.0232
      - 1
-     - 2.98053
+     - 2.98442
    * - ff_wcs_cold
      - 0
-     - 0.0577605
+     - 0.0518133
      - 1
-     - 3.44911
+     - 3.4506
 
 Every row that this run judged was met.
 
 Discriminator trip on a slow ramp (2 edges is a clean trip and release)
 -----------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/07_hysteresis -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/07_hysteresis -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -775,7 +773,7 @@ This run judged no row.
 Restore trip against the csa_out baseline and ceiling
 -----------------------------------------------------
 
-``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 7 --out build/crossings/08_trip -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/08_trip -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -787,46 +785,46 @@ Restore trip against the csa_out baseline and ceiling
      - trip_below_ceiling_v
    * - tt
      - 0.592726
-     - 1.46074
-     - 2.31128
-     - 0.257813
+     - 1.46077
+     - 2.31123
+     - 0.257727
    * - ss_hot
-     - 0.696057
-     - 1.02709
-     - 2.00844
-     - 0.285294
+     - 0.695954
+     - 1.02722
+     - 2.0084
+     - 0.285226
    * - ss_cold
      - 0.623242
-     - 1.07616
-     - 1.96134
-     - 0.261938
+     - 1.07619
+     - 1.96131
+     - 0.261881
    * - ff_cold
-     - 0.520333
-     - 1.86268
-     - 2.62727
-     - 0.24425
+     - 0.520332
+     - 1.86265
+     - 2.62719
+     - 0.244211
    * - ff_hot
      - 0.621145
-     - 1.24866
-     - 2.13748
-     - 0.267677
+     - 1.2487
+     - 2.13742
+     - 0.267577
    * - ss_bcs_hot
-     - 0.560956
-     - 1.21343
-     - 2.0082
-     - 0.233817
+     - 0.560882
+     - 1.21356
+     - 2.00811
+     - 0.233665
    * - ff_wcs_cold
      - 0.652243
-     - 1.69073
-     - 2.62727
-     - 0.284294
+     - 1.69074
+     - 2.62724
+     - 0.284255
 
 This run judged no row.
 
 Pulse at ss_hot with the largest aout load of the pin table
 -----------------------------------------------------------
 
-``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 7 --out build/crossings/09_pulse --at caout=2p -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 5 --out build/crossings/09_pulse --at caout=2p -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -836,8 +834,8 @@ Pulse at ss_hot with the largest aout load of the pin table
      - undershoot_pct
      - gain_mv_per_fc
    * - ss_hot
-     - 123.97
+     - 124.001
      - 0
-     - 9.88485
+     - 9.88268
 
 Every row that this run judged was met.

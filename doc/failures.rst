@@ -621,4 +621,6 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     (45 kohm, pole 140 kHz with 25 pF), drawn as two segments. The startup
     bench on the new extraction (``signoff sim benches/crossings.toml
     startup``, commit c7947a5): 75.9 us at ff_wcs_cold (release 66.7 us),
-    73.9 us at ss_bcs_hot, 68.5 us at ff_hot, one swing at each.
+    73.9 us at ss_bcs_hot, 68.5 us at ff_hot, one swing at each; ``make
+    crossings`` on the same sources gave the same figures, and ``make
+    extracted`` 73.1 to 74.6 us at the four corners.

@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# test_enc_split.py    known answers of the ENC split by block
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "tools"))
+
+import enc_split
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_groups_add_in_quadrature():
+    power = enc_split.split(CASES / "noise_contributions.csv")
+    assert math.sqrt(power["input device, eight units"]) == pytest.approx(50.0)
+    assert math.sqrt(power["op-amp"]) == pytest.approx(12.0)
+    assert math.sqrt(power["board source resistors (bench)"]) == pytest.approx(5.0)
+
+
+def test_an_unknown_device_is_kept():
+    power = enc_split.split(CASES / "noise_contributions.csv")
+    assert math.sqrt(power["not grouped"]) == pytest.approx(1.0)
+    assert math.sqrt(sum(power.values())) == pytest.approx(math.sqrt(30**2 + 40**2 + 12**2 + 5**2 + 1))
+
+
+@pytest.mark.parametrize("name", ["noise_contributions_garbled.csv", "good.dat"])
+def test_bad_tables_fail(name):
+    with pytest.raises(SystemExit):
+        enc_split.split(CASES / name)

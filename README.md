@@ -73,30 +73,31 @@ The drawn core's rows are judged on its extraction (capacitance only) by `signof
 
 The 5 fC charge 10 us after 1 pC peaks within 0.09 to 0.14 % of the earlier 5 fC peak on the extracted core (function bench of the same run).
 
-The charge gain at aout on the extracted core is 10.04 to 11.16 mV/fC (10.62 at tt; noise bench of `make extracted`, commit 5b63549), 6 % under the schematic's at tt. The Cz plates and their wiring add about 0.24 pF at pz; Cp is 0.47 pF so that pz carries 0.71 pF on either netlist, where the drawn core of commit c7d9fb9 with Cp at 0.70 pF gave 9.28 to 10.37 mV/fC (failure note 22 of the core layout).
+The charge gain at aout on the extracted core is 10.04 to 11.16 mV/fC (10.62 at tt; noise bench of `make extracted`, sources of commit c22f1b8; the same on those of commit 5b63549), 6 % under the schematic's at tt. The Cz plates and their wiring add about 0.24 pF at pz; Cp is 0.47 pF so that pz carries 0.71 pF on either netlist, where the drawn core of commit c7d9fb9 with Cp at 0.70 pF gave 9.28 to 10.37 mV/fC (failure note 22 of the core layout).
 
-`make extracted` ran every bench of the channel's configuration once at the four corners with the extracted core in place of its schematic, outside CI, on the sources of commit 5b63549 (`doc/extracted.rst`, `signoff sim` with `--samples 0`). Every row it judged was met:
+`make extracted` ran every bench of the channel's configuration but the offset bench once at the four corners, and the pulse bench over the 30 fixed-seed samples of undershoot_mismatch at tt, with the extracted core in place of its schematic, outside CI, on the sources of commit c22f1b8 (circuits as in commit c7947a5; `doc/extracted.rst`). Every row it judged was met:
 
 | Row (signoff/channel.toml, `make extracted`) | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| enc | at most 900 e- | 560.9 e- | ss_hot | 456.3 to 560.9 | extracted core |
+| enc | at most 900 e- | 563.2 e- | ss_hot | 458.0 to 563.2 | extracted core |
 | inl, 1 to 60 fC | at most 1 % | 0.731 % | ff_cold | 0.502 to 0.731 | extracted core |
 | peaking_time | 70 to 140 ns | 119.3 ns (82.7 ns) | ss_hot (ff_cold) | 82.7 to 119.3 | extracted core |
 | undershoot | at most 2 % | 0 % | every corner | | extracted core |
-| baseline_shift | at most 3 % | 0.039 % | ss_hot | 0.018 to 0.039 | extracted core |
+| baseline_shift | at most 3 % | 0.042 % | ss_hot | 0.017 to 0.042 | extracted core |
 | power | at most 13 mW | 10.41 mW | tt | | extracted core |
 | function_typical, function | 0 errors | 0 | every corner | | extracted core |
 | csa_stability | at least 45 deg | 77.8 deg | ss_cold | 77.8 to 82.7 | extracted core |
 | shaper_stability | at least 45 deg | 73.4 deg | ff_cold | 73.4 to 86.3 | extracted core |
-| startup | at most 100 us | 79.1 us | ss_cold | 74.4 to 79.1 | extracted core |
-| overload_recovery (own) | at most 10 % | 0.14 % | ss_hot | 0.09 to 0.14 | extracted core |
+| startup | at most 100 us | 74.6 us | ff_cold | 73.1 to 74.6 | extracted core |
+| overload_recovery (own) | at most 10 % | 0.119 % | ss_hot | 0.057 to 0.119 | extracted core |
 | function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | | extracted core |
 | function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | | extracted core |
 | startup_ringing (own) | at most 1 swing | 1 | every corner | | extracted core |
-| enc_stretch (stretch) | at most 650 e- | 560.9 e-, met | ss_hot | 456.3 to 560.9 | extracted core |
+| undershoot_mismatch (own) | at most 2 % in every sample | 0.0051 % | tt, 30 samples | | extracted core |
+| enc_stretch (stretch) | at most 650 e- | 563.2 e-, met | ss_hot | 458.0 to 563.2 | extracted core |
 | inl_80fc (stretch) | at most 1 % | 0.741 %, met | ff_cold | 0.619 to 0.741 | extracted core |
 
-The run of commit c7d9fb9, before Cp and the recovery comparator's tail were resized, met every row too, with ENC 467.0 to 572.6 e- and INL up to 0.766 %. In the earlier `make extracted` run (commit 1bd0948), with the restore comparator's tail and gate load at 2/1 um, start-up gave 3 swings at tt, ss_cold and ff_cold on the extracted core: the restore stayed on past its trip, csa_out fell through its baseline and the recovery sink kicked it back (failure notes 15 and 18 of the core layout). The mismatch rows threshold_offset and undershoot_mismatch were not run on the extracted core.
+The run of commit c7d9fb9, before Cp and the recovery comparator's tail were resized, met every row too, with ENC 467.0 to 572.6 e- and INL up to 0.766 %. In the earlier `make extracted` run (commit 1bd0948), with the restore comparator's tail and gate load at 2/1 um, start-up gave 3 swings at tt, ss_cold and ff_cold on the extracted core: the restore stayed on past its trip, csa_out fell through its baseline and the recovery sink kicked it back (failure notes 15 and 18 of the core layout). The row threshold_offset was not run on the extracted core: one sample of the offset bench took 9.2 minutes there (`signoff/pending`, core-extracted). The run of commit 5b63549, before the sink gate's filter resistor went from 0.18 Mohm to 45 kohm, met the same rows with ENC 456.3 to 560.9 e- and start-up in 74.4 to 79.1 us.
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
@@ -118,7 +119,7 @@ The ENC at tt splits as follows, from each device's own output spectrum in the n
 | discriminator | 3 | |
 | total | 579 | 475 |
 
-The other runs outside CI are recorded in `doc/crossings.rst` and `doc/mismatch.rst`. `make crossings NETLIST=schematic` ran the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way at all seven corners, the hysteresis and restore-trip benches, and the pulse with the largest aout load (2 pF), all on the core's schematic (sources of commit 7094ed2): every run met its rows. `make crossings` ran the same on the extracted core (sources of commit 5b63549, 2026-12-23). There, peaking time at the crossings is 92.3 to 110.0 ns, 124.0 ns at ss_hot with 2 pF on aout, both loops keep at least 64.9 deg, the 1 pC overload gives one pulse and the 5 fC after it peaks within 0.55 % everywhere, every function row is met at all seven corners, at ihyst 5 uA and the least threshold there, and with 1 nA of leakage either way, start-up gives one swing at each crossing, and the restore trip lies 1.027 to 1.863 V above the csa_out baseline and 0.262 V under the ceiling at ss_cold (0.234 to 0.285 V at all seven). It missed one row: start-up at ff_wcs_cold settles aout to 1 mV at 90.0 us, where the startup bench wants 10 us of quiet before its 100 us probe, so the row reads 250 us (failure note 24 of the core layout; `signoff/pending`). The run of commit c7d9fb9 missed three cases that the resized core meets: start-up at ss_bcs_hot with 2 swings, the 4 fC pulse at ihyst 5 uA at four corners, and the restore trip 0.162 V under the ceiling at ss_cold (failure notes 17 and 19 to 23). `make mismatch` ran the offset bench over 200 fixed-seed samples at tt on the core's schematic (sources of commit 21e5831): threshold offset sigma 0.202 fC, least -0.502 fC and largest 0.541 fC, against the limit of 0.35 fC and the target of 0.28 fC.
+The other runs outside CI are recorded in `doc/crossings.rst` and `doc/mismatch.rst`. `make crossings NETLIST=schematic` ran the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way at all seven corners, the hysteresis and restore-trip benches, and the pulse with the largest aout load (2 pF), all on the core's schematic (sources of commit 7094ed2): every run met its rows. `make crossings` ran the same on the extracted core (sources of commit c7947a5, 2026-12-23). There, peaking time at the crossings is 92.4 to 110.0 ns, 124.0 ns at ss_hot with 2 pF on aout, both loops keep at least 64.9 deg, the 1 pC overload gives one pulse and the 5 fC after it peaks within 1.02 % everywhere (at ss_bcs_hot with 1 nA into in), every function row is met at all seven corners, at ihyst 5 uA and the least threshold there, and with 1 nA of leakage either way, start-up settles in 68.5 to 75.9 us with one swing at each crossing, and the restore trip lies 1.027 to 1.863 V above the csa_out baseline and 0.262 V under the ceiling at ss_cold (0.234 to 0.285 V at all seven). Every run met its rows. The run of commit 5b63549 missed one row that the present core meets: start-up at ff_wcs_cold settled aout to 1 mV at 90.0 us, where the startup bench wants 10 us of quiet before its 100 us probe, so the row read 250 us; the sink gate's filter resistor is now 45 kohm (failure notes 24 and 26 of the core layout). The run of commit c7d9fb9 missed three cases that the resized core meets: start-up at ss_bcs_hot with 2 swings, the 4 fC pulse at ihyst 5 uA at four corners, and the restore trip 0.162 V under the ceiling at ss_cold (failure notes 17 and 19 to 23). `make mismatch` ran the offset bench over 200 fixed-seed samples at tt on the core's schematic (sources of commit 21e5831): threshold offset sigma 0.202 fC, least -0.502 fC and largest 0.541 fC, against the limit of 0.35 fC and the target of 0.28 fC.
 
 ## 3 Pins
 
@@ -180,10 +181,10 @@ signoff is the sign-off tool that the project needs. Only a last line of `SIGNOF
 | tests/ | pytest cases of known answer; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, layout notes, the records of the crossings, of the mismatch run and of the channel on the extracted core, plots |
-| tools/ | `plots.py` (datasheet curves), `layout_picture.py`, `crossings.py`, `mismatch.py`, `extracted.py` and `stamp.py` (the commit a record ran on) |
+| tools/ | `plots.py` (datasheet curves), `layout_picture.py`, `crossings.py`, `mismatch.py`, `extracted.py`, `enc_split.py` (the ENC split by block) and `stamp.py` (the commit a record ran on) |
 
 ![20 fC pulse at the four corners](doc/plots/pulse.png)
 
 ![Linearity at the four corners](doc/plots/linearity.png)
 
-The two plots above are drawn by `tools/plots.py build/extracted "extracted core"` from the pulse and linearity runs of `make extracted` (extracted core, sources of commit 5b63549). The linearity plot shows each height's deviation from the line fitted over 1 to 60 fC, in percent of the 60 fC height; the inl_80fc row fits its own line over 1 to 80 fC.
+The two plots above are drawn by `tools/plots.py build/extracted "extracted core"` from the pulse and linearity runs of `make extracted` (extracted core, sources of commit c22f1b8). The linearity plot shows each height's deviation from the line fitted over 1 to 60 fC, in percent of the 60 fC height; the inl_80fc row fits its own line over 1 to 80 fC.
