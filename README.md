@@ -33,11 +33,11 @@ Every current that the conveyor returns to `in` (out1, the restore path and the 
 
 ## 2 Results
 
-The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). The channel's rows are judged on the core's schematic with estimated wire loads, by `signoff run signoff/channel.toml` in the `.ci/run` of a fresh clone of commit 93204e6 with an empty HOME on 2026-12-23 (last line `SIGNOFF OPEN`, only the model row open; spec 610 s; the whole `.ci/run` took 1521 s); mismatch rows use 30 fixed-seed samples at tt. The drawn core's own rows follow in the second table, and the channel's rows on the extracted core in the third.
+The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). The channel's rows are judged on the core's schematic with estimated wire loads, by `signoff run signoff/channel.toml` in the `.ci/run` of a fresh clone of commit 508ff1e with an empty HOME on 2026-12-23 (last line `SIGNOFF OPEN`, only the model row open; spec 567 s; the whole `.ci/run` took 1283 s); mismatch rows use 30 fixed-seed samples at tt. The drawn core's own rows follow in the second table, and the channel's rows on the extracted core in the third.
 
 | Row | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| enc (.noise estimate) | at most 900 e- | 613.9 e- | ss_hot | 497.5 to 613.9 | schematic |
+| enc (.noise estimate) | at most 900 e- | 616.0 e- | ss_hot | 499.1 to 616.0 | schematic |
 | inl, 1 to 60 fC | at most 1 % | 0.395 % | ff_cold | 0.242 to 0.395 | schematic |
 | peaking_time | 70 to 140 ns | 121.2 ns (84.5 ns) | ss_hot (ff_cold) | 84.5 to 121.2 | schematic |
 | undershoot, 20 fC | at most 2 % | 0.0006 % | ff_cold | 0 to 0.0006 | schematic |
@@ -47,23 +47,23 @@ The table gives each row of the specification and the project's own rows, with t
 | function_typical, function | 0 errors | 0 | every corner | | schematic |
 | csa_stability | at least 45 deg | 84.7 deg | ss_cold | 84.7 to 90.3 | schematic |
 | shaper_stability | at least 45 deg | 73.7 deg | ff_cold | 73.7 to 86.4 | schematic |
-| startup | at most 100 us | 76.9 us | ff_cold | 72.3 to 76.9 | schematic |
+| startup | at most 100 us | 72.0 us | ff_cold | 62.7 to 72.0 | schematic |
 | model_agreement | at most 3 % | not built | | pending | |
-| overload_recovery (own) | at most 10 % | 0.116 % | ff_cold | 0.017 to 0.116 | schematic |
+| overload_recovery (own) | at most 10 % | 0.124 % | ff_cold | 0.020 to 0.124 | schematic |
 | function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | | schematic |
 | function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | | schematic |
-| undershoot_mismatch (own) | at most 2 % in every sample | 0.0009 % | tt, 30 samples | | schematic |
+| undershoot_mismatch (own) | at most 2 % in every sample | 0.0006 % | tt, 30 samples | | schematic |
 | startup_ringing (own) | at most 1 swing | 1 | every corner | | schematic |
-| enc_stretch (stretch) | at most 650 e- | 613.9 e-, met | ss_hot | 497.5 to 613.9 | schematic |
-| inl_80fc (stretch) | at most 1 % | 0.452 %, met | ff_cold | 0.274 to 0.452 | schematic |
+| enc_stretch (stretch) | at most 650 e- | 616.0 e-, met | ss_hot | 499.1 to 616.0 | schematic |
+| inl_80fc (stretch) | at most 1 % | 0.452 %, met | ff_cold | 0.276 to 0.452 | schematic |
 
 The charge gain at aout is 11.30 mV/fC at tt on the schematic. 
 
-The drawn core's rows are judged on its extraction (capacitance only) by `signoff run signoff/core.toml` in the same `.ci/run`, with the shaper and discriminator as schematics: DRC clean, LVS matched, the planted layout fault caught, and every row below met (last line `SIGNOFF PASS`; spec 836 s). Its area is 240.9 by 662.1 um.
+The drawn core's rows are judged on its extraction (capacitance only) by `signoff run signoff/core.toml` in the same `.ci/run`, with the shaper and discriminator as schematics: DRC clean, LVS matched, the planted layout fault caught, and every row below met (last line `SIGNOFF PASS`; spec 643 s). Its area is 240.9 by 662.1 um.
 
 | Row (signoff/core.toml) | Limit | Worst | At | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| enc (.noise estimate) | at most 900 e- | 560.9 e- | ss_hot | 456.3 to 560.9 | extracted core |
+| enc (.noise estimate) | at most 900 e- | 563.2 e- | ss_hot | 458.0 to 563.2 | extracted core |
 | peaking_time (own) | 70 to 140 ns | 119.3 ns (82.7 ns) | ss_hot (ff_cold) | 82.7 to 119.3 | extracted core |
 | undershoot (own) | at most 2 % | 0 % | every corner | | extracted core |
 | function (own) | 0 errors | 0 (one pulse after 1 pC) | every corner | | extracted core |
@@ -101,23 +101,25 @@ The run of commit c7d9fb9, before Cp and the recovery comparator's tail were res
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
-The ENC at tt splits as follows, from each device's own output spectrum in the noise bench (core schematic; each line is the root sum of squares of its devices), beside the plan's budget. The lines are from the CI run of the previous version (commit 0bb5c46); the run of commit 86c4441 gives the same total (579 e-), input-device line (427 e-) and conveyor line (85 e-), and its other lines were not regrouped. The op-amp and the shaper's resistors still exceed their budget line; the low-pass removed about 100 e- of their share, and the cascode gate feed fell from 233 to 76 e-.
+The ENC at tt splits as follows, from each device's own output spectrum in the noise bench (core schematic, CI run of commit 508ff1e; `tools/enc_split.py` on that run's `noise_contributions.csv`, each line the root sum of squares of its devices), beside the plan's budget. The op-amp and the shaper's resistors still exceed their budget line.
 
 | Source | Simulated (e- rms) | Budget (e- rms) |
 |---|---|---|
 | input device, eight units | 427 | 380 white, 120 1/f |
-| Sallen-Key and gain resistors | 203 | 80, with the op-amp |
-| op-amp | 192 | (in the line above) |
-| folding sink and its 250 ohm degeneration | 177 | 190, with the cascode load |
-| cascode and cascode load | 109 | (in the sink's line) |
+| Sallen-Key and gain resistors | 202 | 80, with the op-amp |
+| op-amp | 191 | (in the line above) |
+| folding sink and its degeneration | 177 | 190, with the cascode load |
+| cascode, cascode load and fold clamp | 109 | (in the sink's line) |
 | conveyor | 85 | 120 |
-| CSA bias chain and follower | 83 | 100 |
 | Rp of the pz network | 77 | (in the resistors' line) |
 | cascode gate feed of the CSA | 76 | not budgeted |
 | board source resistors (bench) | 74 | |
-| aout low-pass | 14 | |
+| sink gate bias and its filter (Mb1, Rb1, Rf1) | 73 | 100, with the line below |
+| other CSA bias and the follower | 64 | (in the line above) |
+| aout low-pass | 13 | |
 | discriminator | 3 | |
-| total | 579 | 475 |
+| not grouped | 1 | |
+| total (root sum of squares; the bench's enc_e is 580.7) | 581 | 475 |
 
 The other runs outside CI are recorded in `doc/crossings.rst` and `doc/mismatch.rst`. `make crossings NETLIST=schematic` ran the crossings of the specification's ranges that no corner covers, the function bench at the least and largest ihyst and with 1 nA of leakage either way at all seven corners, the hysteresis and restore-trip benches, and the pulse with the largest aout load (2 pF), all on the core's schematic (sources of commit 7094ed2): every run met its rows. `make crossings` ran the same on the extracted core (sources of commit c7947a5, 2026-12-23). There, peaking time at the crossings is 92.4 to 110.0 ns, 124.0 ns at ss_hot with 2 pF on aout, both loops keep at least 64.9 deg, the 1 pC overload gives one pulse and the 5 fC after it peaks within 1.02 % everywhere (at ss_bcs_hot with 1 nA into in), every function row is met at all seven corners, at ihyst 5 uA and the least threshold there, and with 1 nA of leakage either way, start-up settles in 68.5 to 75.9 us with one swing at each crossing, and the restore trip lies 1.027 to 1.863 V above the csa_out baseline and 0.262 V under the ceiling at ss_cold (0.234 to 0.285 V at all seven). Every run met its rows. The run of commit 5b63549 missed one row that the present core meets: start-up at ff_wcs_cold settled aout to 1 mV at 90.0 us, where the startup bench wants 10 us of quiet before its 100 us probe, so the row read 250 us; the sink gate's filter resistor is now 45 kohm (failure notes 24 and 26 of the core layout). The run of commit c7d9fb9 missed three cases that the resized core meets: start-up at ss_bcs_hot with 2 swings, the 4 fC pulse at ihyst 5 uA at four corners, and the restore trip 0.162 V under the ceiling at ss_cold (failure notes 17 and 19 to 23). `make mismatch` ran the offset bench over 200 fixed-seed samples at tt on the core's schematic (sources of commit 21e5831): threshold offset sigma 0.202 fC, least -0.502 fC and largest 0.541 fC, against the limit of 0.35 fC and the target of 0.28 fC.
 
