@@ -86,7 +86,7 @@ The charge gain at aout on the extracted core is 10.04 to 11.16 mV/fC (10.62 at 
 | baseline_shift | at most 3 % | 0.042 % | ss_hot | 0.017 to 0.042 | extracted core |
 | power | at most 13 mW | 10.41 mW | tt | | extracted core |
 | function_typical, function | 0 errors | 0 | every corner | | extracted core |
-| csa_stability | at least 45 deg | 77.8 deg | ss_cold | 77.8 to 82.7 | extracted core |
+| csa_stability | at least 45 deg | 77.9 deg | ss_cold | 77.9 to 82.8 | extracted core |
 | shaper_stability | at least 45 deg | 73.4 deg | ff_cold | 73.4 to 86.3 | extracted core |
 | startup | at most 100 us | 74.6 us | ff_cold | 73.1 to 74.6 | extracted core |
 | overload_recovery (own) | at most 10 % | 0.119 % | ss_hot | 0.057 to 0.119 | extracted core |
@@ -95,7 +95,7 @@ The charge gain at aout on the extracted core is 10.04 to 11.16 mV/fC (10.62 at 
 | startup_ringing (own) | at most 1 swing | 1 | every corner | | extracted core |
 | undershoot_mismatch (own) | at most 2 % in every sample | 0.0051 % | tt, 30 samples | | extracted core |
 | enc_stretch (stretch) | at most 650 e- | 563.2 e-, met | ss_hot | 458.0 to 563.2 | extracted core |
-| inl_80fc (stretch) | at most 1 % | 0.741 %, met | ff_cold | 0.619 to 0.741 | extracted core |
+| inl_80fc (stretch) | at most 1 % | 0.742 %, met | ff_cold | 0.619 to 0.742 | extracted core |
 
 The run of commit c7d9fb9, before Cp and the recovery comparator's tail were resized, met every row too, with ENC 467.0 to 572.6 e- and INL up to 0.766 %. In the earlier `make extracted` run (commit 1bd0948), with the restore comparator's tail and gate load at 2/1 um, start-up gave 3 swings at tt, ss_cold and ff_cold on the extracted core: the restore stayed on past its trip, csa_out fell through its baseline and the recovery sink kicked it back (failure notes 15 and 18 of the core layout). The row threshold_offset was not run on the extracted core: one sample of the offset bench took 9.2 minutes there (`signoff/pending`, core-extracted). The run of commit 5b63549, before the sink gate's filter resistor went from 0.18 Mohm to 45 kohm, met the same rows with ENC 456.3 to 560.9 e- and start-up in 74.4 to 79.1 us.
 
