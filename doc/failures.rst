@@ -597,8 +597,8 @@ Figures are from ``make layout`` and from ``signoff extract`` and
 
     - As drawn: the fold node stands at 3.5 V through the restore, because
       in starts at 0 V and the input device is fully on; it falls to 1.0 V
-      over the last 5 us before the release at 65.3 us (note 24's 1.92 V
-      was read during that fall). The restore charges in at 41 mV/us, about
+      over the last 5 us before the release at 65.3 us (note 24's 1.92 V is the level
+      it passes at 63 us, during that fall). The restore charges in at 41 mV/us, about
       1.1 uA on 27 pF, from 1.06 V at 20 us to 2.92 V. Through the sink's
       gate-drain capacitance the fall pulls vbn 60 mV low, and the 0.18
       Mohm filter gives it back over some 30 us; the input device has to
