@@ -169,6 +169,27 @@ Benches
    holds the ENC, pulse, function and switch-gate rows on the extracted
    core. The figures of the interrupted run are in the README.
 
+10. The first lean netlist of the drawn core merged each device's fingers
+    into one instance with w summed and ng the finger count. On it the
+    noise bench gave 752.6 e- at tt against 529.4 e- on the finger-by-finger
+    extraction, with the input device alone at 647 e-; peaking time and
+    gain agreed. A deck with the input device alone, biased at 5.3 mA,
+    gave 1.56 nV/rtHz of input noise at 10 MHz with one instance of ng=320,
+    1.17 with eight of ng=40 (the schematic's units) and 1.10 with 320
+    fingers or one instance with m=320, which were equal to every digit.
+    The kit's PSP noise does not scale with ng as with parallel fingers.
+    The lean netlist now merges with m (the kit passes it to PSP as its
+    multiplier) and keeps each finger's width, and gives 529.7 e-.
+
+11. A 20 ns step limit over the whole pulse deck moved the peaking time by
+    1.6 ns and the gain by 0.7 % at tt, a 5 ns limit by 0.5 ns and 0.3 %
+    (runs on the first lean netlist), because the integration of the shaped
+    pulse itself, not only the reading of its peak, lost accuracy: the
+    waveforms differed by about 1 mV near the peak. Breakpoints every 2 ns for 400 ns from each charge, with
+    steps up to 100 ns elsewhere, keep every figure within its tolerance
+    of the 1 ns deck at the four corners (doc/extracted.rst) for a tenth of
+    the CPU time.
+
 Shaper op-amp and Sallen-Key network
 ------------------------------------
 

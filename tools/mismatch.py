@@ -15,6 +15,7 @@ from stamp import commit
 FIGURE = re.compile(r"^\s*threshold_fc\s*=\s*([-+0-9.eE]+)\s*$")
 LIMIT_FC = 0.35
 TARGET_FC = 0.28
+SCHEMATIC_SIGMA_FC = 0.2021    # this record on the core's schematic, sources of commit 21e5831
 
 
 def threshold(folder):
@@ -78,6 +79,11 @@ def main(argv=None):
         f"This run was made on {datetime.date.today().isoformat()} by ``make mismatch``: the offset bench at tt",
         f"over {args.samples} fixed-seed mismatch samples, outside CI, on the sources of commit {ran_on}.",
         f"signoff reported: {netlist}",
+        "",
+        "The core is simulated from its lean extraction (build/lean/core.spice) unless signoff's line",
+        "above names the core among the schematics. Samples of two netlists are not paired, because the",
+        "kit draws per instance in netlist order; the same record on the core's schematic gave a sigma of",
+        f"{SCHEMATIC_SIGMA_FC} fC.",
         "",
         "The table gives the threshold referred to input charge, in fC.",
         "",
