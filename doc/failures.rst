@@ -645,3 +645,26 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     73.9 us at ss_bcs_hot, 68.5 us at ff_hot, one swing at each; ``make
     crossings`` on the same sources gave the same figures, and ``make
     extracted`` 73.1 to 74.6 us at the four corners.
+
+27. The INL doubled on the extracted core: 0.73 % at ff_cold from 1 to 60 fC
+    (0.75 % to 80 fC) on the lean extraction, 0.39 % on the schematic with
+    estimated wire loads, both expansive. A deck of 1, 20, 60 and 80 fC at
+    ff_cold, with the aout peak per fC against that of 20 fC: -1.72, +3.66
+    and +4.85 % as drawn, -1.90, +2.14 and +2.95 % on the schematic. Removing
+    the wiring capacitors of one group of nets from the lean netlist at a
+    time: all of them, -1.40, +1.50 and +2.09 %; those of the conveyor,
+    -1.44, +1.57 and +2.15 %; those of the conveyor but d and x, -1.40,
+    +1.52 and +2.08 %; those of d and x alone, +3.10 % at 60 fC; those of
+    the fold node (1.36 pF), +3.51 %; those of the two comparators, +3.22 %.
+    With every net saved, each capacitor on in multiplied by its far net's
+    step gave the charge it took: the level shift s1, which follows csa_out
+    through Mls on a 1 uA pull-up and 186 fF of wiring, rose at most at 10.9
+    V/us against csa_out's 62 V/us at 80 fC, and through 4.6 fF of wiring
+    beside in it took 3.9 % of the charge at 1 fC and 2.0 % at 80 fC, 40 ns
+    after the charge. s1, do (which follows csa_out too) and recovery_gate
+    (3 V at a recovery, and beside in once s1 had moved) are now quiet nets
+    of the layout script: s1 to in 0.17 fF, do and recovery_gate under 0.7
+    fF. With s1 alone quiet, INL 0.397 and 0.506 % at ff_cold; with all
+    three, 0.357 and 0.461 % at ff_cold, 0.266 and 0.345 % at tt; peaking
+    time +0.9 ns, gain +3 %, and ENC 4 to 5 e- lower at both corners (on the
+    first lean netlist, whose ENC note 10 of the benches explains).

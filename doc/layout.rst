@@ -44,15 +44,16 @@ caps_a, c, d    bias filter capacitors XCvcn, XCvcn2, XCvcn3, XCf1, XCf1b and
 The charge amplifier's rows sit next to the input device, and the Cz array
 next to them, so that in, fb, csa_out, pz and the amplifier's
 high-impedance node hz stay short. These five nets, and the restore trip
-level vts, also keep 1 um gaps to their neighbours in every strap and
+level vts, the conveyor's level shift s1, its comparator output do and the
+recovery gate, also keep 1 um gaps to their neighbours in every strap and
 channel, are spread apart in each stack, and run on the outermost spines,
 each between two narrow vss spines. In the row conv_p3, Mrl, the only
 device there on in, sits at the right end beside the spines, so that in's
 track runs nowhere beside restore_gate's.
 
-The core measures 240.9 um by 662.1 um (159 500 um2, the ``core.area_um2``
-figure of ``signoff run signoff/core.toml --only drc,lvs``, commit
-5b63549). The bias filter
+The core measures 247.2 um by 669.6 um (165 500 um2, the ``core.area_um2``
+figure of ``signoff run signoff/core.toml --only drc,lvs,pex`` with s1, do
+and recovery_gate as quiet nets, failure note 27). The bias filter
 capacitors take about a fifth of it.
 
 2 Matched groups

@@ -644,8 +644,14 @@ set strap_space [iu 0.25]
 # adds to its compensation capacitor and slows the amplifier. The restore
 # trip level vts is another: a high-impedance node of the replica, which the
 # comparator's output co, swinging 2.8 V, moved through 24 fF of wiring when
-# both ran on neighbouring spines.
-set quiet {in fb csa_out pz xcsa_hz xconveyor_vts}
+# both ran on neighbouring spines. The conveyor's level shift s1 follows
+# csa_out but slews on its 1 uA bias at large charges: beside in, through
+# 4.6 fF, it took 3.9 % of the charge at 1 fC and 2.0 % at 80 fC (40 ns after
+# the charge), which doubled the INL of the drawn core (failure note 27).
+# Once s1 was kept away, do, which follows csa_out as well, and
+# recovery_gate, which swings 3 V at a recovery, took its place beside in.
+set quiet {in fb csa_out pz xcsa_hz xconveyor_vts xconveyor_s1 xconveyor_do
+    xconveyor_recovery_gate}
 set quiet_space [iu 1.0]
 
 proc stack {nets off} {
