@@ -2,7 +2,8 @@
 # compare.py    lean, finger-by-finger and schematic core; step limits
 # ----------------------------------------------------------------------------
 # Writes doc/extracted.rst from runs in build/compare:
-#   lean, full        signoff sim of pulse, noise and function at the four
+#   lean, full        signoff sim of pulse, noise and function (lean: and
+#                     linearity, for the steps) at the four
 #                     corners on the lean and the finger-by-finger netlist
 #   schematic         the pulse and noise benches at tt on the core's schematic
 #   steps             each deck that steps finely only around its charges
@@ -30,7 +31,7 @@ OUT = Path("build/compare")
 CONFIG = "signoff/channel.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 NETLISTS = {
-    "lean": {"vars": [], "benches": ["pulse", "noise", "function"], "corners": CORNERS,
+    "lean": {"vars": [], "benches": ["pulse", "noise", "linearity", "function"], "corners": CORNERS,
              "file": "build/lean/core.spice", "about": "lean extraction"},
     "full": {"vars": ["-D", "core_extracted=build/lean/core_full.spice"],
              "benches": ["pulse", "noise", "function"], "corners": CORNERS,
