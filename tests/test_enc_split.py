@@ -32,3 +32,11 @@ def test_an_unknown_device_is_kept():
 def test_bad_tables_fail(name):
     with pytest.raises(SystemExit):
         enc_split.split(CASES / name)
+
+
+def test_drawn_devices_are_grouped_by_their_nets():
+    power = enc_split.split(CASES / "enc_drawn.csv", CASES / "enc_drawn.spice")
+    assert math.sqrt(power["input device, eight units"]) == pytest.approx(30.0)
+    assert math.sqrt(power["folding sink and its degeneration"]) == pytest.approx(40.0)
+    assert math.sqrt(power["Rp of the pz network"]) == pytest.approx(5.0)
+    assert math.sqrt(power["not grouped"]) == pytest.approx(1.0)

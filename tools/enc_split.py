@@ -5,7 +5,11 @@
 # each device's own output spectrum, and prints one line per group of devices
 # (root sum of squares of its devices' ENC) as a Markdown table for the README.
 # A device that no group names is printed under "not grouped", never dropped.
-#   python3 tools/enc_split.py build/signoff/channel/spec/noise/tt/noise_contributions.csv
+# On the drawn core the devices carry the extraction's names; given the lean
+# netlist, each is placed in its group by the nets it touches, a resistor
+# segment by the named nets at the ends of its chain.
+#   python3 tools/enc_split.py build/signoff/channel/spec/noise/tt/noise_contributions.csv \
+#       build/lean/core.spice
 
 import csv
 import math
@@ -30,11 +34,75 @@ GROUPS = [
 ]
 
 
-def split(path):
+# (line of the table, test of a drawn device's model and nets)
+DRAWN = [
+    ("input device, eight units", lambda model, nets: model.endswith("pmos") and nets[1] == "in"),
+    ("folding sink and its degeneration",
+     lambda model, nets: nets[1] == "xcsa_vbn" if "mos" in model else set(nets) == {"xcsa_sdeg", "vss"}),
+    ("cascode, cascode load and fold clamp",
+     lambda model, nets: "mos" in model and bool({"xcsa_fold", "xcsa_hz", "xcsa_pl"} & set(nets))),
+    ("cascode gate feed of the CSA",
+     lambda model, nets: "mos" in model and bool({"xcsa_vcn", "xcsa_rcn"} & set(nets))
+     or set(nets) == {"xcsa_rcn", "vss"}),
+    ("sink gate bias and its filter (Mb1, Rb1, Rf1)",
+     lambda model, nets: bool({"xcsa_sb1"} & set(nets)) or set(nets) == {"ib_csa", "xcsa_vbn"}
+     or "mos" in model and nets[:3] == ["ib_csa", "ib_csa", "xcsa_sb1"]),
+    ("other CSA bias and the follower", lambda model, nets: any(net.startswith("xcsa_") for net in nets)
+     or "csa_out" in nets or "ib_csa" in nets),
+    ("conveyor", lambda model, nets: any(net.startswith("xconveyor_") for net in nets) or "ib_conv" in nets),
+    ("Rp of the pz network", lambda model, nets: set(nets) == {"pz", "vref"}),
+]
+
+
+def drawn_devices(path):
+    """Model and nets of each device of a flat netlist, a resistor segment with its chain's named ends."""
+    devices = {}
+    for line in open(path):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        model = next((field for field in fields[1:] if "=" not in field and field.startswith(("sg13", "rppd",
+                                                                                                "rhigh", "cap_"))), None)
+        if model is None:
+            raise SystemExit(f"enc_split: no model in {line.strip()!r} of {path}")
+        nets = fields[1:fields.index(model)]
+        devices[fields[0].lower()] = (model, nets if "mos" in model else nets[:2])
+    chains = {}
+    for name, (model, nets) in devices.items():
+        if model in ("rppd", "rhigh"):
+            for net in nets:
+                chains.setdefault(net, []).append(name)
+    for name, (model, nets) in list(devices.items()):
+        if model not in ("rppd", "rhigh"):
+            continue
+        ends, seen, todo = set(), {name}, list(nets)
+        while todo:
+            net = todo.pop()
+            if not net.startswith("net_"):
+                ends.add(net)
+                continue
+            for other in chains.get(net, []):
+                if other not in seen:
+                    seen.add(other)
+                    todo += devices[other][1]
+        devices[name] = (model, sorted(ends))
+    return devices
+
+
+def drawn_group(name, devices):
+    instance = name.rsplit(".", 1)[-1]
+    if ".xcore." not in name or instance not in devices:
+        return None
+    model, nets = devices[instance]
+    return next((label for label, test in DRAWN if test(model, nets)), None)
+
+
+def split(path, netlist=None):
     with open(path, newline="") as stream:
         rows = list(csv.DictReader(stream))
     if not rows or "device" not in rows[0] or "enc_e" not in rows[0]:
         raise SystemExit(f"enc_split: {path} has no device and enc_e columns")
+    devices = drawn_devices(netlist) if netlist else {}
     power = {}
     for row in rows:
         name = row["device"]
@@ -42,15 +110,18 @@ def split(path):
             enc = float(row["enc_e"])
         except ValueError:
             raise SystemExit(f"enc_split: unreadable ENC {row['enc_e']!r} of {name} in {path}")
-        line = next((label for label, pattern in GROUPS if re.search(pattern, name)), "not grouped")
+        line = next((label for label, pattern in GROUPS if re.search(pattern, name)), None)
+        if line is None and netlist:
+            line = drawn_group(name, devices)
+        line = line or "not grouped"
         power[line] = power.get(line, 0.0) + enc * enc
     return power
 
 
 def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: enc_split.py noise_contributions.csv")
-    power = split(argv[0])
+    if len(argv) not in (1, 2):
+        raise SystemExit("usage: enc_split.py noise_contributions.csv [lean netlist of the core]")
+    power = split(*argv)
     print("| Source | Simulated (e- rms) |")
     print("|---|---|")
     for line, energy in sorted(power.items(), key=lambda item: -item[1]):
