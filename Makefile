@@ -6,12 +6,11 @@ LEAVES   := csa conveyor opamp discriminator
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 JOBS     ?= 8
-MISMATCH_JOBS ?= 2
 
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
-.PHONY: all setup netlists bare layout picture test signoff pulse check crossings \
-        mismatch extracted clean
+.PHONY: all setup netlists bare layout lean picture test signoff pulse pulse-mismatch \
+        pulse-schematic check crossings mismatch compare model-curves clean
 
 all: netlists
 
@@ -74,6 +73,25 @@ build/layout/core.gds: $(LAYOUT_TCL) layout/fix_gds.py build/cells/bare/csa.spic
 	    { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/fix_gds.py build/layout/core_magic.gds $@
 
+# ----------------------------------------------------------------------------
+# Lean extraction of the drawn core
+# ----------------------------------------------------------------------------
+# Every bench simulates this netlist. With the key core_extracted set, signoff
+# copies the given file back, so the extraction runs with the key empty. Its
+# finger-by-finger output is kept beside the lean netlist for comparison.
+
+LEAN := build/lean/core.spice
+
+lean: $(LEAN)
+
+$(LEAN): build/layout/core.gds $(BARE) tools/lean.py signoff/core.toml
+	@mkdir -p build/lean
+	rm -f build/extracted/core.spice
+	signoff extract signoff/core.toml core -D core_extracted= > build/lean/extract.log 2>&1 || \
+	    { cat build/lean/extract.log; exit 1; }
+	cp build/extracted/core.spice build/lean/core_full.spice
+	$(PYTHON) tools/lean.py build/lean/core_full.spice $@
+
 picture: doc/plots/core_layout.png
 
 doc/plots/core_layout.png: build/layout/core.gds tools/layout_picture.py
@@ -95,13 +113,27 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-pulse: netlists bare layout
-	signoff sim signoff/channel.toml pulse --corner tt
+# One pulse at tt on the lean drawn core, without mismatch samples.
+pulse: netlists bare lean
+	@echo "pulse: core from $(LEAN), the lean extraction of build/layout/core.gds"
+	signoff sim signoff/channel.toml pulse --corner tt --samples 0
+
+# The pulse bench over the 30 fixed-seed samples of undershoot_mismatch.
+pulse-mismatch: netlists bare lean
+	signoff sim signoff/channel.toml pulse --corner tt --samples 30 -j $(JOBS)
+
+# The same pulse on the core's schematic with estimated wire loads.
+pulse-schematic: netlists bare
+	signoff sim signoff/channel.toml pulse --corner tt --samples 0 $(SCHEMATIC_CORE)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The core's schematic with its estimated wire loads, in place of the drawn
+# core, for comparison outside CI.
+SCHEMATIC_CORE := -D core_layout= -D core_extracted= -D core_schematic=cells/core.spice
+
 # Every configuration is run whole; the pending list is printed either way.
-signoff: netlists bare layout
+signoff: netlists bare lean
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(JOBS) || status=1; \
 	done; \
@@ -116,14 +148,25 @@ check: netlists test signoff
 
 NETLIST ?= layout
 
-crossings: netlists bare layout
+crossings: netlists bare lean
 	$(PYTHON) tools/crossings.py --jobs $(JOBS) --netlist $(NETLIST)
 
-mismatch: netlists
+mismatch: netlists bare lean
 	$(PYTHON) tools/mismatch.py --samples 200 --jobs $(JOBS)
 
-extracted: netlists bare layout
-	$(PYTHON) tools/extracted.py --jobs $(JOBS) --mismatch-jobs $(MISMATCH_JOBS)
+compare: netlists bare lean
+	$(PYTHON) tools/compare.py --jobs $(JOBS)
+
+# Model curves from the model bench's parameters at tt on the lean drawn core.
+MODEL_CORNER ?= tt
+MODEL_PARAMETERS := build/model/$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/parameters.json
+
+$(MODEL_PARAMETERS): $(NETLISTS) $(BARE) $(LEAN) $(wildcard model/*.py model/decks/*.sp)
+	signoff sim signoff/channel.toml model --corner $(MODEL_CORNER) --samples 0 \
+	    --out build/model/$(MODEL_CORNER)
+
+model-curves: $(MODEL_PARAMETERS)
+	$(PYTHON) -m model.curves $(MODEL_PARAMETERS) --out doc/plots
 
 clean:
 	rm -rf build

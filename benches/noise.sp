@@ -16,6 +16,16 @@ Rth       vth_board   vth    1k
 Iq        in          vss    PULSE(0 {20f / 1n} 10u 0.1n 0.1n 0.9n 1)
 Inoise    vss         in     DC 0 AC 1
 
+* ----------------------------------------------------------------------------
+* Step grid
+* ----------------------------------------------------------------------------
+* Breakpoints every 2 ns for 400 ns from the charge; elsewhere the step may
+* grow to 100 ns. Against a 1 ns limit over the whole run, the gain moves by
+* less than 0.2 % and enc_e by less than 0.2 % at the four corners
+* (doc/extracted.rst, section 3).
+Vgrid     grid        0      PULSE(0 1 10u 2n 2n 2n 6n 67)
+Rgrid     grid        0      1k
+
 * KLU breaks .noise, so this deck solves with Sparse; the log says which.
 * Each device's own output spectrum is written beside the total, because the
 * integrated totals that ngspice prints are wrong with the kit's OSDI models.
@@ -41,7 +51,7 @@ noise v(aout) Inoise dec 20 100 1g 1
 setplot noise1
 set filetype=ascii
 write noise_spectra.raw
-tran 1n 13u
+tran 1n 13u 0 100n
 wrdata noise_pulse.dat v(aout)
 .endc
 

@@ -8,10 +8,13 @@
 
 * ----------------------------------------------------------------------------
 * 10 fC at 10 us for this sample's gain, then vth ramped down through the
-* baseline from vref + 30 mV to vref - 30 mV, 14 us to 30 us
+* baseline from vref + 18.75 mV to vref - 18.75 mV, 12 us to 22 us
 * ----------------------------------------------------------------------------
+* The ramp keeps the slope of 3.75 mV/us and spans more than three times
+* the widest trip of 200 samples on the schematic (6.1 mV); the whole run
+* keeps a 1 ns step, because the trip falls where each sample puts it.
 Iq        in          vss    PULSE(0 {10f / 1n} 10u 0.1n 0.1n 0.9n 1)
-Vth       vth_board   0      DC 0.83 PWL(0 0.83 14u 0.83 30u 0.77)
+Vth       vth_board   0      DC 0.81875 PWL(0 0.81875 12u 0.81875 22u 0.78125)
 Rth       vth_board   vth    1k
 
 .save v(aout) v(dout) v(vth) v(vref)
@@ -28,7 +31,7 @@ set wr_vecnames
 * layout)
 optran 1 1 1 10n 200u 0
 op
-tran 1n 31u
+tran 1n 23u
 wrdata offset.dat v(aout) v(dout) v(vth) v(vref)
 .endc
 

@@ -37,7 +37,7 @@ RATE_PULSES = 15
 
 OFFSET_GAIN_AT = 10e-6
 OFFSET_GAIN_CHARGE = 10.0
-OFFSET_RAMP = (14e-6, 30e-6)
+OFFSET_RAMP = (12e-6, 22e-6)
 
 FUNCTION_AT = 10e-6
 FUNCTION_SPACING = 10e-6
@@ -244,6 +244,10 @@ def startup():
         settle = STARTUP_END
     say("settle_us", settle * 1e6)
     say("probe_mv", height * 1e3)
+
+    # dout is valid from its last power-up edge on; one that never rose is valid once vddd is up.
+    _, falling = measure.edges(time[before], (dout - supply / 2)[before], 0.0)
+    say("dout_valid_us", max(falling[-1] if falling else 0.0, STARTUP_RAMP_END) * 1e6)
 
     # Ringing is counted from the restore path's last release before the probe. While it restores,
     # csa_out stands at its ceiling and aout far above its final level; the release is the last

@@ -69,10 +69,8 @@ def run(index, title, bench, corners, parameters, jobs, netlist, collect):
     for parameter in parameters:
         command += ["--at", parameter]
     if netlist == "schematic":
-        command.append("--schematic")
-    else:
-        # the drawn core in place of the schematic that the configuration names
-        command += ["-D", "core_layout=build/layout/core.gds", "-D", "core_schematic=build/cells/bare/core.spice"]
+        # the core's schematic with its estimated wire loads, in place of the lean drawn core
+        command += ["-D", "core_layout=", "-D", "core_extracted=", "-D", "core_schematic=cells/core.spice"]
     log = out.parent / f"{index:02d}_{bench}.log"
     if collect == "resume":
         # a section that an earlier run of this command finished is kept
