@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# test_model.py    known answers of the channel model
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import parameters
+from model.channel import FEMTO, Channel
+from model.figures import inl_percent
+from model.network import Transfer, cr_rc, peak, response
+from model.noise import ELECTRON, enc_electrons, frequencies, input_current_density
+
+CASES = Path(__file__).parent / "cases"
+TAU = 50e-9
+FEEDBACK = 100e-15
+
+
+@pytest.fixture
+def ideal():
+    return parameters.load(CASES / "model_ideal.json")
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+def test_reads_every_parameter(ideal):
+    assert ideal.corner == "ideal"
+    assert ideal.pz_time == pytest.approx(50e-9)
+
+
+@pytest.mark.parametrize("name, words", [("model_absent.json", "no such parameter file"),
+                                         ("model_garbled.json", "not a JSON file"),
+                                         ("model_missing.json", "missing shaper_q"),
+                                         ("model_text_value.json", "pz_time must be a finite number")])
+def test_bad_parameter_files_fail(name, words):
+    with pytest.raises(parameters.ParameterError, match=words):
+        parameters.load(CASES / name)
+
+
+def test_saved_file_reads_back(ideal, tmp_path):
+    parameters.save(ideal, tmp_path / "tt.json")
+    assert parameters.load(tmp_path / "tt.json") == ideal
+
+
+# ----------------------------------------------------------------------------
+# Pulse shape
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, 2, 4])
+def test_cr_rc_peak(order):
+    """(1/Cf) tau / (1 + s tau)^(n+1) peaks at n tau with n^n e^-n / n! / Cf."""
+    network = Transfer([TAU / FEEDBACK], (cr_rc(TAU, order).denominator))
+    time = np.arange(0, 20 * TAU, TAU / 200)
+    when, value = peak(time, response(network, time))
+    assert when == pytest.approx(order * TAU, rel=1e-3)
+    assert value == pytest.approx(order ** order * math.exp(-order) / math.factorial(order) / FEEDBACK, rel=1e-4)
+
+
+def test_ideal_channel_peak(ideal):
+    """pz cancels the decay; the rest is (k G / Cf) tau / (1 + s tau)^3, peaking at 2 tau with 2 e^-2 k G / Cf."""
+    channel = Channel(ideal)
+    when, per_coulomb = channel.peak()
+    assert when == pytest.approx(2 * TAU, rel=2e-3)
+    assert per_coulomb == pytest.approx(0.5 * 3.0 * 2 * math.exp(-2) / FEEDBACK, rel=2e-3)
+    assert channel.peak_height(20 * FEMTO) == pytest.approx(20 * FEMTO * per_coulomb, rel=2e-3)
+
+
+def test_pole_zero_mismatch_moves_the_tail(ideal):
+    """out2 short of Cz/Cf leaves the pz zero below the decay and the tail under the baseline; long, above it.
+
+    A 10 % mismatch leaves a tail of about 0.6 % of the peak in either direction.
+    """
+    def tail(ratio):
+        time, shape = Channel(dataclasses.replace(ideal, decay_time=2e-6, conveyor_ratio=ratio)).impulse(10e-6, 2e-9)
+        late = shape[time > 1e-6]
+        return np.min(late) / np.max(shape), np.max(late) / np.max(shape)
+
+    assert abs(tail(10.0)[0]) < 1e-5
+    assert -0.008 < tail(9.0)[0] < -0.004
+    assert 0.004 < tail(11.0)[1] < 0.008 and tail(11.0)[0] > -1e-5
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [2, 3, 4])
+def test_cr_rc_series_white_enc(order):
+    """ENC^2 = e^2 C^2 (n! e^n / n^n)^2 / (q^2 2 pi tau) * sqrt(pi) Gamma(n - 1/2) / (4 Gamma(n + 1)).
+
+    CR-RC (n = 1) is left out: its output noise falls only as 1/f^2, and the 1 GHz end of the band cuts 0.4 %.
+    """
+    white, capacitance = 1e-18, 25e-12
+    frequency = frequencies()
+    transfer = cr_rc(TAU, order)(frequency) / (2j * np.pi * frequency * FEEDBACK)
+    per_coulomb = order ** order * math.exp(-order) / math.factorial(order) / FEEDBACK
+    density = input_current_density(frequency, capacitance, white, 0.0, 0.0)
+    integral = math.sqrt(math.pi) * math.gamma(order - 0.5) / (4 * math.gamma(order + 1))
+    expected = math.sqrt(white * capacitance ** 2 * integral / (2 * math.pi * TAU)) \
+        * math.factorial(order) * math.exp(order) / order ** order / ELECTRON
+    assert enc_electrons(frequency, transfer, per_coulomb, density) == pytest.approx(expected, rel=2e-3)
+
+
+def test_enc_grows_with_capacitance(ideal):
+    from model.noise import channel_enc
+    low, high = channel_enc(ideal, 10e-12), channel_enc(ideal, 40e-12)
+    # Series white noise alone: ENC follows the total capacitance, 15 against 45 pF.
+    assert high / low == pytest.approx(45 / 15, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Linearity, threshold and time over threshold
+# ----------------------------------------------------------------------------
+
+def test_inl_of_a_clipped_amplifier(ideal):
+    """csa_out clipped at 0.5 V: peaks follow min(Q, 50 fC), whose line fit has a known worst residual."""
+    clipped = Channel(dataclasses.replace(ideal, csa_ceiling=0.5))
+    charges = np.array([1, 2, 5, 10, 20, 30, 40, 50, 60, 70, 80], float)
+    heights = np.minimum(charges, 50.0)
+
+    def worst(selected):
+        slope, offset = np.polyfit(charges[selected], heights[selected], 1)
+        residual = heights[selected] - (offset + slope * charges[selected])
+        return np.max(np.abs(residual)) / np.max(heights[selected]) * 100
+
+    inl, inl80 = inl_percent(clipped)
+    assert inl == pytest.approx(worst(charges <= 60), abs=0.1)
+    assert inl80 == pytest.approx(worst(charges <= 80), abs=0.1)
+    assert inl_percent(Channel(ideal))[1] < 0.01
+
+
+def test_threshold_in_charge(ideal):
+    """The trip at aout is vth - vref plus the comparator's offset less the baseline's."""
+    channel = Channel(dataclasses.replace(ideal, discriminator_offset=0.002, aout_offset=0.005))
+    gain = channel.gain_mv_per_fc() * 1e-3
+    assert channel.threshold_fc() == pytest.approx((0.030 + 0.002 - 0.005) / gain, rel=1e-6)
+
+
+def test_time_over_threshold(ideal):
+    """For h (t/tau)^2 e^(-t/tau) the trip and release times solve the same equation; delays add."""
+    channel = Channel(ideal)
+    charge = 20 * FEMTO
+    _, per_coulomb = channel.peak()
+    scale = charge * per_coulomb / (4 * math.exp(-2))            # height of (t/tau)^2 e^(-t/tau)
+    from scipy.optimize import brentq
+
+    def cross(level, low, high):
+        return brentq(lambda t: scale * (t / TAU) ** 2 * math.exp(-t / TAU) - level, low, high)
+
+    start = cross(ideal.threshold, 1e-12, 2 * TAU)
+    stop = cross(ideal.threshold - ideal.hysteresis, 2 * TAU, 40 * TAU)
+    expected = stop - start + ideal.fall_delay - ideal.rise_delay
+    assert channel.time_over_threshold(charge) == pytest.approx(expected, abs=2e-9)
+    assert channel.time_over_threshold(1 * FEMTO) == 0.0
