@@ -2,6 +2,7 @@
 # bench.py    block runs, parameter fit and the model's figures
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import re
 import shutil
@@ -9,16 +10,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pukeko import measure
 from pukeko.measure import MeasurementError
 
 from . import fit, parameters
 from .channel import FEMTO, Channel
 from .network import ModelError
 from .noise import channel_enc
-from .figures import inl_percent
+from .figures import inl_percent, peak_heights
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ["small", "pulse", "trip"]
+DECKS = ["small", "pulse", "large", "trip"]
 THRESHOLD = 0.030                     # V, vth less vref in the decks
 CZ_OVER_CF = 10.0                     # ten Cf units make Cz in the layout
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -97,16 +99,24 @@ def fit_parameters(folder, corner, netlist, notes):
     transient = fit.pulse(folder, notes)
     effective = amplifier["feedback_capacitance"] * (1 + (fit.NOMINAL_DETECTOR + noise["input_capacitance"])
                                                     / (amplifier["feedback_capacitance"] * amplifier["open_loop_gain"]))
-    restore = fit.restore(transient, effective, amplifier["decay_time"], notes)
+    network_gain = (network["pz_gain"] * network["pz_time"] * network["conveyor_ratio"]
+                    / (CZ_OVER_CF * amplifier["decay_time"]) * network["shaper_gain"])
+    large = fit.large(folder, effective, amplifier["decay_time"], network_gain, transient["aout_quadratic"], notes)
     values = {
         "corner": corner, "netlist": netlist, "detector_capacitance": fit.NOMINAL_DETECTOR, "cz_over_cf": CZ_OVER_CF,
-        **amplifier, **noise, **network, **restore, **fit.discriminator(folder, THRESHOLD, notes),
-        "csa_ceiling": transient["csa_ceiling"], "aout_ceiling": transient["aout_ceiling"],
+        **amplifier, **noise, **network, **fit.discriminator(folder, THRESHOLD, notes),
+        **{name: value for name, value in large.items() if name not in ("tot", "falls")},
+        "csa_quadratic": transient["csa_quadratic"], "aout_quadratic": transient["aout_quadratic"],
         "aout_offset": transient["aout_offset"], "shaper_noise": 0.0,
     }
+    values["restore_delay"] = 0.0
+    values.update(fit.restore_timing(
+        lambda current, delay: Channel(parameters.Parameters(**{**values, "restore_current": current,
+                                                                 "restore_delay": delay})),
+        large, notes))
     shaper = Channel(parameters.Parameters(**values)).shaper()
     values.update(fit.shaper_noise(folder, shaper, notes))
-    return parameters.Parameters(**values), transient
+    return parameters.Parameters(**values), transient, large
 
 
 def run():
@@ -118,7 +128,7 @@ def run():
 
     notes = []
     netlist = netlist_name(Path(env["SIGNOFF_NETLIST"]))
-    model, transient = fit_parameters(folder, env["SIGNOFF_CORNER"], netlist, notes)
+    model, transient, large = fit_parameters(folder, env["SIGNOFF_CORNER"], netlist, notes)
     parameters.save(model, folder / "parameters.json")
     for text in notes:
         note(text)
@@ -139,17 +149,52 @@ def run():
     noise_enc = fit.noise_enc(folder, transient["peak"] / (fit.PULSE_CHARGE / FEMTO))
     say("enc_e", enc)
     say("noise_enc_e", noise_enc)
-    say("enc_ratio_pct", abs(enc - noise_enc) / noise_enc * 100)
+    say("enc_error_pct", abs(enc - noise_enc) / noise_enc * 100)
     for name, value in shares.items():
         note(f"model ENC share {name:15s} {value:7.1f} e-")
 
-    # Linearity, threshold and time over threshold
-    inl, inl80 = inl_percent(channel)
-    say("inl_pct", inl)
-    say("inl80_pct", inl80)
+    # .noise at 5 and 40 pF, over the 20 fC gain scaled as the model's gain
+    enc_points = {}
+    for name, detector in fit.DETECTORS.items():
+        scale = Channel(model, detector).gain_mv_per_fc() / channel.gain_mv_per_fc()
+        enc_points[detector] = (fit.noise_enc(folder, transient["peak"] / (fit.PULSE_CHARGE / FEMTO) * scale, name),
+                                channel_enc(model, detector))
+        note(f"ENC at {name}F: .noise {enc_points[detector][0]:6.1f} e-, model {enc_points[detector][1]:6.1f} e-")
+
+    # Linearity at the pulse deck's charges, on both
+    charges, heights = transient["charges"], transient["heights"]
+    inside = charges <= 60
+    model_heights = peak_heights(channel, charges)
+    note("linearity at " + ", ".join(f"{charge:g}" for charge in charges) + " fC only, not the linearity bench's "
+         "eleven charges; peaks in mV, transistors and model: "
+         + ", ".join(f"{a * 1e3:.2f}/{b * 1e3:.2f}" for a, b in zip(heights, model_heights)))
+    say("transistor_inl_pct", measure.inl_percent(charges[inside], heights[inside])[0])
+    say("inl_pct", measure.inl_percent(charges[inside], model_heights[inside])[0])
+    say("transistor_inl80_pct", measure.inl_percent(charges, heights)[0])
+    say("inl80_pct", measure.inl_percent(charges, model_heights)[0])
+    full, full80 = inl_percent(channel)
+    note(f"model INL at the linearity bench's eleven charges: {full:.3f} % to 60 fC, {full80:.3f} % to 80 fC")
+
+    # Threshold and time over threshold
     say("threshold_fc", channel.threshold_fc())
-    say("tot_1pc_ns", channel.time_over_threshold(fit.OVERLOAD_CHARGE) * 1e9)
-    say("transistor_tot_1pc_ns", transient["tot_overload"] * 1e9)
+    for charge, value in large["tot"].items():
+        model_tot = channel.time_over_threshold(charge * FEMTO)
+        note(f"time over threshold at {charge:4d} fC: transistors {value * 1e9:6.0f} ns, model {model_tot * 1e9:6.0f} ns")
+    model_tot = channel.time_over_threshold(fit.OVERLOAD_CHARGE)
+    transistor_tot = large["tot"][round(fit.OVERLOAD_CHARGE / FEMTO)]
+    say("tot_1pc_ns", model_tot * 1e9)
+    say("transistor_tot_1pc_ns", transistor_tot * 1e9)
+    say("tot_1pc_error_pct", abs(model_tot - transistor_tot) / transistor_tot * 100)
+
+    # The transistors' figures beside the parameters, for the model's curves
+    points = {
+        "corner": model.corner, "netlist": netlist, "run": str(folder),
+        "enc": [{"detector_pf": detector * 1e12, "noise_enc_e": value[0], "model_enc_e": value[1]}
+                for detector, value in enc_points.items()],
+        "peaks": [{"charge_fc": float(charge), "peak_mv": height * 1e3} for charge, height in zip(charges, heights)],
+        "tot": [{"charge_fc": float(charge), "tot_ns": value * 1e9} for charge, value in large["tot"].items()],
+    }
+    (folder / "transistors.json").write_text(json.dumps(points, indent=2) + "\n")
     return 0
 
 

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from .network import ModelError, Transfer, complex_pair, crossings, gain, peak, pole, response
+from .network import ModelError, Transfer, complex_pair, crossings, delay, gain, peak, pole, response
 
 FEMTO = 1e-15
 
@@ -27,7 +27,7 @@ class Channel:
     # time tau_c late, so the feedback admittance is s Cf' + 1 / (R_f (1 + s tau_c))
     # and the closed loop is
     #   csa_out / I_in = (1 + s tau_c) / (Cf' (s^2 tau_c + s + 1/tau_f))
-    #                    / (1 + s tau_r + s^2 tau_r tau_2)
+    #                    / (1 + s tau_r + s^2 tau_r tau_2) exp(-s T_a)
     # with Cf' = Cf (1 + 1/(beta A0)), tau_f = R_f Cf' and tau_r = 1/(beta w_u).
 
     @property
@@ -51,8 +51,12 @@ class Channel:
         """R_f of the conveyor's DC loop, so that Cf' R_f = tau_f."""
         return self.p.decay_time / self.effective_feedback
 
+    def rise(self):
+        return (Transfer([1.0], [self.rise_time * self.p.second_pole_time, self.rise_time, 1.0])
+                * delay(self.p.csa_delay))
+
     def csa(self):
-        rise = Transfer([1.0], [self.rise_time * self.p.second_pole_time, self.rise_time, 1.0])
+        rise = self.rise()
         tau_c = self.p.conveyor_time
         decay = Transfer(np.array([tau_c, 1.0]) / self.effective_feedback, [tau_c, 1.0, 1.0 / self.p.decay_time])
         return decay * rise
@@ -65,7 +69,9 @@ class Channel:
     # on the csa_out decay and cancels it when M = Cz/Cf. The Sallen-Key input
     # loads pz, so pz and the Sallen-Key stage form one network from csa_out:
     #   aout / csa_out = k G (s + w_z) / (s + 1/tau_pz) * w0^2 / (s^2 + s w0/Q + w0^2)
-    #                    / ((1 + s tau_a) (1 + s tau_lp))
+    #                    / ((1 + s tau_a) (1 + s tau_lp)) exp(-s T_s)
+    # A current i that out2 copies beside its M v / R_f reaches aout as a
+    # voltage R_f i would through the w_z term.
 
     @property
     def zero_time(self):
@@ -75,9 +81,13 @@ class Channel:
         return gain(self.p.pz_gain) * Transfer([1.0, 1.0 / self.zero_time], [1.0, 1.0 / self.p.pz_time])
 
     def shaper(self):
-        """The Sallen-Key pair, the op-amp's pole and the RC low-pass."""
+        """The Sallen-Key pair, the op-amp's pole, the RC low-pass and the delay."""
         return (gain(self.p.shaper_gain) * complex_pair(self.p.shaper_frequency, self.p.shaper_q)
-                * pole(self.p.amplifier_time) * pole(self.p.lowpass_time))
+                * pole(self.p.amplifier_time) * pole(self.p.lowpass_time) * delay(self.p.shaper_delay))
+
+    def copied(self):
+        """aout over R_f times a current that out2 copies into pz."""
+        return gain(self.p.pz_gain / self.zero_time) * Transfer([1.0], [1.0, 1.0 / self.p.pz_time]) * self.shaper()
 
     def transfer(self):
         """aout over the input current, in V/A; its impulse response is aout per coulomb."""
@@ -103,37 +113,43 @@ class Channel:
     # ------------------------------------------------------------------------
     # The charge q left at the input is drained by the feedback:
     #   dq/dt = -(i_f + I_restore [restoring]),  i_f = v / R_f, tau_c late
-    # The restore path starts at V_trip and stops below V_release.
-    # while csa_out v follows min(q / Cf', V_ceiling) through the rise of the
-    # loop. pz and the shaper are linear in v.
+    # while csa_out v follows min(u (1 + a u), V_ceiling), u = q / Cf', through
+    # the rise of the loop. The restore path starts once csa_out has stood
+    # above V_trip for its delay and stops below V_release; out2 copies the share k of its current into pz. aout is the
+    # network's response y to both, expanded to y (1 + b y) and clipped.
 
     def csa_waveform(self, charge, time):
+        """(csa_out less its baseline, restore current) over a uniform time grid."""
         step = time[1] - time[0]
-        target_rise = Transfer([1.0], [self.rise_time * self.p.second_pole_time, self.rise_time, 1.0])
-        rise_state = target_rise.system().to_ss()
+        rise_state = self.rise().system().to_ss()
         a, b, c = rise_state.A, rise_state.B[:, 0], rise_state.C[0]
         propagate = _discrete(a, step)
         state = np.zeros(a.shape[0])
-        remaining, output = charge, np.zeros_like(time)
+        remaining, output, restore = charge, np.zeros_like(time), np.zeros_like(time)
         resistance, capacitance = self.feedback_resistance, self.effective_feedback
-        feedback, restoring = 0.0, False
+        follow = 1 - math.exp(-step / self.p.conveyor_time) if self.p.conveyor_time > 0 else 1.0
+        feedback, restoring, above = 0.0, False, 0.0
         for index in range(time.size):
-            target = min(remaining / capacitance, self.p.csa_ceiling)
+            linear = remaining / capacitance
+            target = min(linear * (1 + self.p.csa_quadratic * linear), self.p.csa_ceiling)
             state = propagate[0] @ state + propagate[1] @ b * target
             voltage = float(c @ state)
             output[index] = voltage
-            follow = 1 - math.exp(-step / self.p.conveyor_time) if self.p.conveyor_time > 0 else 1.0
             feedback += (voltage / resistance - feedback) * follow
-            restoring = voltage >= self.p.restore_trip or (restoring and voltage > self.p.restore_release)
-            drain = feedback + (self.p.restore_current if restoring else 0.0)
-            remaining = max(remaining - drain * step, 0.0)
-        return output
+            above = above + step if voltage >= self.p.restore_trip else 0.0
+            restoring = above > self.p.restore_delay or (restoring and voltage > self.p.restore_release)
+            restore[index] = self.p.restore_current if restoring else 0.0
+            remaining = max(remaining - (feedback + restore[index]) * step, 0.0)
+        return output, restore
 
     def aout_waveform(self, charge, span=3e-6, step=0.5e-9):
         """(time, aout less its baseline) for a charge in coulombs delivered at t = 0."""
         time = np.arange(0.0, span, step)
-        csa_out = self.csa_waveform(charge, time)
-        aout = response(self.pole_zero() * self.shaper(), time, csa_out)
+        csa_out, restore = self.csa_waveform(charge, time)
+        linear = response(self.pole_zero() * self.shaper(), time, csa_out)
+        if np.any(restore) and self.p.restore_share != 0:
+            linear += response(self.copied(), time, restore * self.feedback_resistance * self.p.restore_share)
+        aout = linear * (1 + self.p.aout_quadratic * linear)
         return time, np.minimum(aout, self.p.aout_ceiling)
 
     def peak_height(self, charge):

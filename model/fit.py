@@ -5,15 +5,16 @@
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from pukeko import measure
 
-from .network import ModelError
+from .network import ModelError, crossings
 
 DETECTORS = {"5p": 5e-12, "20p": 20e-12, "40p": 40e-12}
 NOMINAL_DETECTOR = 20e-12
-TRANSFER_BAND = (1e3, 30e6)           # Hz, where the channel's signal lies
+CSA_BAND = (1e3, 100e6)               # Hz, csa_out with its delay
+TRANSFER_BAND = (1e3, 30e6)           # Hz, where the shaped signal lies
 NOISE_BAND = (1e3, 50e6)
 DIVISION_FREQUENCY = 100e6            # Hz, where pz over csa_out is Cz over the node's capacitance
 
@@ -69,16 +70,17 @@ def fit_transfer(frequency, measured, shape, start):
 # Block shapes
 # ----------------------------------------------------------------------------
 
-def csa_shape(frequency, feedback, decay, conveyor, rise, second):
+def csa_shape(frequency, feedback, decay, conveyor, rise, second, delay):
     s = 2j * np.pi * frequency
-    return (1 + s * conveyor) / (feedback * (s * s * conveyor + s + 1 / decay) * (1 + s * rise + s * s * rise * second))
+    return ((1 + s * conveyor) * np.exp(-s * delay)
+            / (feedback * (s * s * conveyor + s + 1 / decay) * (1 + s * rise + s * s * rise * second)))
 
 
-def network_shape(frequency, scale, zero_time, pole_time, natural, quality, amplifier, lowpass):
+def network_shape(frequency, scale, zero_time, pole_time, natural, quality, amplifier, lowpass, delay):
     s = 2j * np.pi * frequency
     w0 = 2 * np.pi * natural
     return (scale * (s + 1 / zero_time) / (s + 1 / pole_time) * w0 ** 2 / (s * s + s * w0 / quality + w0 ** 2)
-            / ((1 + s * amplifier) * (1 + s * lowpass)))
+            / ((1 + s * amplifier) * (1 + s * lowpass)) * np.exp(-s * delay))
 
 
 # ----------------------------------------------------------------------------
@@ -86,21 +88,22 @@ def network_shape(frequency, scale, zero_time, pole_time, natural, quality, ampl
 # ----------------------------------------------------------------------------
 
 def amplifier(folder, notes):
-    """Cf, tau_f, A0, f_u and the second pole from csa_out at three detector capacitances.
+    """Cf, tau_f, A0, f_u, the second pole and the delay from csa_out at three detector capacitances.
 
-    Cf' = Cf + Ct / A0 and tau_r = Ct / (Cf w_u) are linear in the detector capacitance.
+    Cf' = Cf + Ct / A0 and tau_r = Ct / (Cf w_u) are linear in the detector capacitance. Without the
+    delay, the fit up to 100 MHz missed by over 20 %.
     """
     rows = []
     for name, detector in DETECTORS.items():
         frequency, csa_out, _, _ = transfers(folder / f"transfer_{name}.dat")
-        chosen = band(frequency, TRANSFER_BAND)
+        chosen = band(frequency, CSA_BAND)
         values, worst = fit_transfer(frequency[chosen], csa_out[chosen], csa_shape,
-                                     [115e-15, 2.5e-6, 0.5e-6, 10e-9, 2e-9])
+                                     [115e-15, 2.5e-6, 0.5e-6, 10e-9, 2e-9, 0.5e-9])
         notes.append(f"csa_out at {name}F: Cf' {values[0] * 1e15:.2f} fF, tau_f {values[1] * 1e6:.3f} us, "
                      f"tau_c {values[2] * 1e6:.3f} us, rise {values[3] * 1e9:.2f} ns, second {values[4] * 1e9:.2f} ns, "
-                     f"worst misfit {worst * 100:.1f} %")
+                     f"delay {values[5] * 1e9:.2f} ns, worst misfit {worst * 100:.1f} %")
         rows.append((detector, *values))
-    detector, feedback, decay, conveyor, rise, second = (np.array(column) for column in zip(*rows))
+    detector, feedback, decay, conveyor, rise, second, delay = (np.array(column) for column in zip(*rows))
     gain_slope, feedback_zero = np.polyfit(detector, feedback, 1)
     rise_slope, rise_zero = np.polyfit(detector, rise, 1)
     if not rise_slope > 0:
@@ -109,7 +112,7 @@ def amplifier(folder, notes):
     return {
         "gain_slope": gain_slope, "feedback_zero": feedback_zero, "rise_slope": rise_slope,
         "rise_zero": rise_zero, "decay_time": float(decay[nominal]), "second_pole_time": float(second[nominal]),
-        "conveyor_time": float(conveyor[nominal]),
+        "conveyor_time": float(conveyor[nominal]), "csa_delay": float(delay[nominal]),
     }
 
 
@@ -127,22 +130,28 @@ def finish_amplifier(fitted, input_capacitance, notes):
                  f"from the noise: {input_capacitance * 1e12:.2f} pF")
     return {"feedback_capacitance": feedback, "open_loop_gain": open_loop_gain, "unity_gain_frequency": unity,
             "decay_time": fitted["decay_time"], "second_pole_time": fitted["second_pole_time"],
-            "conveyor_time": fitted["conveyor_time"]}
+            "conveyor_time": fitted["conveyor_time"], "csa_delay": fitted["csa_delay"]}
 
 
 def pole_zero_and_shaper(folder, decay_time, cz_over_cf, notes):
-    """The loaded network from csa_out to aout, and pz's capacitive division above the band."""
+    """The loaded network from csa_out to aout, and pz's capacitive division above the band.
+
+    The op-amp's output stage and the feedthrough of the Sallen-Key capacitors lag aout by a few
+    nanoseconds more than its poles do; without the delay the fit missed by 30 % at 30 MHz and the
+    model peaked 4 ns early.
+    """
     frequency, csa_out, pz, aout = transfers(folder / "transfer_20p.dat")
     division = float(np.abs(pz / csa_out)[np.argmin(np.abs(frequency - DIVISION_FREQUENCY))])
     chosen = band(frequency, TRANSFER_BAND)
     values, worst = fit_transfer(frequency[chosen], (aout / csa_out)[chosen], network_shape,
-                                 [1.7, decay_time, 100e-9, 4e6, 0.6, 2e-9, 10e-9])
-    scale, zero_time, pole_time, natural, quality, first, second = values
-    notes.append(f"aout over csa_out: worst misfit {worst * 100:.1f} %, pz division {division:.4f}")
+                                 [1.7, decay_time, 100e-9, 4e6, 0.6, 2e-9, 10e-9, 1e-9])
+    scale, zero_time, pole_time, natural, quality, first, second, delay = values
+    notes.append(f"aout over csa_out: worst misfit {worst * 100:.1f} %, pz division {division:.4f}, "
+                 f"delay {delay * 1e9:.2f} ns")
     # The low-pass is the slower of the two real poles.
     return {"pz_gain": division, "conveyor_ratio": cz_over_cf * decay_time / zero_time, "pz_time": pole_time,
             "shaper_gain": scale / division, "shaper_frequency": natural, "shaper_q": quality,
-            "amplifier_time": min(first, second), "lowpass_time": max(first, second)}
+            "amplifier_time": min(first, second), "lowpass_time": max(first, second), "shaper_delay": delay}
 
 
 # ----------------------------------------------------------------------------
@@ -206,75 +215,197 @@ def integrate_power(frequency, power):
     return float(np.trapezoid(power * frequency, np.log(frequency)))
 
 
-def noise_enc(folder, gain_v_per_fc):
-    """The .noise ENC of the channel at 20 pF, as the noise bench computes it."""
-    frequency, output, _ = spectrum(folder / "noise_aout_20p.dat")
+def noise_enc(folder, gain_v_per_fc, detector="20p"):
+    """The .noise ENC of the channel at a detector capacitance, as the noise bench computes it at 20 pF."""
+    frequency, output, _ = spectrum(folder / f"noise_aout_{detector}.dat")
     return measure.enc_electrons(frequency, output, gain_v_per_fc)
 
 
 # ----------------------------------------------------------------------------
-# Transient of the channel: 20 fC, then 1 pC
+# Small charges: the 20 fC pulse and the blocks' non-linearity
 # ----------------------------------------------------------------------------
 
 PULSE_AT = 10e-6
 PULSE_CHARGE = 20e-15
-OVERLOAD_AT = 12e-6
-OVERLOAD_CHARGE = 1e-12
-PULSE_END = 20e-6
+CHARGES = {5: 16e-6, 20: 10e-6, 40: 22e-6, 60: 28e-6, 80: 34e-6}    # fC: time of the charge
+PEAK_SPAN = 0.4e-6
+CSA_READ = 150e-9                     # s after the charge, past the rise, where csa_out's step is read
 
 
 def pulse(folder, notes):
+    """The 20 fC pulse, and quadratic fits of the csa_out step and of aout's peak over it.
+
+    csa_out = u (1 + a u) with u linear in the charge; aout's peak = y (1 + b y) with y linear in the
+    csa_out step. Both coefficients are in 1/V.
+    """
     data = measure.read_table(folder / "pulse.dat")
     time = measure.column(data, "time")
-    aout, dout = measure.column(data, "v(aout)"), measure.column(data, "v(dout)")
-    csa_out = measure.column(data, "v(xchannel.csa_out)")
+    aout, csa_out = measure.column(data, "v(aout)"), measure.column(data, "v(xchannel.csa_out)")
     vref = measure.column(data, "v(vref)")
-    peaking, height = measure.peaking_time(time, aout, PULSE_AT, OVERLOAD_AT - 0.5e-6)
-    aout_base = measure.baseline(time, aout, PULSE_AT - 1e-6, PULSE_AT)
-    csa_base = measure.baseline(time, csa_out, PULSE_AT - 1e-6, PULSE_AT)
-    vref_base = measure.baseline(time, vref, PULSE_AT - 1e-6, PULSE_AT)
-    after = measure.window(time, OVERLOAD_AT, PULSE_END)
-    ceiling = float(np.max(csa_out[after])) - csa_base
-    aout_ceiling = float(np.max(aout[after])) - aout_base
+    first = min(CHARGES.values())
+    peaking, height = measure.peaking_time(time, aout, PULSE_AT, PULSE_AT + PEAK_SPAN)
+    aout_base = measure.baseline(time, aout, first - 1e-6, first)
+    csa_base = measure.baseline(time, csa_out, first - 1e-6, first)
+    vref_base = measure.baseline(time, vref, first - 1e-6, first)
 
-    # Time over threshold of the transistors at 1 pC
-    supply = float(np.max(dout))
-    rising, falling = measure.edges(time[after], dout[after], supply / 2)
-    if len(rising) != 1 or len(falling) != 1:
-        raise ModelError(f"dout rose {len(rising)} and fell {len(falling)} times after 1 pC, not once each")
+    # A charge's csa_out step rides on the decay of the ones before it.
+    charges, steps, heights = [], [], []
+    for charge, at in sorted(CHARGES.items()):
+        _, top = measure.peaking_time(time, aout, at, at + PEAK_SPAN)
+        before = float(np.interp(at, time, csa_out)) - csa_base
+        slope = (float(np.interp(at, time, csa_out)) - float(np.interp(at - 0.5e-6, time, csa_out))) / 0.5e-6
+        step = float(np.interp(at + CSA_READ, time, csa_out)) - csa_base - (before + slope * CSA_READ)
+        charges.append(charge)
+        steps.append(step)
+        heights.append(top)
+    charges, steps, heights = np.array(charges, float), np.array(steps), np.array(heights)
+    if np.any(steps <= 0) or np.any(heights <= 0):
+        raise ModelError("a charge gave no positive csa_out step or aout peak")
+
+    # u (1 + a u) = s: the step per charge grows as s = k q (1 + a k q)
+    slope, per_charge = np.polyfit(charges, steps / charges, 1)
+    csa_quadratic = slope / per_charge ** 2
+    ratio_slope, ratio = np.polyfit(steps, heights / steps, 1)
+    aout_quadratic = ratio_slope / ratio ** 2
+    worst = float(np.max(np.abs(heights - (ratio * steps + ratio_slope * steps ** 2)) / heights))
+    notes.append(f"linearity: csa_out {per_charge * 1e3:.3f} mV/fC, {csa_quadratic * 100:+.2f} %/V; "
+                 f"aout peak over csa_out {ratio:.4f}, {aout_quadratic * 100:+.2f} %/V; worst misfit {worst * 100:.2f} %")
     return {
         "peak": height, "peaking": peaking, "aout_offset": aout_base - vref_base, "csa_baseline": csa_base,
-        "csa_ceiling": ceiling, "aout_ceiling": aout_ceiling, "tot_overload": falling[0] - rising[0],
-        "time": time, "csa_out": csa_out,
+        "charges": charges, "heights": heights, "csa_quadratic": csa_quadratic, "aout_quadratic": aout_quadratic,
     }
 
 
-def restore(transient, feedback, decay_time, notes):
-    """Release level and current of the restore path, from csa_out's fall after 1 pC.
+# ----------------------------------------------------------------------------
+# Large charges: clipping, the restore path and time over threshold
+# ----------------------------------------------------------------------------
 
-    While the restore path sinks I_r, csa_out falls at (v / R_f + I_r) / Cf'; below its release only the
-    feedback's v / tau_f is left. The release is the lowest csa_out at which the fall is still ten times that;
-    the current is the charge that the clipped span drained beyond the feedback's share. The rising trip
-    needs a slow ramp, which this bench does not run, so it is taken at the ceiling.
+LARGE = {100: 4e-6, 200: 12e-6, 500: 20e-6, 1000: 28e-6}            # fC: time of the charge
+LARGE_SPAN = 3e-6
+OVERLOAD_CHARGE = 1e-12
+CEILING_BAND = 0.02                   # V under the ceiling that still counts as clipped
+
+
+def large(folder, feedback, decay_time, network_gain, aout_quadratic, notes):
+    """Ceiling, trip, release, current and pz share of the restore path, and the transistors' time over threshold.
+
+    The trip is csa_out's level on the static ramp once the restore path holds it. While csa_out is
+    clipped, the input drains at I_r + V_c / R_f, so the clipped time grows by the charge over that
+    current from 500 fC to 1 pC. The release is csa_out's level where, after 1 pC, its fall slows
+    to half the restore path's rate. out2 copies a share of the restore current into pz: while
+    clipped, aout stands at G (V_c + R_f k I_r), G the network's DC gain.
     """
-    time, csa_out = transient["time"], transient["csa_out"] - transient["csa_baseline"]
-    chosen = measure.window(time, OVERLOAD_AT, PULSE_END)
-    t, v = time[chosen], csa_out[chosen]
-    top = int(np.flatnonzero(v >= transient["csa_ceiling"] - 0.02)[-1])
+    data = measure.read_table(folder / "large.dat")
+    time = measure.column(data, "time")
+    aout, dout = measure.column(data, "v(aout)"), measure.column(data, "v(dout)")
+    csa_out = measure.column(data, "v(xchannel.csa_out)")
+    first = min(LARGE.values())
+    csa_base = measure.baseline(time, csa_out, first - 1e-6, first)
+    aout_base = measure.baseline(time, aout, first - 1e-6, first)
+    supply = float(np.max(dout))
     resistance = decay_time / feedback
-    clipped = t[top] - OVERLOAD_AT
-    current = (OVERLOAD_CHARGE - feedback * transient["csa_ceiling"]) / clipped - transient["csa_ceiling"] / resistance
-    slope = -np.gradient(v, t)
-    below = top + int(np.argmax(v[top:] < transient["csa_ceiling"] - 0.3))
-    t, v, slope = t[below:], v[below:], slope[below:]
-    fast = (slope > 10 * np.maximum(v, 0.05) / decay_time) & (v > 0.05)
-    if not fast[0] or not current > 0:
+
+    ceiling, aout_ceiling, clipped_until, tot = 0.0, 0.0, {}, {}
+    for charge, at in sorted(LARGE.items()):
+        chosen = measure.window(time, at, at + LARGE_SPAN)
+        t, v = time[chosen], csa_out[chosen] - csa_base
+        ceiling = max(ceiling, float(np.max(v)))
+        aout_ceiling = max(aout_ceiling, float(np.max(aout[chosen])) - aout_base)
+        rising, falling = measure.edges(t, dout[chosen], supply / 2)
+        if len(rising) != 1 or len(falling) != 1:
+            raise ModelError(f"dout rose {len(rising)} and fell {len(falling)} times after {charge} fC, not once each")
+        tot[charge] = falling[0] - rising[0]
+    for charge in (500, 1000):
+        at = LARGE[charge]
+        chosen = measure.window(time, at, at + LARGE_SPAN)
+        top = np.flatnonzero(csa_out[chosen] - csa_base >= ceiling - CEILING_BAND)
+        if top.size == 0:
+            raise ModelError(f"csa_out does not clip after {charge} fC")
+        clipped_until[charge] = time[chosen][top[-1]] - at
+    drained = (1000 - 500) * 1e-15 / (clipped_until[1000] - clipped_until[500])
+    current = drained - ceiling / resistance
+    if not current > 0:
         raise ModelError("csa_out shows no restore path after 1 pC")
-    last = int(np.argmin(fast)) - 1 if not np.all(fast) else fast.size - 1
-    release = float(v[last])
-    notes.append(f"restore path: {clipped * 1e6:.2f} us clipped, release {release * 1e3:.0f} mV above the csa_out "
-                 f"baseline, {current * 1e6:.2f} uA; trip taken at the ceiling")
-    return {"restore_trip": transient["csa_ceiling"], "restore_release": release, "restore_current": current}
+
+    # Release after 1 pC
+    at = LARGE[1000]
+    chosen = measure.window(time, at + clipped_until[1000], at + LARGE_SPAN)
+    t, v = time[chosen], csa_out[chosen] - csa_base
+    fall = -np.gradient(v, t)
+    fast = np.flatnonzero(fall > 0.5 * current / feedback)
+    if fast.size == 0:
+        raise ModelError("csa_out never falls at the restore path's rate after 1 pC")
+    slow = fast[-1] + 1
+    if slow >= v.size:
+        raise ModelError("csa_out still falls at the restore path's rate at the end of the run")
+    release = float(v[slow])
+
+    # Trip on the static ramp
+    ramp = measure.read_table(folder / "return.dat")
+    ramp_csa = measure.column(ramp, "v(xchannel.csa_out)")
+    held = ramp_csa[-ramp_csa.size // 3:]
+    if float(np.ptp(held)) > CEILING_BAND:
+        raise ModelError(f"the restore path does not hold csa_out on the ramp: it moves {np.ptp(held) * 1e3:.0f} mV")
+    trip = float(np.median(held)) - float(ramp_csa[0])
+    if not 0 < release < trip <= ceiling + CEILING_BAND:
+        raise ModelError(f"restore path levels out of order: release {release:.3f} V, trip {trip:.3f} V, "
+                         f"ceiling {ceiling:.3f} V")
+    # Fall of csa_out after 200 fC and 1 pC, half-way from the trip to the release
+    middle = (trip + release) / 2
+    falls = {}
+    for charge in (200, 1000):
+        chosen = measure.window(time, LARGE[charge], LARGE[charge] + LARGE_SPAN)
+        _, falling = measure.edges(time[chosen], csa_out[chosen] - csa_base, middle)
+        if not falling:
+            raise ModelError(f"csa_out never falls through {middle * 1e3:.0f} mV after {charge} fC")
+        falls[charge] = falling[0] - LARGE[charge]
+
+    # Share copied into pz, from aout on the clipped plateau
+    plateau = measure.baseline(time, aout, at + clipped_until[1000] - 0.2e-6, at + clipped_until[1000]) - aout_base
+    if aout_quadratic != 0:
+        plateau = (math.sqrt(1 + 4 * aout_quadratic * plateau) - 1) / (2 * aout_quadratic)
+    share = (plateau / network_gain - ceiling) / (resistance * current)
+
+    notes.append(f"restore path: trip {trip * 1e3:.0f} mV, release {release * 1e3:.0f} mV, ceiling "
+                 f"{ceiling * 1e3:.0f} mV above the csa_out baseline; {current * 1e6:.3f} uA, {share * 100:.0f} % into pz")
+    notes.append("transistors' time over threshold: " + ", ".join(f"{charge} fC {value * 1e9:.0f} ns"
+                                                                 for charge, value in tot.items()))
+    return {
+        "csa_ceiling": ceiling, "aout_ceiling": aout_ceiling, "restore_trip": trip, "restore_release": release,
+        "restore_current": current, "restore_share": share, "tot": tot,
+        "falls": falls,
+    }
+
+
+def restore_timing(channel, large, notes, step=1e-9, span=1.6e-6):
+    """Restore current and delay with which the model's csa_out falls as soon as the transistors' after 1 pC and 200 fC.
+
+    channel(current, delay) gives the model with those two values. Both falls are read half-way from
+    the trip to the release. The clipped span alone gave a current 20 % too low: csa_out leaves the
+    ceiling slowly while the amplifier recovers, and the model's feedback lags.
+    """
+    time = np.arange(0.0, span, step)
+    middle = (large["restore_trip"] + large["restore_release"]) / 2
+
+    def fall(charge, current, delay):
+        voltage, _ = channel(current, delay).csa_waveform(charge * 1e-15, time)
+        _, falling = crossings(time, voltage, middle)
+        return (falling[0] if falling else span) - large["falls"][charge]
+
+    current, delay = large["restore_current"], 0.0
+    try:
+        for _ in range(3):
+            current = brentq(lambda value: fall(1000, value, delay), 0.3 * current, 3 * current, xtol=1e-10)
+            if fall(200, current, 0.0) < 0:
+                delay = brentq(lambda value: fall(200, current, value), 0.0, 0.5e-6, xtol=1e-10)
+    except ValueError:
+        raise ModelError("no restore current and delay give the transistors' falls after 1 pC and 200 fC") from None
+
+    # the clipped plateau of aout holds the copied current, not the share
+    share = large["restore_share"] * large["restore_current"] / current
+    notes.append(f"restore path in the model: {current * 1e6:.3f} uA after a delay of {delay * 1e9:.0f} ns, "
+                 f"{share * 100:.0f} % into pz")
+    return {"restore_current": current, "restore_delay": delay, "restore_share": share}
 
 
 # ----------------------------------------------------------------------------

@@ -56,6 +56,11 @@ def zero(time):
     return Transfer([time, 1.0], [1.0])
 
 
+def delay(time):
+    """exp(-s T) as its (2, 2) Pade approximant, all-pass, good to a few degrees up to w T = 2."""
+    return Transfer([time * time / 12, -time / 2, 1.0], [time * time / 12, time / 2, 1.0])
+
+
 def integrator_with_decay(capacitance, time):
     """1 / (C (s + 1/tau)): a charge on C that decays with tau."""
     return Transfer([1.0 / capacitance], [1.0, 1.0 / time])

@@ -24,6 +24,7 @@ class Parameters:
     unity_gain_frequency: float       # Hz, of the open loop
     second_pole_time: float           # s, the loop's non-dominant pole
     conveyor_time: float              # s, delay of the conveyor's feedback current
+    csa_delay: float                  # s, pure delay of the loop beyond its poles
     input_capacitance: float          # F, at in beside the detector (input device, Cf, wiring)
     detector_capacitance: float       # F, the board's detector
 
@@ -39,12 +40,19 @@ class Parameters:
     shaper_q: float                   # quality factor of the complex pair
     lowpass_time: float               # s, the RC low-pass to aout
     amplifier_time: float             # s, the op-amp's closed-loop pole
+    shaper_delay: float               # s, pure delay of the network beyond its poles
+
+    # non-linearity
+    csa_quadratic: float              # 1/V, csa_out = u (1 + a u), u its linear step
+    aout_quadratic: float             # 1/V, aout = y (1 + b y), y its linear response
 
     # large signals
     csa_ceiling: float                # V, csa_out's highest swing above its baseline
     restore_trip: float               # V, csa_out above its baseline where the restore path starts
+    restore_delay: float              # s, csa_out above the trip before the restore path starts
     restore_release: float            # V, csa_out above its baseline where the restore path stops
     restore_current: float            # A, sunk by the restore path
+    restore_share: float              # share of the restore current that out2 copies into pz
     aout_ceiling: float               # V, aout's highest swing above its baseline
     aout_offset: float                # V, aout's baseline less vref
 

@@ -158,3 +158,39 @@ def test_time_over_threshold(ideal):
     expected = stop - start + ideal.fall_delay - ideal.rise_delay
     assert channel.time_over_threshold(charge) == pytest.approx(expected, abs=2e-9)
     assert channel.time_over_threshold(1 * FEMTO) == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Delays, non-linearity and the restore path
+# ----------------------------------------------------------------------------
+
+def test_delays_move_the_peak_alone(ideal):
+    """A delay of the loop and one of the network add to the peaking time and leave the height."""
+    plain = Channel(ideal).peak()
+    delayed = Channel(dataclasses.replace(ideal, csa_delay=1e-9, shaper_delay=3e-9)).peak()
+    assert delayed[0] - plain[0] == pytest.approx(4e-9, abs=0.2e-9)
+    assert delayed[1] == pytest.approx(plain[1], rel=1e-3)
+
+
+@pytest.mark.parametrize("quadratic", [0.05, -0.05])
+def test_aout_quadratic(ideal, quadratic):
+    """y (1 + b y): the 80 fC peak moves by b times its linear height, either way."""
+    linear = Channel(ideal).peak_height(80 * FEMTO)
+    bent = Channel(dataclasses.replace(ideal, aout_quadratic=quadratic)).peak_height(80 * FEMTO)
+    assert bent / linear - 1 == pytest.approx(quadratic * linear, rel=1e-3)
+
+
+def test_restore_path_drains_at_its_current(ideal):
+    """Above the trip, past its delay, csa_out falls at I_r / Cf' until the release."""
+    current, delay = 1e-6, 50e-9
+    channel = Channel(dataclasses.replace(ideal, restore_trip=1.0, restore_release=0.5, restore_current=current,
+                                          restore_delay=delay))
+    time = np.arange(0.0, 1e-6, 0.5e-9)
+    voltage, restore = channel.csa_waveform(200 * FEMTO, time)
+    start = time[np.argmax(restore > 0)]
+    assert start == pytest.approx(delay, abs=2e-9)
+    falling = (time > start + 20e-9) & (voltage > 0.6)
+    slope = np.polyfit(time[falling], voltage[falling], 1)[0]
+    assert -slope == pytest.approx(current / channel.effective_feedback, rel=0.02)
+    assert voltage[-1] == pytest.approx(0.5, abs=0.01)
+    assert channel.csa_waveform(90 * FEMTO, time)[1].max() == 0.0

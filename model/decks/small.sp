@@ -42,13 +42,19 @@ wrdata transfer_5p.dat v(xchannel.csa_out) v(xchannel.pz) v(aout)
 noise v(xchannel.csa_out) Iin dec 20 100 1g
 setplot noise5
 wrdata noise_csa_5p.dat onoise_spectrum inoise_spectrum
+noise v(aout) Iin dec 20 100 1g
+setplot noise7
+wrdata noise_aout_5p.dat onoise_spectrum inoise_spectrum
 
 alter Cdet 40p
 ac dec 20 100 1g
 wrdata transfer_40p.dat v(xchannel.csa_out) v(xchannel.pz) v(aout)
 noise v(xchannel.csa_out) Iin dec 20 100 1g
-setplot noise7
+setplot noise9
 wrdata noise_csa_40p.dat onoise_spectrum inoise_spectrum
+noise v(aout) Iin dec 20 100 1g
+setplot noise11
+wrdata noise_aout_40p.dat onoise_spectrum inoise_spectrum
 .endc
 
 .end
