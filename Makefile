@@ -157,16 +157,20 @@ mismatch: netlists bare lean
 compare: netlists bare lean
 	$(PYTHON) tools/compare.py --jobs $(JOBS)
 
-# Model curves from the model bench's parameters at tt on the lean drawn core.
-MODEL_CORNER ?= tt
-MODEL_PARAMETERS := build/model/$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/parameters.json
+# Model curves from the model bench's parameter files at the four corners, on
+# the lean drawn core, two corners at a time.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_RUNS    := $(MODEL_CORNERS:%=build/model/%.done)
 
-$(MODEL_PARAMETERS): $(NETLISTS) $(BARE) $(LEAN) $(wildcard model/*.py model/decks/*.sp)
-	signoff sim signoff/channel.toml model --corner $(MODEL_CORNER) --samples 0 \
-	    --out build/model/$(MODEL_CORNER)
+build/model/%.done: $(NETLISTS) $(BARE) $(LEAN) $(wildcard model/*.py model/decks/*.sp)
+	signoff sim signoff/channel.toml model --corner $* --samples 0 --out build/model/$*
+	test -f build/model/$*/spec/model/$*/parameters.json
+	touch $@
 
-model-curves: $(MODEL_PARAMETERS)
-	$(PYTHON) -m model.curves $(MODEL_PARAMETERS) --out doc/plots
+model-curves:
+	$(MAKE) -j 2 $(MODEL_RUNS)
+	$(PYTHON) -m model.curves $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)) \
+	    --out doc/plots --record doc/model_curves.rst
 
 clean:
 	rm -rf build

@@ -136,9 +136,8 @@ def finish_amplifier(fitted, input_capacitance, notes):
 def pole_zero_and_shaper(folder, decay_time, cz_over_cf, notes):
     """The loaded network from csa_out to aout, and pz's capacitive division above the band.
 
-    The op-amp's output stage and the feedthrough of the Sallen-Key capacitors lag aout by a few
-    nanoseconds more than its poles do; without the delay the fit missed by 30 % at 30 MHz and the
-    model peaked 4 ns early.
+    aout lags by a few nanoseconds more than the fitted poles give; without the delay the fit missed
+    by 30 % at 30 MHz and the model peaked 4 ns early.
     """
     frequency, csa_out, pz, aout = transfers(folder / "transfer_20p.dat")
     division = float(np.abs(pz / csa_out)[np.argmin(np.abs(frequency - DIVISION_FREQUENCY))])
