@@ -624,3 +624,57 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     73.9 us at ss_bcs_hot, 68.5 us at ff_hot, one swing at each; ``make
     crossings`` on the same sources gave the same figures, and ``make
     extracted`` 73.1 to 74.6 us at the four corners.
+
+Model
+-----
+
+Figures are from the model bench (``signoff sim signoff/channel.toml model``)
+on the lean drawn core at the four corners.
+
+1. The first cut took the restore path's trip at csa_out's ceiling and read
+   its release from one 1 pC charge as the lowest level of a fast fall. The
+   release came out anywhere from 61 to 1000 mV, time over threshold at 1 pC
+   was 20 to 25 % short at tt and 8.5 us against 1.0 us at ff_cold, and the
+   model's INL was zero. The 1 pC charge also came 2 us after the 20 fC one
+   and rode on its tail. A slow ramp of input current showed the restore path
+   holding csa_out 1.42 V above its baseline at tt (the trip), under a ceiling
+   of 1.73 V, and while csa_out is clipped aout stands at 1.74 V where the
+   model gave 0.13 V: out2 copies most of the restore current into pz. The
+   fix is a deck of its own (100 fC to 1 pC, 8 us apart, and the ramp), the
+   trip from the ramp, the release where the fall after 1 pC slows to half
+   the restore rate, and the copied share from aout's plateau while clipped.
+
+2. The restore current read from the clipped span (500 fC against 1 pC) was
+   0.92 uA at tt, but with it the model left the ceiling 120 ns late: the
+   model's feedback lags by tau_c, and the transistors' csa_out leaves the
+   ceiling slowly while the amplifier recovers. Fitting the current to the
+   end of the clipped span gave 1.19 uA and time over threshold 13 % short
+   at 1 pC. The current and a turn-on delay are now fitted so that csa_out
+   falls through the level half-way from trip to release as soon as the
+   transistors' after 1 pC and after 200 fC (0.98 uA after 83 ns at tt).
+
+3. The model peaked 3.4 to 4 ns early at every corner. The fit of aout over
+   csa_out missed by 21 to 42 % near 30 MHz, and merged the op-amp's pole
+   and the low-pass into two equal 34 ns poles at ss_hot; the csa_out fit up
+   to 100 MHz missed by 27 %. Both lacked a pure delay beyond their poles.
+   With a delay in each fit (0.5 to 0.7 ns and 2.7 to 4.0 ns) the misfits
+   are 3 to 7 %, the low-pass comes out at its RC, and
+   the model peaks 1 to 2 ns early, of which 0.55 ns is the benches' 1 ns
+   charge delivery.
+
+4. The first reading of csa_out's step for the linearity fit gave 7.5
+   mV/fC at 5 fC against 8.4 mV/fC at 20 fC. The 5 fC charge comes 6 us after the
+   20 fC one, and a flat baseline missed the decay under it. The step is
+   now read against the slope of csa_out before the charge.
+
+5. Time over threshold below 1 pC stays long: at tt 745, 490 and 716 ns at
+   100, 200 and 500 fC against the transistors' 587, 330 and 603 ns. At
+   100 fC the restore path does not act, so the model's aout tail after the
+   peak stands above the release level longer than the transistors'. With
+   the clipped-span current of note 2 and no delay, a share of 0 copied into
+   pz left 1 pC 19 % short, the plateau's share (0.85) left 200 fC 69 %
+   long, and copying only while clipped left 1 pC 12 % short; after note 2's
+   fit, the plateau's share with the clipped span's end left 200 fC 54 %
+   long. No constant share held 200 fC, 500 fC and 1 pC together. Open,
+   listed in signoff/pending.
+
