@@ -213,9 +213,10 @@ def record(results, path):
     lines += [
         ".. image:: plots/model_tot.png",
         "",
-        "Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. Between about 170 and 300 fC the",
-        "restore path clears the charge within a few hundred nanoseconds, so the transistors' time over",
-        "threshold falls there before it grows again; the model does the same.",
+        "Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. A charge that lifts csa_out past",
+        "the restore path's trip (about 130 to 200 fC over the corners) is cleared within a few hundred",
+        "nanoseconds, so the transistors' time over threshold at 200 fC is shorter than at 100 fC; the model",
+        "does the same. Between 100 and 500 fC the model's times are 14 to 48 % long (signoff/pending).",
         "",
     ]
     rows = []
