@@ -7,7 +7,7 @@ Model curves
 ============
 
 These curves come from the model bench's parameter files at tt, ss_hot, ss_cold, ff_cold, which
-``make model-curves`` ran on the model sources of commit 0a4b229. Each parameter file was
+``make model-curves`` ran on the model sources of commit 87fbb63. Each parameter file was
 fitted to block runs on the netlist "core, extracted by the project"; the runs are in ``build/model/tt/spec/model/tt``, ``build/model/ss_hot/spec/model/ss_hot``, ``build/model/ss_cold/spec/model/ss_cold``, ``build/model/ff_cold/spec/model/ff_cold``.
 The model's ENC is an estimate from .noise densities, as is the transistors' ENC beside it. The
 transistors' ENC at 5 and 40 pF divides their .noise output by the 20 fC gain of the transient run,
@@ -211,9 +211,10 @@ The model's peaks in mV are these.
 
 .. image:: plots/model_tot.png
 
-Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. Between about 170 and 300 fC the
-restore path clears the charge within a few hundred nanoseconds, so the transistors' time over
-threshold falls there before it grows again; the model does the same.
+Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. A charge that lifts csa_out past
+the restore path's trip (about 130 to 200 fC over the corners) is cleared within a few hundred
+nanoseconds, so the transistors' time over threshold at 200 fC is shorter than at 100 fC; the model
+does the same. Between 100 and 500 fC the model's times are 14 to 48 % long (signoff/pending).
 
 .. list-table::
    :header-rows: 1
