@@ -10,7 +10,7 @@ JOBS     ?= 8
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
 .PHONY: all setup netlists bare layout lean picture test signoff pulse pulse-mismatch \
-        pulse-schematic check crossings mismatch compare clean
+        pulse-schematic check crossings mismatch compare model-curves clean
 
 all: netlists
 
@@ -162,6 +162,21 @@ mismatch: netlists bare lean
 
 compare: netlists bare lean
 	$(PYTHON) tools/compare.py --jobs $(JOBS)
+
+# Model curves from the model bench's parameter files at the four corners, on
+# the lean drawn core, two corners at a time.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_RUNS    := $(MODEL_CORNERS:%=build/model/%.done)
+
+build/model/%.done: $(NETLISTS) $(BARE) $(LEAN) $(wildcard model/*.py model/decks/*.sp)
+	signoff sim signoff/channel.toml model --corner $* --samples 0 --out build/model/$*
+	test -f build/model/$*/spec/model/$*/parameters.json
+	touch $@
+
+model-curves:
+	$(MAKE) -j 2 $(MODEL_RUNS)
+	$(PYTHON) -m model.curves $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)) \
+	    --out doc/plots --record doc/model_curves.rst
 
 clean:
 	rm -rf build
