@@ -18,7 +18,9 @@
 * ----------------------------------------------------------------------------
 Vsupply   vdd_board   0      DC {vdd * powered} PWL(0 {vdd * powered} 10u {vdd})
 Rvdd      vdd_board   vdd    1
-Rvss      vss         0      1
+Rvss      vss         vss_board  1
+* return of vss to the board, a source so that a deck can put ripple on it
+Vground   vss_board   0      DC 0
 Vsupplyd  vddd_board  0      DC {vdd * powered} PWL(0 {vdd * powered} 10u {vdd})
 Rvddd     vddd_board  vddd   1
 Rvssd     vssd        0      1

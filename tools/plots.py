@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 # Writes doc/plots/*.png from the bench data of a sign-off run
 # (build/signoff/channel) or, where that has none, of `signoff sim` runs of
-# the bench (build/signoff/channel.sim.BENCH). The PNG files it writes are
-# generated, and are committed with this script.
+# the bench (build/signoff/channel.sim.BENCH), and the offset histogram from
+# the samples of `make mismatch`. The PNG files it writes are generated, and
+# are committed with this script.
 
 import sys
 from pathlib import Path
@@ -76,14 +77,39 @@ def linearity_plot(base, target, label):
     figure.savefig(target)
 
 
+def offset_plot(base, target, label):
+    values = []
+    folders = sorted((base / "spec" / "offset").glob("tt_sample_*"))
+    if not folders:
+        raise SystemExit(f"no offset samples under {base}")
+    for folder in folders:
+        found = [line.split("=")[1] for line in (folder / "post.log").read_text().splitlines()
+                 if line.strip().startswith("threshold_fc")]
+        if len(found) != 1:
+            raise SystemExit(f"{folder / 'post.log'} holds no threshold_fc figure")
+        values.append(float(found[0]))
+    values = np.array(values)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.hist(values, bins=20, color="tab:blue", alpha=0.8)
+    axes.set_xlabel("threshold offset referred to input (fC)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"{len(values)} samples at tt, {label}: sigma {values.std():.3f} fC")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main():
-    # plots.py [RUN FOLDER] [NETLIST WORDS]: build/extracted "extracted core" for `make extracted`
+    # plots.py RUN_FOLDER NETLIST_WORDS [MISMATCH_FOLDER]: the pulse and linearity runs of a
+    # sign-off run (build/signoff/channel), and the offset samples of `make mismatch` (build/mismatch)
     base = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/channel"
-    label = sys.argv[2] if len(sys.argv) > 2 else "schematic"
+    label = sys.argv[2] if len(sys.argv) > 2 else "lean drawn core"
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
     pulse_plot(base, out / "pulse.png", label)
     linearity_plot(base, out / "linearity.png", label)
+    if len(sys.argv) > 3:
+        offset_plot(Path(sys.argv[3]), out / "offset.png", label)
 
 
 if __name__ == "__main__":

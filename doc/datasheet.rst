@@ -1,0 +1,260 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    pukeko-front readout channel datasheet
+.. ---------------------------------------------------------------------------
+
+pukeko-front: charge-sensitive readout channel
+==============================================
+
+1 Description
+-------------
+
+pukeko-front reads one strip of a Micromegas-type gaseous detector. It is
+hard IP on IHP SG13G2 with sg13_hv devices at 3.3 V. A charge amplifier
+integrates the strip charge on a 100 fF feedback capacitor. An attenuating
+current conveyor closes its DC loop, and the conveyor's second output, ten
+times the first, drives the pole-zero node, so the amplifier's decay is
+cancelled by a capacitor ratio and a mirror ratio alone. A Sallen-Key stage
+shapes the pulse to a peak about 100 ns after the charge, a 15.9 MHz
+low-pass removes the shaper's noise above the signal band, and a
+continuous-time discriminator with release-side hysteresis gives the hit
+output dout. The block diagram below shows the signal path.
+
+.. code-block:: text
+
+             Cf 100 fF
+           +----||-----+
+           |           |
+    in ----+--[ CSA ]--+-- csa_out --+--[ Cz 1 pF ]--+-- pz --[ Sallen-Key x3 ]--[ low-pass ]-- aout --[ discriminator ]-- dout
+    20 pF  |                         |            Cp | Rp 62 kohm to vref                                      vth, ihyst
+           |      [ conveyor ]       |               |
+           +-- out1 ----+ +-- out2 (x10) ------------+
+           +-- restore -+   (restore and recovery copied x10 into pz)
+
+The charge amplifier, the conveyor and the pole-zero network form the core,
+which is drawn in Magic (section 7). The shaper and the discriminator are
+schematics with estimated wire loads. The leaf cells are drawn as circuits
+in xschem.
+
+.. image:: plots/csa_schematic.png
+   :width: 100%
+
+.. image:: plots/conveyor_schematic.png
+   :width: 100%
+
+.. image:: plots/opamp_schematic.png
+   :width: 100%
+
+.. image:: plots/discriminator_schematic.png
+   :width: 100%
+
+2 Features
+----------
+
+- ENC of 524 e- rms at 20 pF at tt and at most 558 e- over the corners
+  (.noise estimate on the lean extraction of the drawn core).
+- Linear range 1 to 80 fC with INL at most 0.46 % of full scale.
+- Peaking time 84 to 120 ns for an instantaneous charge, no undershoot
+  above 0.03 % of the peak.
+- Pole-zero cancellation by a capacitor ratio and a mirror ratio, held
+  through overloads: a 1 pC charge gives one dout pulse and a normal
+  response 10 us later.
+- Threshold and hysteresis set at pins; the rising trip does not depend
+  on the hysteresis.
+- 10.4 mW at 3.3 V, 3.0 to 3.6 V and -20 to 85 C.
+
+3 Pins
+------
+
+The table gives each pin with its conditions. Each supply pin is fed
+through 1 ohm in the benches, and each bias input sinks its current from
+the bench into a diode-connected device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 18 60
+
+   * - Pin
+     - Type
+     - Nominal
+     - Conditions and function
+   * - in
+     - analog input
+     - about vdd - 0.7 V
+     - detector strip; 20 pF detector to vss; detector leakage up to 1 nA
+       either way (section 6)
+   * - vdd, vss
+     - supply
+     - 3.3 V, 0 V
+     - charge amplifier, conveyor and shaper; 3.0 to 3.6 V
+   * - vddd, vssd
+     - supply
+     - 3.3 V, 0 V
+     - discriminator and its output stage, apart from vdd and vss so that
+       dout's edges stay off the input
+   * - ib_csa, ib_conv, ib_shp, ib_disc
+     - bias
+     - 10 uA each
+     - charge amplifier, conveyor, op-amp and discriminator
+   * - ihyst
+     - bias
+     - 1 to 5 uA
+     - release-side hysteresis, 3.6 to 4.9 mV per uA at aout
+   * - vref
+     - reference
+     - 0.8 V
+     - DC level of pz and aout; carries the shaper's feedback current, so it
+       must be low impedance (100 ohm with 100 pF in the benches)
+   * - vth
+     - reference
+     - vref + 30 mV
+     - threshold; at least vref + 5 mV per uA of ihyst + 12 mV
+   * - aout
+     - analog output
+     - vref + 10.9 mV/fC at tt
+     - behind the on-chip low-pass (2.01 kohm, 4.99 pF); at most 2 pF of
+       load; the benches load it with 0.5 pF
+   * - dout
+     - digital output
+     - 0 or vddd
+     - high from aout rising through vth until aout falls below vth minus
+       the hysteresis; drives 1 pF
+
+4 Electrical characteristics
+----------------------------
+
+The table below gives every row of the specification and the project's own
+rows with their least, typical and greatest value over the four corners (tt
+at 3.3 V and 27 C; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C;
+ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner).
+It is written by ``tools/characteristics.py`` from the values that
+``signoff run`` left in the CI run named in its head. Every figure comes from
+the transistors with the core from its lean extraction (capacitance only),
+except the model rows, which come from the Python model whose parameters
+are fitted to block runs at the same corner. ENC is a .noise estimate.
+Mismatch rows are taken over 30 fixed-seed samples at tt.
+
+.. include:: characteristics.rst
+
+5 Typical performance curves
+----------------------------
+
+The pulse at aout for 20 fC at the four corners, and the deviation of the
+peak from the line fitted over 1 to 60 fC, come from the pulse and
+linearity benches of the CI run named in section 4 (lean drawn core). They
+are drawn by ``tools/plots.py``.
+
+.. image:: plots/pulse.png
+
+.. image:: plots/linearity.png
+
+ENC against detector capacitance, the model's INL curve to 80 fC and time
+over threshold against charge up to 1 pC come from the model at the four
+corners, with the transistors' points that its bench simulates beside it
+(``doc/model_curves.rst``, drawn by ``model/curves.py``).
+
+.. image:: plots/model_enc.png
+
+.. image:: plots/model_inl.png
+
+.. image:: plots/model_tot.png
+
+The threshold offset over 200 fixed-seed mismatch samples at tt comes from
+``make mismatch`` on the lean drawn core (``doc/mismatch.rst``), drawn by
+``tools/plots.py``.
+
+.. image:: plots/offset.png
+
+6 Application notes
+-------------------
+
+6.1 Threshold and hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+dout rises when aout passes vth, whatever ihyst is, so the threshold in
+charge is (vth - vref) divided by the gain. It falls when aout drops under
+vth minus the hysteresis, 3.6 to 4.9 mV per uA of ihyst. ihyst must be at
+least 1 uA: below it a slow ramp chatters at ff_cold. vth - vref must be at
+least 5 mV per uA of ihyst plus 12 mV, so that the release level stays
+above the baseline with three sigma of threshold offset and 1 nA of
+leakage; at ihyst 1 uA that is 17 mV, 1.6 fC at the typical gain.
+
+6.2 Detector leakage
+~~~~~~~~~~~~~~~~~~~~
+
+Leakage at in is carried by the conveyor's out1 and copied ten times into
+Rp, so it shifts the baseline at aout by about 0.17 fC per nA and csa_out by
+about 20 mV per nA. Every function row was met with 1 nA either way at all
+seven corners and crossings on the drawn core of commit c7947a5
+(``doc/crossings.rst``); the crossings were not run again on the present
+layout, whose quiet nets (failure note 27 of the core layout) moved its
+wiring.
+
+6.3 aout loading
+~~~~~~~~~~~~~~~~
+
+aout sits behind the on-chip low-pass of 2.01 kohm and 4.99 pF. A load of 2
+pF moves its pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time
+at ss_hot. A resistive load draws from the low-pass and shifts the baseline;
+a 1 Mohm probe to ground moves it by about 1.6 mV (0.8 uA through 2.01 kohm,
+worked by hand).
+
+6.4 Supply ripple
+~~~~~~~~~~~~~~~~~
+
+The ripple bench puts 1 mV at 1 MHz on vdd, then on vss, and gives the
+input charge whose pulse peaks as high at aout as the ripple does. The
+input device is referred to vdd, and the charge amplifier holds its
+gate-source voltage, so in follows vdd; the detector is referred to vss.
+Either way the ripple drives the 20 pF detector, and 1 mV at 1 MHz acts
+like about 17 fC at tt, six times the 2.8 fC threshold. vdd must
+therefore be filtered, and the detector returned to vss, to well under
+0.1 mV of ripple in the shaper's band. The table gives the figures at the
+four corners.
+
+.. include:: ripple.rst
+
+6.5 Power-up
+~~~~~~~~~~~~
+
+At power-up in starts near 0 V and csa_out at its ceiling; the restore path
+charges the input and releases once csa_out returns within about 1 V of its
+baseline. Meanwhile aout stands at its ceiling and dout is high. The table
+gives the moment from which dout stays low (its last power-up edge) and the
+moment from which the channel is settled, from the startup bench of the CI
+run named in section 4 (supplies and biases ramped from 0 V over 10 us).
+
+.. include:: powerup.rst
+
+7 Layout
+--------
+
+The core is drawn by ``layout/core.tcl`` in Magic and measures 247.2 um by
+669.6 um. Its pins are labelled on Metal4 spines along the right edge (fb,
+pz, csa_out, vref, vss, vdd, ib_csa, ib_conv), and in on Metal3 at the
+bottom left, next to the input device. The input device is a
+common-centroid array at the bottom, the capacitor arrays of Cf and Cz with
+their dummies in the middle, and the bias filter capacitors at the top.
+``doc/layout.rst`` describes it.
+
+.. image:: plots/core_layout.png
+   :width: 40%
+
+8 Verification
+--------------
+
+CI runs ``signoff run`` on two configurations. signoff/channel.toml simulates
+the whole channel with the core from its lean extraction, made from the
+current GDS by ``make lean``, at the four corners, with 30 fixed-seed
+mismatch samples at tt for the threshold offset and the undershoot, and
+holds every row of section 4. signoff/core.toml holds the core's DRC, its
+LVS against its schematic, the ENC row and the switch gates. Two faults are
+planted in circuits (the low-pass resistor drawn long, caught by the
+peaking time; a Sallen-Key resistor drawn ten times long, caught by the
+model's peaking time) and one in the layout (a Cz unit drawn as a dummy,
+refused where the lean netlist is made, by signoff's match). The records
+outside CI are ``doc/extracted.rst`` (the lean netlist against the
+finger-by-finger extraction and the benches' step limits),
+``doc/mismatch.rst`` (200 offset samples), ``doc/crossings.rst`` (the
+crossings of the specification's ranges that no corner covers) and
+``doc/model_curves.rst``. Every unmet figure and unbuilt part is listed in
+signoff/pending.
