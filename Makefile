@@ -10,7 +10,7 @@ JOBS     ?= 8
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
 .PHONY: all setup netlists bare layout lean picture test signoff pulse pulse-mismatch \
-        pulse-schematic check crossings mismatch compare model-curves clean
+        pulse-schematic check crossings mismatch compare model-curves budget clean
 
 all: netlists
 
@@ -177,6 +177,21 @@ model-curves:
 	$(MAKE) -j 2 $(MODEL_RUNS)
 	$(PYTHON) -m model.curves $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)) \
 	    --out doc/plots --record doc/model_curves.rst
+
+# Error budget from measured lines: the noise and linearity benches at the
+# four corners, the model bench's parameter files, 200 fixed seeds of each
+# block offset deck and the 200-sample offset record, two runs at a time.
+BUDGET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+BUDGET_BENCHES := build/budget/noise.done build/budget/linearity.done
+
+build/budget/%.done: $(NETLISTS) $(BARE) $(LEAN)
+	signoff sim signoff/channel.toml $* --corner $(BUDGET_CORNERS) --samples 0 --out build/budget/$* -j 2
+	touch $@
+
+budget: netlists bare lean
+	$(MAKE) -j 2 $(MODEL_RUNS)
+	$(MAKE) $(BUDGET_BENCHES)
+	$(PYTHON) tools/budget.py --seeds 200 --jobs 2
 
 clean:
 	rm -rf build

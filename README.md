@@ -155,7 +155,7 @@ make check
 
 The first line installs the Python packages in `build/venv`, netlists the xschem cells, draws the core and runs the channel's main bench (`signoff sim signoff/channel.toml pulse --corner tt`). The second is the test command that CI runs: it netlists the cells, draws the core, runs the pytest cases of the measurement code, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the packages it needs and calls `make check`.
 
-Other targets: `make layout` draws the core into `build/layout/core.gds`, `make picture` redraws `doc/plots/core_layout.png`, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst` (`python3 tools/crossings.py --netlist layout --resume` finishes a stopped run whose sources have not changed), `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`, and `make extracted` runs the channel's benches on the extracted core into `doc/extracted.rst`. The last three run outside CI; each record names the commit it ran on.
+Other targets: `make layout` draws the core into `build/layout/core.gds`, `make picture` redraws `doc/plots/core_layout.png`, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst` (`python3 tools/crossings.py --netlist layout --resume` finishes a stopped run whose sources have not changed), `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`, `make extracted` runs the channel's benches on the extracted core into `doc/extracted.rst`, and `make budget` runs the noise and linearity benches at the four corners, the model bench's block runs and 200 fixed seeds of each block offset deck into `doc/error_budget.rst`. The last four run outside CI; each record names the commit it ran on.
 
 ## 5 Tools
 
@@ -182,7 +182,7 @@ signoff is the sign-off tool that the project needs. Only a last line of `SIGNOF
 | pukeko/ | measurement code: ENC integration, peaking time, undershoot, INL, logic edges, Tian loop gain, ringing count |
 | tests/ | pytest cases of known answer; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, layout notes, the records of the crossings, of the mismatch run and of the channel on the extracted core, plots |
+| doc/ | design review, design failures, layout notes, the records of the crossings, of the mismatch run, of the channel on the extracted core and of the error budget, plots |
 | tools/ | `plots.py` (datasheet curves), `layout_picture.py`, `crossings.py`, `mismatch.py`, `extracted.py`, `enc_split.py` (the ENC split by block) and `stamp.py` (the commit a record ran on) |
 
 ![20 fC pulse at the four corners](doc/plots/pulse.png)
