@@ -125,3 +125,37 @@ def test_missing_model_files_fail(tmp_path):
 def test_a_missing_bench_run_fails(tmp_path):
     with pytest.raises(budget.BudgetError):
         budget.bench_figures(tmp_path, "noise", ["enc_e"])
+
+
+# Noise lines
+
+def split_of(groups):
+    return {corner: dict(groups) for corner in budget.CORNERS}
+
+
+def every_group(value):
+    return {group: value for _, groups, _ in budget.NOISE_LINES for group in groups if group != "not grouped"}
+
+
+def test_noise_groups_add_in_quadrature_into_lines():
+    groups = every_group(1.0)
+    groups["folding sink and its degeneration"] = 3.0
+    groups["cascode, cascode load and fold clamp"] = 4.0
+    lines = {name: values for name, _, values in budget.noise_lines(split_of(groups))}
+    assert lines["folding sink, cascode and cascode load"]["ss_hot"] == pytest.approx(5.0)
+    assert lines["input device"]["tt"] == pytest.approx(1.0)
+    assert "devices in no group" not in lines
+
+
+def test_a_missing_noise_group_fails():
+    groups = every_group(1.0)
+    del groups["conveyor"]
+    with pytest.raises(budget.BudgetError):
+        budget.noise_lines(split_of(groups))
+
+
+def test_an_unknown_noise_group_fails():
+    groups = every_group(1.0)
+    groups["a new block"] = 2.0
+    with pytest.raises(budget.BudgetError):
+        budget.noise_lines(split_of(groups))

@@ -295,6 +295,30 @@ def linearity_lines(parameters):
     return lines
 
 
+def noise_lines(split):
+    """[(line, plan figure, {corner: ENC})], each line's groups added in quadrature.
+
+    Every group must fall on a line and every line's groups must be there at every corner, except the
+    devices that enc_split places in no group, which are shown only when some are found.
+    """
+    known = {group for _, groups, _ in NOISE_LINES for group in groups}
+    for corner in CORNERS:
+        unknown = set(split[corner]) - known
+        if unknown:
+            raise BudgetError(f"noise at {corner}: group {', '.join(sorted(unknown))} is on no line")
+    lines = []
+    for name, groups, plan in NOISE_LINES:
+        if groups == ["not grouped"]:
+            if any(groups[0] in split[c] for c in CORNERS):
+                lines.append((name, plan, {c: split[c].get(groups[0], 0.0) for c in CORNERS}))
+            continue
+        missing = [f"{g} at {c}" for c in CORNERS for g in groups if g not in split[c]]
+        if missing:
+            raise BudgetError(f"noise: no devices of {', '.join(missing)}")
+        lines.append((name, plan, {c: quadrature([split[c][g] for g in groups]) for c in CORNERS}))
+    return lines
+
+
 def noise_shares(parameters):
     """(ENC, {kind: ENC}) of the model at 20 pF, in electrons."""
     from model.noise import channel_enc
@@ -551,22 +575,11 @@ def write(inputs, output):
         "The noise bench writes each device's ENC at 20 pF from its own output spectrum. The devices are",
         "grouped by the nets they touch in the lean netlist (the ENC split of tools/enc_split.py), and the",
         "groups are added in quadrature into the plan's lines, whose figures are at tt.")
-    known = {group for _, groups, _ in NOISE_LINES for group in groups}
-    for corner in CORNERS:
-        unknown = set(split[corner]) - known
-        if unknown:
-            raise BudgetError(f"noise at {corner}: group {', '.join(sorted(unknown))} is on no line")
     rows, over = [], []
-    for name, groups, plan in NOISE_LINES:
-        if groups == ["not grouped"]:
-            if not any(groups[0] in split[c] for c in CORNERS):
-                continue
-            rows.append([name, plan] + [f"{split[c].get(groups[0], 0.0):.1f}" for c in CORNERS])
+    for name, plan, values in noise_lines(split):
+        if name == "devices in no group":
+            rows.append([name, plan] + per_corner(values, "{:.1f}"))
             continue
-        missing = [f"{g} at {c}" for c in CORNERS for g in groups if g not in split[c]]
-        if missing:
-            raise BudgetError(f"noise: no devices of {', '.join(missing)}")
-        values = {c: quadrature([split[c][g] for g in groups]) for c in CORNERS}
         rows.append([name, plan] + per_corner(values, "{:.0f}"))
         if plan[0].isdigit():
             over.append((values["tt"] / float(plan.split()[0]), name, values["tt"], plan.split()[0]))
