@@ -150,7 +150,13 @@ are drawn by ``tools/plots.py``.
 ENC against detector capacitance, the model's INL curve to 80 fC and time
 over threshold against charge up to 1 pC come from the model at the four
 corners, with the transistors' points that its bench simulates beside it
-(``doc/model_curves.rst``, drawn by ``model/curves.py``).
+(``doc/model_curves.rst``, drawn by ``model/curves.py`` from ``make
+model-curves`` on the lean drawn core). The model's ENC lies 2 to 4 %
+above the transistors' .noise estimate at 20 pF. Its time over threshold
+follows the transistors' shape, including the shorter time at 200 fC once
+the restore path acts, but is 19 to 40 % long from 100 to 500 fC and 5 to
+8 % long at 1 pC; its INL lies within 0.1 % of full scale of the
+transistors' at the model bench's five charges.
 
 .. image:: plots/model_enc.png
 

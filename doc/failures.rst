@@ -719,6 +719,9 @@ on the lean drawn core at the four corners.
    pz left 1 pC 19 % short, the plateau's share (0.85) left 200 fC 69 %
    long, and copying only while clipped left 1 pC 12 % short; after note 2's
    fit, the plateau's share with the clipped span's end left 200 fC 54 %
-   long. No constant share held 200 fC, 500 fC and 1 pC together. Open,
-   listed in signoff/pending.
+   long. No constant share held 200 fC, 500 fC and 1 pC together. On the
+   present layout the model is 19 to 40 % long from 100 to 500 fC and 5 to
+   8 % long at 1 pC (doc/model_curves.rst). No row of the specification
+   bounds the model's time over threshold; the datasheet states the
+   difference with its curve.
 

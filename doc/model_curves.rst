@@ -7,7 +7,7 @@ Model curves
 ============
 
 These curves come from the model bench's parameter files at tt, ss_hot, ss_cold, ff_cold, which
-``make model-curves`` ran on the model sources of commit 87fbb63. Each parameter file was
+``make model-curves`` ran on the model sources of commit 81f50f8. Each parameter file was
 fitted to block runs on the netlist "core, extracted by the project"; the runs are in ``build/model/tt/spec/model/tt``, ``build/model/ss_hot/spec/model/ss_hot``, ``build/model/ss_cold/spec/model/ss_cold``, ``build/model/ff_cold/spec/model/ff_cold``.
 The model's ENC is an estimate from .noise densities, as is the transistors' ENC beside it. The
 transistors' ENC at 5 and 40 pF divides their .noise output by the 20 fC gain of the transient run,
@@ -26,60 +26,60 @@ The table gives the ENC in electrons rms.
      - model ss_cold
      - model ff_cold
    * - 0
-     - 326
-     - 355
-     - 303
-     - 302
+     - 315
+     - 345
+     - 295
+     - 292
    * - 5
-     - 357
-     - 387
-     - 326
-     - 335
+     - 348
+     - 378
+     - 318
+     - 325
    * - 10
-     - 409
-     - 441
-     - 364
-     - 386
+     - 401
+     - 433
+     - 357
+     - 378
    * - 15
-     - 474
-     - 508
-     - 412
-     - 449
+     - 467
+     - 501
+     - 406
+     - 442
    * - 20
-     - 546
-     - 584
-     - 468
-     - 519
+     - 539
+     - 578
+     - 462
+     - 513
    * - 25
-     - 622
-     - 665
-     - 528
-     - 593
+     - 616
+     - 659
+     - 523
+     - 587
    * - 30
-     - 700
-     - 748
-     - 591
-     - 668
+     - 695
+     - 743
+     - 586
+     - 663
    * - 35
-     - 780
-     - 834
-     - 655
-     - 744
+     - 776
+     - 829
+     - 650
+     - 740
    * - 40
-     - 861
-     - 919
-     - 720
-     - 821
+     - 856
+     - 915
+     - 716
+     - 816
    * - 45
-     - 941
-     - 1005
-     - 786
-     - 897
+     - 937
+     - 1001
+     - 781
+     - 893
    * - 50
-     - 1021
-     - 1091
-     - 851
-     - 973
+     - 1017
+     - 1087
+     - 847
+     - 969
 
 The transistors' .noise points of the same runs are these.
 
@@ -92,20 +92,20 @@ The transistors' .noise points of the same runs are these.
      - .noise ss_cold
      - .noise ff_cold
    * - 5
-     - 349
-     - 376
-     - 316
-     - 328
+     - 340
+     - 366
+     - 307
+     - 319
    * - 20
-     - 530
-     - 564
-     - 458
-     - 502
+     - 524
+     - 558
+     - 452
+     - 497
    * - 40
-     - 826
-     - 879
-     - 704
-     - 783
+     - 821
+     - 873
+     - 699
+     - 780
 
 .. image:: plots/model_inl.png
 
@@ -123,25 +123,25 @@ charges, in percent of the largest peak of each range, and the INL of both over 
      - model, five charges
      - transistors, five charges
    * - tt
-     - 0.59
-     - 0.84
-     - 0.59
-     - 0.59
-   * - ss_hot
-     - 0.54
-     - 0.76
-     - 0.53
-     - 0.50
-   * - ss_cold
+     - 0.32
      - 0.45
-     - 0.63
-     - 0.44
-     - 0.51
+     - 0.32
+     - 0.27
+   * - ss_hot
+     - 0.33
+     - 0.47
+     - 0.33
+     - 0.23
+   * - ss_cold
+     - 0.20
+     - 0.29
+     - 0.20
+     - 0.19
    * - ff_cold
-     - 0.75
-     - 1.06
-     - 0.74
-     - 0.63
+     - 0.41
+     - 0.59
+     - 0.41
+     - 0.35
 
 The model's peaks in mV are these.
 
@@ -154,67 +154,67 @@ The model's peaks in mV are these.
      - ss_cold
      - ff_cold
    * - 1
-     - 10.6
-     - 9.9
-     - 10.0
-     - 11.2
+     - 10.9
+     - 10.2
+     - 10.3
+     - 11.5
    * - 2
-     - 21.2
-     - 19.8
-     - 20.1
-     - 22.3
+     - 21.9
+     - 20.4
+     - 20.7
+     - 23.1
    * - 5
-     - 53.1
-     - 49.7
-     - 50.2
-     - 56.0
+     - 54.7
+     - 51.1
+     - 51.7
+     - 57.7
    * - 10
-     - 106.6
-     - 99.7
-     - 100.7
-     - 112.4
+     - 109.6
+     - 102.4
+     - 103.5
+     - 115.7
    * - 20
-     - 214.6
-     - 200.6
-     - 202.5
-     - 226.7
+     - 219.9
+     - 205.5
+     - 207.5
+     - 232.5
    * - 30
-     - 324.1
-     - 302.7
-     - 305.3
-     - 342.9
+     - 331.1
+     - 309.4
+     - 311.9
+     - 350.3
    * - 40
-     - 435.0
-     - 406.1
-     - 409.1
-     - 461.1
+     - 443.0
+     - 414.1
+     - 416.9
+     - 469.3
    * - 50
-     - 547.3
-     - 510.7
-     - 513.9
-     - 581.2
+     - 555.7
+     - 519.5
+     - 522.3
+     - 589.3
    * - 60
-     - 661.2
-     - 616.5
-     - 619.7
-     - 703.3
+     - 669.2
+     - 625.8
+     - 628.1
+     - 710.4
    * - 70
-     - 776.4
-     - 723.5
-     - 726.6
-     - 827.4
+     - 783.5
+     - 732.8
+     - 734.5
+     - 832.7
    * - 80
-     - 893.2
-     - 831.8
-     - 834.5
-     - 953.4
+     - 898.6
+     - 840.6
+     - 841.3
+     - 956.0
 
 .. image:: plots/model_tot.png
 
 Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. A charge that lifts csa_out past
-the restore path's trip (about 130 to 200 fC over the corners) is cleared within a few hundred
-nanoseconds, so the transistors' time over threshold at 200 fC is shorter than at 100 fC; the model
-does the same. Between 100 and 500 fC the model's times are 14 to 48 % long (signoff/pending).
+the restore path's trip is cleared within a few hundred nanoseconds, so the transistors' time over
+threshold at 200 fC is shorter than at 100 fC; the model does the same. Against the transistors,
+the model's times over the corners are +19 to +36 % at 100 fC, +23 to +40 % at 200 fC, +17 to +22 % at 500 fC, +5 to +8 % at 1000 fC.
 
 .. list-table::
    :header-rows: 1
@@ -225,65 +225,65 @@ does the same. Between 100 and 500 fC the model's times are 14 to 48 % long (sig
      - model ss_cold
      - model ff_cold
    * - 3
-     - 49
-     - 0
-     - 39
-     - 49
+     - 55
+     - 47
+     - 50
+     - 53
    * - 5
-     - 117
-     - 134
-     - 131
-     - 102
+     - 121
+     - 138
+     - 136
+     - 105
    * - 10
-     - 195
-     - 225
-     - 225
-     - 168
+     - 200
+     - 230
+     - 231
+     - 173
    * - 20
-     - 286
-     - 332
-     - 333
-     - 245
+     - 293
+     - 339
+     - 340
+     - 251
    * - 50
-     - 456
-     - 519
-     - 510
-     - 406
+     - 469
+     - 532
+     - 522
+     - 420
    * - 100
-     - 745
-     - 810
-     - 735
-     - 702
+     - 769
+     - 834
+     - 761
+     - 723
    * - 150
-     - 983
-     - 494
-     - 520
-     - 909
+     - 1004
+     - 496
+     - 522
+     - 926
    * - 200
-     - 490
-     - 519
-     - 546
-     - 324
+     - 497
+     - 529
+     - 551
+     - 460
    * - 300
-     - 556
-     - 611
-     - 635
-     - 473
+     - 567
+     - 622
+     - 643
+     - 504
    * - 500
-     - 716
-     - 795
-     - 813
-     - 631
+     - 727
+     - 804
+     - 821
+     - 654
    * - 700
-     - 889
-     - 984
-     - 997
-     - 784
+     - 900
+     - 994
+     - 1004
+     - 809
    * - 1000
-     - 1162
-     - 1276
-     - 1282
-     - 1032
+     - 1172
+     - 1285
+     - 1288
+     - 1053
 
 The transistors' times in ns, from the same runs, are these.
 
@@ -296,22 +296,22 @@ The transistors' times in ns, from the same runs, are these.
      - transistors ss_cold
      - transistors ff_cold
    * - 100
-     - 587
-     - 657
-     - 642
-     - 542
+     - 583
+     - 654
+     - 639
+     - 531
    * - 200
-     - 330
-     - 373
+     - 372
      - 382
-     - 273
+     - 395
+     - 375
    * - 500
-     - 603
-     - 682
-     - 696
-     - 537
+     - 606
+     - 689
+     - 704
+     - 536
    * - 1000
-     - 1087
-     - 1191
-     - 1186
+     - 1089
+     - 1196
+     - 1192
      - 999

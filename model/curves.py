@@ -210,13 +210,21 @@ def record(results, path):
     lines += ["The model's peaks in mV are these.", ""]
     table(lines, ["fC"] + corners, rows)
 
+    errors = {}
+    for corner in corners:
+        for point in results[corner][1]["tot"]:
+            charge = point["charge_fc"]
+            modelled = results[corner][2]["tot"][list(TOT_CHARGES).index(charge)] * 1e9
+            errors.setdefault(charge, []).append((modelled - point["tot_ns"]) / point["tot_ns"] * 100)
+    spread = ", ".join(f"{min(values):+.0f} to {max(values):+.0f} % at {charge:g} fC"
+                       for charge, values in sorted(errors.items()))
     lines += [
         ".. image:: plots/model_tot.png",
         "",
         "Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. A charge that lifts csa_out past",
-        "the restore path's trip (about 130 to 200 fC over the corners) is cleared within a few hundred",
-        "nanoseconds, so the transistors' time over threshold at 200 fC is shorter than at 100 fC; the model",
-        "does the same. Between 100 and 500 fC the model's times are 14 to 48 % long (signoff/pending).",
+        "the restore path's trip is cleared within a few hundred nanoseconds, so the transistors' time over",
+        "threshold at 200 fC is shorter than at 100 fC; the model does the same. Against the transistors,",
+        f"the model's times over the corners are {spread}.",
         "",
     ]
     rows = []
