@@ -5,6 +5,8 @@
 import numpy as np
 from scipy import signal
 
+from pukeko import measure
+
 
 class ModelError(Exception):
     pass
@@ -96,24 +98,10 @@ def response(transfer, time, drive=None):
 
 def peak(time, output):
     """(time, value) of the highest point, refined by a parabola through its neighbours."""
-    index = int(np.argmax(output))
-    if index in (0, len(output) - 1):
-        raise ModelError("the response peaks at the edge of its time span")
-    t, v = time[index - 1:index + 2], output[index - 1:index + 2]
-    a, b, c = np.polyfit(t - t[1], v, 2)
-    if a >= 0:
-        return float(t[1]), float(v[1])
-    offset = float(np.clip(-b / (2 * a), t[0] - t[1], t[2] - t[1]))
-    return float(t[1] + offset), float(c + b * offset + a * offset ** 2)
+    try:
+        return measure.peak(np.asarray(time), np.asarray(output), time[0], time[-1])
+    except measure.MeasurementError as error:
+        raise ModelError(f"the response has no inner peak: {error}") from None
 
 
-def crossings(time, output, level):
-    """Interpolated times at which the output passes the level upwards and downwards."""
-    above = output > level
-    change = np.flatnonzero(above[1:] != above[:-1])
-    rising, falling = [], []
-    for index in change:
-        t0, t1, v0, v1 = time[index], time[index + 1], output[index], output[index + 1]
-        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        (rising if v1 > v0 else falling).append(float(when))
-    return rising, falling
+crossings = measure.edges
