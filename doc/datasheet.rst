@@ -212,7 +212,7 @@ input charge whose pulse peaks as high at aout as the ripple does. The
 input device is referred to vdd, and the charge amplifier holds its
 gate-source voltage, so in follows vdd; the detector is referred to vss.
 Either way the ripple drives the 20 pF detector, and 1 mV at 1 MHz acts
-like about 17 fC at tt, six times the 2.8 fC threshold. vdd must
+like about 17 fC at tt, six times the 2.7 fC threshold at vth = vref + 30 mV. vdd must
 therefore be filtered, and the detector returned to vss, to well under
 0.1 mV of ripple in the shaper's band. The table gives the figures at the
 four corners.

@@ -43,24 +43,24 @@ noise benches with their present decks).
    * - lean extraction
      - 63
      - 98
-     - 673 (8274 fF)
-     - 6.0
-     - 99.351
-     - 10.6186
-     - 529.7
+     - 686 (8130 fF)
+     - 6.5
+     - 100.234
+     - 10.9376
+     - 523.7
    * - finger-by-finger extraction
      - 648
      - 126
-     - 1421 (8303 fF)
-     - 31.2
-     - 99.346
-     - 10.6086
-     - 529.8
+     - 1417 (8159 fF)
+     - 36.4
+     - 100.225
+     - 10.9285
+     - 523.8
    * - schematic with estimated wire loads
      - 70
      - 32
      - 16 (486 fF)
-     - 4.1
+     - 3.7
      - 101.133
      - 11.2936
      - 581.2
@@ -85,33 +85,33 @@ the four corners.
      - ENC e-, lean / full
      - function bench, lean / full
    * - tt
-     - 99.35 / 99.35 (+0.005 ns)
-     - 10.62 / 10.61 (+0.094 %)
-     - 529.7 / 529.8 (-0.029 %)
-     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.081 / 0.081 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.081 / 0.081 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.073 / 0.078 %
+     - 100.2 / 100.2 (+0.009 ns)
+     - 10.94 / 10.93 (+0.083 %)
+     - 523.7 / 523.8 (-0.025 %)
+     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.130 / 0.130 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.130 / 0.129 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.125 / 0.125 %
    * - ss_hot
-     - 119.3 / 119.3 (+0.017 ns)
-     - 10.03 / 10.03 (-0.030 %)
-     - 564.1 / 563.6 (+0.088 %)
-     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.158 / 0.119 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.154 / 0.129 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.143 / 0.116 %
+     - 120.2 / 120.2 (-0.014 ns)
+     - 10.32 / 10.32 (-0.046 %)
+     - 557.5 / 557 (+0.097 %)
+     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.241 / 0.190 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.234 / 0.198 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.231 / 0.195 %
    * - ss_cold
-     - 110.8 / 110.8 (+0.000 ns)
-     - 10.06 / 10.06 (+0.080 %)
-     - 458.2 / 458.3 (-0.029 %)
-     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.056 / 0.057 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.056 / 0.051 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.046 / 0.045 %
+     - 111.8 / 111.8 (+0.017 ns)
+     - 10.38 / 10.38 (+0.066 %)
+     - 452.2 / 452.3 (-0.023 %)
+     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.094 / 0.095 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.086 / 0.084 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.091 / 0.090 %
    * - ff_cold
-     - 82.78 / 82.77 (+0.009 ns)
-     - 11.15 / 11.14 (+0.110 %)
-     - 502.4 / 502.6 (-0.035 %)
-     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.111 / 0.111 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.106 / 0.115 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.108 / 0.093 %
+     - 83.67 / 83.69 (-0.023 ns)
+     - 11.48 / 11.47 (+0.097 %)
+     - 497.1 / 497.3 (-0.029 %)
+     - own setting: errors 0 / 0, near pulses 1 / 1, recovery 0.159 / 0.158 %; ihyst_a_1e-06_thr_0.015: errors 0 / 0, near pulses 1 / 1, recovery 0.167 / 0.165 %; ihyst_a_5e-06_thr_0.035: errors 0 / 0, near pulses 1 / 1, recovery 0.154 / 0.172 %
 
-Largest differences: peaking_ns 0.017, gain_mv_per_fc 0.110, enc_e 0.088; the function rows are identical. The lean netlist agrees within the bounds above.
+Largest differences: peaking_ns 0.023, gain_mv_per_fc 0.097, enc_e 0.097; the function rows are identical. The lean netlist agrees within the bounds above.
 
-At ss_hot the finger-by-finger netlist's aout leaves its operating point by 1.4 mV within the
-first microsecond of every transient and settles 1.5 mV above the lean netlist's baseline
-(801.6 against 800.1 mV in the pulse bench); at the other corners the two baselines lie within
-0.02 mV. The overload recovery figure, read against the baseline, differs there by 0.04 % of
-the 5 fC peak. The cause was not traced.
+At ss_hot the finger-by-finger netlist's aout left its operating point by 1.4 mV within the
+first microsecond of the pulse bench's transient and settled 1.5 mV above the lean netlist's
+baseline (801.6 against 800.1 mV); at the other corners the two baselines lie within
+0.02 mV. The overload recovery figure, read against the baseline, differs most there (table
+above). The cause was not traced.
 
 3 Step limits
 -------------
@@ -133,69 +133,70 @@ ngspice's CPU seconds for both.
      - CPU s
    * - pulse
      - tt
-     - peaking_ns 99.335 to 99.351 (+0.0162 ns, tolerance 0.2 ns); gain_mv_per_fc 10.628 to 10.619 (-0.0866 %, tolerance 0.2 %); undershoot_pct 0 to 0 (+0.0000, tolerance 0.01); power_mw 10.411 to 10.411 (+0.0000, tolerance 0.01)
-     - 92.1 to 6.2
+     - peaking_ns 100.25 to 100.23 (-0.0160 ns, tolerance 0.2 ns); gain_mv_per_fc 10.947 to 10.938 (-0.0822 %, tolerance 0.2 %); undershoot_pct 0.017627 to 0.018095 (+0.0005, tolerance 0.01); power_mw 10.411 to 10.411 (+0.0000, tolerance 0.01)
+     - 91.8 to 9.1
    * - pulse
      - ss_hot
-     - peaking_ns 119.33 to 119.34 (+0.0130 ns, tolerance 0.2 ns); gain_mv_per_fc 10.033 to 10.026 (-0.0668 %, tolerance 0.2 %); undershoot_pct 0 to 0 (+0.0000, tolerance 0.01); power_mw 9.4432 to 9.4432 (+0.0000, tolerance 0.01)
-     - 93.3 to 9.3
+     - peaking_ns 120.24 to 120.2 (-0.0410 ns, tolerance 0.2 ns); gain_mv_per_fc 10.326 to 10.32 (-0.0658 %, tolerance 0.2 %); undershoot_pct 0.010449 to 0.010674 (+0.0002, tolerance 0.01); power_mw 9.4432 to 9.4432 (+0.0000, tolerance 0.01)
+     - 98.1 to 10.8
    * - pulse
      - ss_cold
-     - peaking_ns 110.77 to 110.78 (+0.0080 ns, tolerance 0.2 ns); gain_mv_per_fc 10.071 to 10.065 (-0.0685 %, tolerance 0.2 %); undershoot_pct 0 to 0 (+0.0000, tolerance 0.01); power_mw 9.4249 to 9.4249 (-0.0000, tolerance 0.01)
-     - 200.1 to 14.4
+     - peaking_ns 111.75 to 111.77 (+0.0190 ns, tolerance 0.2 ns); gain_mv_per_fc 10.39 to 10.384 (-0.0635 %, tolerance 0.2 %); undershoot_pct 0.024566 to 0.024904 (+0.0003, tolerance 0.01); power_mw 9.4249 to 9.4249 (-0.0000, tolerance 0.01)
+     - 195.0 to 17.9
    * - pulse
      - ff_cold
-     - peaking_ns 82.768 to 82.775 (+0.0070 ns, tolerance 0.2 ns); gain_mv_per_fc 11.167 to 11.154 (-0.1146 %, tolerance 0.2 %); undershoot_pct 0 to 0 (+0.0000, tolerance 0.01); power_mw 11.392 to 11.392 (+0.0000, tolerance 0.01)
-     - 119.7 to 10.3
+     - peaking_ns 83.67 to 83.666 (-0.0048 ns, tolerance 0.2 ns); gain_mv_per_fc 11.497 to 11.485 (-0.1052 %, tolerance 0.2 %); undershoot_pct 0.022932 to 0.023997 (+0.0011, tolerance 0.01); power_mw 11.392 to 11.392 (+0.0000, tolerance 0.01)
+     - 117.0 to 10.3
    * - noise
      - tt
-     - gain_mv_per_fc 10.628 to 10.619 (-0.0866 %, tolerance 0.2 %); enc_e 529.21 to 529.66 (+0.0862 %, tolerance 0.2 %)
-     - 42.8 to 8.7
+     - gain_mv_per_fc 10.947 to 10.938 (-0.0822 %, tolerance 0.2 %); enc_e 523.23 to 523.66 (+0.0826 %, tolerance 0.2 %)
+     - 44.2 to 9.0
    * - noise
      - ss_hot
-     - gain_mv_per_fc 10.033 to 10.026 (-0.0668 %, tolerance 0.2 %); enc_e 563.69 to 564.07 (+0.0672 %, tolerance 0.2 %)
-     - 29.6 to 11.7
+     - gain_mv_per_fc 10.326 to 10.32 (-0.0658 %, tolerance 0.2 %); enc_e 557.17 to 557.53 (+0.0653 %, tolerance 0.2 %)
+     - 31.3 to 16.6
    * - noise
      - ss_cold
-     - gain_mv_per_fc 10.071 to 10.065 (-0.0685 %, tolerance 0.2 %); enc_e 457.84 to 458.16 (+0.0692 %, tolerance 0.2 %)
-     - 95.6 to 24.0
+     - gain_mv_per_fc 10.39 to 10.384 (-0.0635 %, tolerance 0.2 %); enc_e 451.88 to 452.17 (+0.0644 %, tolerance 0.2 %)
+     - 104.1 to 29.6
    * - noise
      - ff_cold
-     - gain_mv_per_fc 11.167 to 11.154 (-0.1146 %, tolerance 0.2 %); enc_e 501.82 to 502.4 (+0.1150 %, tolerance 0.2 %)
-     - 62.9 to 16.6
+     - gain_mv_per_fc 11.497 to 11.485 (-0.1052 %, tolerance 0.2 %); enc_e 496.6 to 497.13 (+0.1055 %, tolerance 0.2 %)
+     - 63.3 to 17.7
    * - linearity
      - tt
-     - inl_pct 0.62216 to 0.62232 (+0.0002, tolerance 0.02); inl80_pct 0.70579 to 0.70805 (+0.0023, tolerance 0.02); gain_mv_per_fc 10.915 to 10.905 (-0.0916 %, tolerance 0.2 %)
-     - 220.0 to 45.9
+     - inl_pct 0.26417 to 0.26313 (-0.0010, tolerance 0.02); inl80_pct 0.34227 to 0.34117 (-0.0011, tolerance 0.02); gain_mv_per_fc 11.099 to 11.09 (-0.0829 %, tolerance 0.2 %)
+     - 210.4 to 45.9
    * - linearity
      - ss_hot
-     - inl_pct 0.50922 to 0.50889 (-0.0003, tolerance 0.02); inl80_pct 0.62974 to 0.62787 (-0.0019, tolerance 0.02); gain_mv_per_fc 10.27 to 10.262 (-0.0711 %, tolerance 0.2 %)
-     - 217.7 to 44.7
+     - inl_pct 0.24801 to 0.24808 (+0.0001, tolerance 0.02); inl80_pct 0.27024 to 0.27004 (-0.0002, tolerance 0.02); gain_mv_per_fc 10.484 to 10.477 (-0.0658 %, tolerance 0.2 %)
+     - 201.4 to 45.2
    * - linearity
      - ss_cold
-     - inl_pct 0.50163 to 0.50167 (+0.0000, tolerance 0.02); inl80_pct 0.63828 to 0.63984 (+0.0016, tolerance 0.02); gain_mv_per_fc 10.269 to 10.261 (-0.0750 %, tolerance 0.2 %)
-     - 453.9 to 94.7
+     - inl_pct 0.17978 to 0.17993 (+0.0002, tolerance 0.02); inl80_pct 0.23094 to 0.23155 (+0.0006, tolerance 0.02); gain_mv_per_fc 10.488 to 10.481 (-0.0667 %, tolerance 0.2 %)
+     - 435.5 to 87.9
    * - linearity
      - ff_cold
-     - inl_pct 0.73062 to 0.73301 (+0.0024, tolerance 0.02); inl80_pct 0.74208 to 0.74636 (+0.0043, tolerance 0.02); gain_mv_per_fc 11.562 to 11.549 (-0.1124 %, tolerance 0.2 %)
-     - 276.9 to 64.2
+     - inl_pct 0.35283 to 0.35356 (+0.0007, tolerance 0.02); inl80_pct 0.45567 to 0.45442 (-0.0012, tolerance 0.02); gain_mv_per_fc 11.695 to 11.683 (-0.1035 %, tolerance 0.2 %)
+     - 255.7 to 55.8
 
 Every figure moved less than its tolerance.
 
 4 Runs
 ------
 
-Each part of ``make compare`` and the sources it ran on:
+Each part of ``make compare`` and the sources checked out when it started:
 
-- lean/pulse: sources of commit fca1ee6-dirty, 2026-12-24.
-- lean/noise: sources of commit fca1ee6-dirty, 2026-12-24.
-- lean/function: sources of commit fca1ee6-dirty, 2026-12-24.
-- full/pulse: sources of commit fca1ee6-dirty, 2026-12-24.
-- full/noise: sources of commit fca1ee6-dirty, 2026-12-24.
-- full/function: sources of commit fca1ee6-dirty, 2026-12-24.
-- schematic/pulse: sources of commit fca1ee6-dirty, 2026-12-24.
-- schematic/noise: sources of commit fca1ee6-dirty, 2026-12-24.
-- steps: sources of commit fca1ee6-dirty, 2026-12-24.
+- lean/pulse: sources of commit 479bfba, 2026-12-24.
+- lean/noise: sources of commit 81e1f32, 2026-12-24.
+- lean/linearity: sources of commit 8446951, 2026-12-24.
+- lean/function: sources of commit 8446951, 2026-12-24.
+- full/pulse: sources of commit 8446951, 2026-12-24.
+- full/noise: sources of commit 8446951, 2026-12-24.
+- full/function: sources of commit 8446951, 2026-12-24.
+- schematic/pulse: sources of commit 81f50f8, 2026-12-24.
+- schematic/noise: sources of commit 81f50f8, 2026-12-24.
+- steps: sources of commit 5b41fef, 2026-12-24.
 
 The CPU seconds were taken while other runs shared the machine's cores; they compare runs of
 one table, not machines.

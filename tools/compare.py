@@ -73,9 +73,10 @@ def simulate(name, bench, jobs):
             command += ["--corner", corner]
     print(" ".join(command), flush=True)
     folder.parent.mkdir(parents=True, exist_ok=True)
+    started = f"{commit()} {datetime.date.today().isoformat()}"
     result = subprocess.run(command, capture_output=True, text=True)
     Path(f"{folder}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    Path(f"{folder}.commit").write_text(f"{commit()} {datetime.date.today().isoformat()} {result.returncode}\n")
+    Path(f"{folder}.commit").write_text(f"{started} {result.returncode}\n")
     return result.returncode
 
 
@@ -106,6 +107,7 @@ def rerun(source, target, bench, tran=None):
 
 
 def steps(jobs):
+    started = f"{commit()} {datetime.date.today().isoformat()}"
     tasks = []
     for bench, spec in STEPS.items():
         for corner in CORNERS:
@@ -116,8 +118,7 @@ def steps(jobs):
         tasks.append((OUT / name / "pulse" / "spec" / "pulse" / "tt", OUT / "timing" / name, "pulse", None))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda task: rerun(*task), tasks))
-    (OUT / "steps.commit").write_text(f"{commit()} {datetime.date.today().isoformat()} "
-                                      f"{0 if all(results) else 1}\n")
+    (OUT / "steps.commit").write_text(f"{started} {0 if all(results) else 1}\n")
     return 0 if all(results) else 1
 
 
@@ -301,8 +302,8 @@ def record(output):
         "At ss_hot the finger-by-finger netlist's aout left its operating point by 1.4 mV within the",
         "first microsecond of the pulse bench's transient and settled 1.5 mV above the lean netlist's",
         "baseline (801.6 against 800.1 mV); at the other corners the two baselines lie within",
-        "0.02 mV. The overload recovery figure, read against the baseline, differs there by 0.04 % of",
-        "the 5 fC peak. The cause was not traced.",
+        "0.02 mV. The overload recovery figure, read against the baseline, differs most there (table",
+        "above). The cause was not traced.",
         "",
         "3 Step limits",
         "-------------",
@@ -338,7 +339,7 @@ def record(output):
         "4 Runs",
         "------",
         "",
-        "Each part of ``make compare`` and the sources it ran on:",
+        "Each part of ``make compare`` and the sources checked out when it started:",
         "",
         *[f"- {name}: sources of commit {ran_on}, {ran_at}." for name, (ran_on, ran_at) in runs.items()],
         "",

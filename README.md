@@ -72,7 +72,7 @@ The startup bench prints the moment from which dout stays low (its last power-up
 
 That `.ci/run` took 1799 s (30.0 minutes) of wall time and 6616 CPU-seconds (110 CPU-minutes, user plus sys) on this machine's 8 cores, while about eight other simulations shared the cores: building 9 s, tests 1 s, signoff/channel.toml 1709 s wall and 6468 CPU-s, signoff/core.toml 53 s wall and 138 CPU-s (GNU time, children included). The model bench adds to this; the run of the present commit is given in the closing record of each change.
 
-`make compare` (`doc/extracted.rst`) compares the lean netlist with the finger-by-finger extraction at the four corners (peaking time within 0.02 ns, gain within 0.11 %, ENC within 0.09 %, every function row identical) and each deck that steps finely only around its charges with a copy limited to 1 ns over the whole run (every figure within its stated tolerance, for a fifth to a tenth of the CPU time). The pulse deck at tt took 6.0 CPU-seconds on the lean netlist against 31.2 on the finger-by-finger one and 4.1 on the schematic.
+`make compare` (`doc/extracted.rst`; its parts started on commits 479bfba to 5b41fef, which hold the same circuits and decks but for a 0 V source on the return of vss) compares the lean netlist with the finger-by-finger extraction at the four corners (peaking time within 0.03 ns, gain within 0.1 %, ENC within 0.1 %, every function row identical) and each deck that steps finely only around its charges with a copy limited to 1 ns over the whole run (every figure within its stated tolerance, for a fifth to a tenth of the CPU time). The pulse deck at tt took 6.5 CPU-seconds on the lean netlist against 36.4 on the finger-by-finger one and 3.7 on the schematic.
 
 The ENC at tt splits as follows, from each device's own output spectrum in the noise bench of that run (`tools/enc_split.py` with the lean netlist, each line the root sum of squares of its devices), beside the plan's budget. `doc/error_budget.rst` gives the whole error budget.
 
