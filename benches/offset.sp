@@ -10,9 +10,9 @@
 * 10 fC at 10 us for this sample's gain, then vth ramped down through the
 * baseline from vref + 18.75 mV to vref - 18.75 mV, 12 us to 22 us
 * ----------------------------------------------------------------------------
-* The ramp keeps the slope of 3.75 mV/us and spans more than three times
-* the widest trip of 200 samples on the schematic (6.1 mV); the whole run
-* keeps a 1 ns step, because the trip falls where each sample puts it.
+* The ramp keeps the slope of 3.75 mV/us and spans 2.5 times the widest
+* trip of 200 samples on the lean drawn core (7.5 mV); the whole run keeps
+* a 1 ns step, because the trip falls where each sample puts it.
 Iq        in          vss    PULSE(0 {10f / 1n} 10u 0.1n 0.1n 0.9n 1)
 Vth       vth_board   0      DC 0.81875 PWL(0 0.81875 12u 0.81875 22u 0.78125)
 Rth       vth_board   vth    1k
