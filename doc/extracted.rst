@@ -19,8 +19,7 @@ The kit's mismatch library draws delvto and factuo with a sigma proportional to
 1/sqrt(m l w), so a merged instance keeps the statistics of its fingers (only the small
 absolute draws of w and l are drawn once for the instance). The kit draws per instance in
 netlist order, so samples of two netlists are not paired, and the threshold offset figure of
-CI moved on this change by redrawing alone. ``make mismatch`` ran the offset bench over 200
-samples on the lean netlist (doc/mismatch.rst), against 0.202 fC on the core's schematic.
+CI moved on this change by redrawing alone. ``make mismatch`` ran the offset bench over 200 samples on the lean netlist (doc/mismatch.rst, commit 479bfba): sigma 0.223 fC, against 0.202 fC on the core's schematic.
 
 1 Netlists
 ----------

@@ -146,28 +146,26 @@ load, and hz is routed as a quiet net.
 5 Figures on the extracted core
 ------------------------------
 
-``signoff run signoff/core.toml`` simulates the extracted core, with the
-shaper and the discriminator as schematics, in the noise, pulse, function and
-gates benches at every corner. Its figures are in the README's table of
-results. ``make extracted`` ran every bench of the channel's configuration
-once with the extracted core at the four corners (``doc/extracted.rst``,
-sources of commit 1bd0948); an earlier whole run was stopped after 28 minutes
-because of its length (design failures, benches note 9). The figures below
-are from ``make extracted``, a .noise estimate for the ENC.
+Every bench of ``signoff run signoff/channel.toml`` simulates the core from
+its lean extraction (``make lean``), with the shaper and the discriminator as
+schematics; ``signoff run signoff/core.toml`` adds the noise and gates benches
+to DRC and LVS. The figures below are from the CI run of commit 342173e, a
+.noise estimate for the ENC; the README and the datasheet give every row.
 
 =======  ==========  ============  ============  ========  =========
 Corner   ENC (e-)    Gain (mV/fC)  Peaking (ns)  INL (%)   INL 80 fC
 =======  ==========  ============  ============  ========  =========
-tt       537.2       9.84          99.99         0.663     0.737
-ss_hot   572.6       9.28          120.06        0.554     0.660
-ss_cold  467.0       9.28          111.36        0.554     0.682
-ff_cold  508.4       10.37         83.39         0.766     0.767
+tt       523.7       10.94         100.23        0.263     0.341
+ss_hot   557.5       10.32         120.20        0.248     0.270
+ss_cold  452.2       10.38         111.77        0.180     0.232
+ff_cold  497.1       11.48         83.67         0.354     0.456
 =======  ==========  ============  ============  ========  =========
 
-The undershoot was zero at every corner. The gain at aout is about 12 %
-under the schematic's, mostly from the capacitance that the Cz plates and
-their wiring add at pz (design failures, core layout note 11). The INL is
-about twice the schematic's (0.27 to 0.45 %) and stays under 1 %.
+The undershoot is at most 0.025 %. The gain at aout is about 3 % under the
+schematic's at tt (11.29 mV/fC, ``doc/extracted.rst``). The INL was about
+twice the schematic's before s1, do and the recovery gate became quiet nets
+(failure note 27); it is now 0.18 to 0.35 % against the schematic's 0.24 to
+0.40 % (CI run of commit 508ff1e).
 
 The gates bench probes the labelled nets of the drawn core by their flat
 names, ``xchannel.xcore.xconveyor_restore_gate``: signoff did not map the

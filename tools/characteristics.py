@@ -5,7 +5,9 @@
 # spec/values.csv that `signoff run` leaves for each configuration. Each row
 # gives its least, typical (tt) and greatest value over the corners, the
 # limit, the netlist and the run.
-#   python3 tools/characteristics.py RUN_NAME build/signoff/channel build/signoff/core
+# The ripple bench has no row, so `signoff run` does not run it; its figures
+# come from `signoff sim signoff/channel.toml ripple --out build/ripple`.
+#   python3 tools/characteristics.py RUN_NAME build/ripple build/signoff/channel build/signoff/core
 
 import csv
 import re
@@ -65,9 +67,9 @@ def read(folder):
 
 
 def main(argv):
-    if len(argv) < 2:
-        raise SystemExit("usage: characteristics.py RUN_NAME RUN_FOLDER [RUN_FOLDER ...]")
-    run, folders = argv[0], argv[1:]
+    if len(argv) < 3:
+        raise SystemExit("usage: characteristics.py RUN_NAME RIPPLE_FOLDER RUN_FOLDER [RUN_FOLDER ...]")
+    run, ripple, folders = argv[0], Path(argv[1]), argv[2:]
     specs = limits([f"signoff/{Path(folder).name}.toml" for folder in folders])
     lines = [
         ".. " + "-" * 75,
@@ -90,6 +92,9 @@ def main(argv):
                 raise SystemExit(f"characteristics: row {name} of {folder} is in no configuration")
             numbers = [value for _, value, _ in entries]
             typical = [value for where, value, _ in entries if re.match(r"tt\b", where)]
+            if len(typical) > 1:
+                # mismatch samples at tt: their mean
+                typical = [sum(typical) / len(typical)]
             netlist = "model, parameters from block runs on the " + NETLIST[config] if name in MODEL_ROWS \
                 else NETLIST[config]
             lines += [
@@ -99,7 +104,7 @@ def main(argv):
             ]
     Path("doc/characteristics.rst").write_text("\n".join(lines) + "\n")
     channel = Path(folders[0]) / "spec"
-    notes(run, channel / "ripple", "ripple.rst", "run.log",
+    notes(run, ripple / "spec" / "ripple", "ripple.rst", "run.log",
           [("vdd_fc_per_mv", "fC per mV on vdd"), ("vss_fc_per_mv", "fC per mV on vss"),
            ("vdd_ripple_mv", "aout mV per mV on vdd"), ("vss_ripple_mv", "aout mV per mV on vss")])
     notes(run, channel / "startup", "powerup.rst", "post.log",

@@ -209,6 +209,18 @@ def table(header, rows):
     return lines + [""]
 
 
+def mismatch_sentence():
+    """The 200-sample offset run of doc/mismatch.rst, as its record gives it."""
+    text = Path("doc/mismatch.rst").read_text() if Path("doc/mismatch.rst").is_file() else ""
+    sigma = re.search(r"\* - (\d+) of \d+\n\s+- [-0-9.]+\n\s+- ([0-9.]+)\n", text)
+    ran_on = re.search(r"on the sources of commit (\S+?)\.", text)
+    if not sigma or not ran_on or "Schematic of core" in text:
+        raise RecordError("doc/mismatch.rst holds no offset run on the lean netlist")
+    return (f"``make mismatch`` ran the offset bench over {sigma.group(1)} samples on the lean netlist "
+            f"(doc/mismatch.rst, commit {ran_on.group(1)}): sigma {float(sigma.group(2)):.3f} fC, against "
+            "0.202 fC on the core's schematic.")
+
+
 def record(output):
     runs = {f"{name}/{bench}": stamp(f"{name}/{bench}") for name, spec in NETLISTS.items()
             for bench in spec["benches"]}
@@ -235,8 +247,7 @@ def record(output):
         "1/sqrt(m l w), so a merged instance keeps the statistics of its fingers (only the small",
         "absolute draws of w and l are drawn once for the instance). The kit draws per instance in",
         "netlist order, so samples of two netlists are not paired, and the threshold offset figure of",
-        "CI moved on this change by redrawing alone. ``make mismatch`` ran the offset bench over 200",
-        "samples on the lean netlist (doc/mismatch.rst), against 0.202 fC on the core's schematic.",
+        "CI moved on this change by redrawing alone. " + mismatch_sentence(),
         "",
         "1 Netlists",
         "----------",

@@ -33,7 +33,7 @@ Every current that the conveyor returns to `in` (out1, the restore path and the 
 
 ## 2 Results
 
-The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure comes from the transistors, with the core from the lean extraction of its drawn layout and the shaper and discriminator as schematics with estimated wire loads, in `signoff run signoff/channel.toml` within the `.ci/run` of a fresh clone of commit 922eebd with an empty HOME on 2026-12-24 (last line `SIGNOFF OPEN`, only model_agreement open, since that commit had no model bench yet). Mismatch rows use 30 fixed-seed samples at tt. signoff's row lines say "met on the schematic" for every row of this configuration of kind models, although its own line "Schematic of shaper, discriminator" shows that the core was simulated from its extraction (listed in `signoff/pending` as a tool item).
+The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure comes from the transistors, with the core from the lean extraction of its drawn layout and the shaper and discriminator as schematics with estimated wire loads, except the model rows, which come from the Python model fitted to block runs at the same corner. The run is `signoff run signoff/channel.toml` within the `.ci/run` of a fresh clone of commit 342173e with an empty HOME on 2026-12-24 (last line `SIGNOFF PASS`). Mismatch rows use 30 fixed-seed samples at tt. signoff's row lines say "met on the schematic" for every row of this configuration of kind models, although its own line "Schematic of shaper, discriminator" shows that the core was simulated from its extraction (listed in `signoff/pending` as a tool item). The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
@@ -48,16 +48,18 @@ The table gives each row of the specification and the project's own rows, with t
 | csa_stability | at least 45 deg | 79.3 deg | ss_cold | 79.3 to 84.3 |
 | shaper_stability | at least 45 deg | 73.3 deg | ff_cold | 73.3 to 86.3 |
 | startup | at most 100 us | 76.6 us | ff_cold | 74.4 to 76.6 |
-| model_agreement | at most 3 % | see below | | |
+| model_agreement | at most 3 % | 1.21 % | ff_cold | 0.09 to 1.21 |
+| model_enc (own), the model's ENC against the .noise estimate | at most 10 % | 3.66 % | ss_hot | 2.25 to 3.66 |
+| model_peaking_time (own) | 70 to 140 ns | 118.6 ns (81.3 ns) | ss_hot (ff_cold) | 81.3 to 118.6 |
 | overload_recovery (own) | at most 10 % | 0.241 % | ss_hot | 0.094 to 0.241 |
 | function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | |
 | function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | |
 | undershoot_mismatch (own) | at most 2 % in every sample | 0.095 % | tt, 30 samples | |
 | startup_ringing (own) | at most 1 swing | 1 | every corner | |
 | enc_stretch (stretch) | at most 650 e- | 557.5 e-, met | ss_hot | 452.2 to 557.5 |
-| inl_80fc (stretch) | at most 1 % | 0.455 %, met | ff_cold | 0.232 to 0.455 |
+| inl_80fc (stretch) | at most 1 % | 0.456 %, met | ff_cold | 0.232 to 0.456 |
 
-The INL at each corner, from 1 to 60 fC and from 1 to 80 fC, is 0.263 and 0.341 % at tt, 0.248 and 0.270 % at ss_hot, 0.180 and 0.232 % at ss_cold, and 0.354 and 0.455 % at ff_cold (same run). Before the conveyor's level shift s1, its comparator output do and the recovery gate were drawn as quiet nets, the drawn core gave 0.50 to 0.73 % and 0.63 to 0.75 % (failure note 27 of the core layout). The charge gain at aout is 10.94 mV/fC at tt, 10.32 to 11.48 over the corners (pulse bench, same run).
+The INL at each corner, from 1 to 60 fC and from 1 to 80 fC, is 0.263 and 0.341 % at tt, 0.248 and 0.270 % at ss_hot, 0.180 and 0.232 % at ss_cold, and 0.354 and 0.456 % at ff_cold (same run). Before the conveyor's level shift s1, its comparator output do and the recovery gate were drawn as quiet nets, the drawn core gave 0.50 to 0.73 % and 0.63 to 0.75 % (failure note 27 of the core layout). The charge gain at aout is 10.94 mV/fC at tt, 10.32 to 11.48 over the corners (pulse bench, same run).
 
 signoff/core.toml holds the drawn core's DRC, its LVS against the core's schematic, the ENC row and the switch gates, in the same `.ci/run` (last line `SIGNOFF PASS`): DRC clean, LVS matched, the planted layout fault refused where the lean netlist is made, ENC 452.2 to 557.5 e-, the restore gate at 1.000 of vdd and the recovery gate at 3.3 to 3.5 mV at every corner. Its area is 247.2 by 669.6 um.
 
@@ -70,7 +72,7 @@ The startup bench prints the moment from which dout stays low (its last power-up
 | ss_cold | 56.0 us | 55.9 us | 74.4 us |
 | ff_cold | 62.0 us | 62.0 us | 76.6 us |
 
-That `.ci/run` took 1799 s (30.0 minutes) of wall time and 6616 CPU-seconds (110 CPU-minutes, user plus sys) on this machine's 8 cores, while about eight other simulations shared the cores: building 9 s, tests 1 s, signoff/channel.toml 1709 s wall and 6468 CPU-s, signoff/core.toml 53 s wall and 138 CPU-s (GNU time, children included). The model bench adds to this; the run of the present commit is given in the closing record of each change.
+That `.ci/run` took 932 s (15.5 minutes) of wall time and 6155 CPU-seconds (102.6 CPU-minutes, user plus sys, as `time` reported them) on this machine's 8 cores, with no other simulation running: building 9 s, tests 4 s wall (16 CPU-s), signoff/channel.toml 859 s wall and 5994 CPU-s, signoff/core.toml 42 s wall and 117 CPU-s (GNU time, children included), the rest apt and pip. On two cores the same CPU time takes about 51 minutes or more, inside CI's 120. The run of commit 922eebd, before the model bench, took 1799 s wall and 6616 CPU-s while about eight other simulations shared the cores.
 
 `make compare` (`doc/extracted.rst`; its parts started on commits 479bfba to 5b41fef, which hold the same circuits and decks but for a 0 V source on the return of vss) compares the lean netlist with the finger-by-finger extraction at the four corners (peaking time within 0.03 ns, gain within 0.1 %, ENC within 0.1 %, every function row identical) and each deck that steps finely only around its charges with a copy limited to 1 ns over the whole run (every figure within its stated tolerance, for a fifth to a tenth of the CPU time). The pulse deck at tt took 6.5 CPU-seconds on the lean netlist against 36.4 on the finger-by-finger one and 3.7 on the schematic.
 
@@ -93,7 +95,7 @@ The ENC at tt splits as follows, from each device's own output spectrum in the n
 | discriminator | 3 | |
 | total (root sum of squares; the bench's enc_e is 523.7) | 524 | 475 |
 
-The records outside CI are `doc/extracted.rst`, `doc/mismatch.rst` (`make mismatch`, 200 offset samples at tt on the lean drawn core), `doc/model_curves.rst` (`make model-curves`), `doc/error_budget.rst` (`make budget`) and `doc/crossings.rst`. `make crossings` last ran on the drawn core of commit c7947a5, before the quiet nets of failure note 27, and on the core's schematic of commit 7094ed2; it was not run again on the present layout. There every run met its rows: peaking time 92.4 to 110.0 ns at the crossings and 124.0 ns at ss_hot with 2 pF on aout, both loops at least 64.9 deg, one pulse after 1 pC, every function row at all seven corners with 1 nA of leakage either way and at ihyst 5 uA, start-up in 68.5 to 75.9 us with one swing, and the restore trip 1.027 to 1.863 V above the csa_out baseline and 0.234 to 0.285 V under the ceiling.
+The records outside CI are `doc/extracted.rst`, `doc/mismatch.rst` (`make mismatch`, 200 offset samples at tt on the lean drawn core, commit 479bfba: sigma 0.223 fC, against 0.202 fC on the core's schematic), `doc/model_curves.rst` (`make model-curves`), `doc/error_budget.rst` (`make budget`) and `doc/crossings.rst`. `make crossings` last ran on the drawn core of commit c7947a5, before the quiet nets of failure note 27, and on the core's schematic of commit 7094ed2; it was not run again on the present layout. There every run met its rows: peaking time 92.4 to 110.0 ns at the crossings and 124.0 ns at ss_hot with 2 pF on aout, both loops at least 64.9 deg, one pulse after 1 pC, every function row at all seven corners with 1 nA of leakage either way and at ihyst 5 uA, start-up in 68.5 to 75.9 us with one swing, and the restore trip 1.027 to 1.863 V above the csa_out baseline and 0.234 to 0.285 V under the ceiling.
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
