@@ -178,7 +178,8 @@ The threshold offset over 200 fixed-seed mismatch samples at tt comes from
 
 dout rises when aout passes vth, whatever ihyst is, so the threshold in
 charge is (vth - vref) divided by the gain. It falls when aout drops under
-vth minus the hysteresis, 3.6 to 4.9 mV per uA of ihyst. ihyst must be at
+vth minus the hysteresis, 3.6 to 4.9 mV per uA of ihyst (hysteresis bench
+of ``make crossings`` on the core's schematic). ihyst must be at
 least 1 uA: below it a slow ramp chatters at ff_cold. vth - vref must be at
 least 5 mV per uA of ihyst plus 12 mV, so that the release level stays
 above the baseline with three sigma of threshold offset and 1 nA of
