@@ -142,7 +142,12 @@ def block_value(deck, log_text):
 
 def start_up_file(folder):
     """ngspice's start-up file for the block runs: one thread and the kit's compiled models."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    if not os.environ.get("PDK_ROOT"):
+        raise BudgetError("PDK_ROOT is not set; the block runs need the kit's compiled models")
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    missing = [name for name in OSDI if not (osdi / f"{name}.osdi").is_file()]
+    if missing:
+        raise BudgetError(f"no compiled model {', '.join(missing)} under {osdi}")
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}.osdi" for name in OSDI] \
         + [f"setcs sourcepath = ( $sourcepath '{ROOT / 'benches' / 'blocks'}' )"]
