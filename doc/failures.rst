@@ -190,6 +190,14 @@ Benches
     of the 1 ns deck at the four corners (doc/extracted.rst) for a tenth of
     the CPU time.
 
+12. With the lean netlist built by ``make lean``, the layout fault (a Cz
+    unit drawn as a dummy) first ran ``make lean`` as its build: signoff's
+    extraction inside it refused the faulty layout ("does not match the
+    schematic"), the build failed, and signoff counted that as no catch.
+    The fault now runs ``make lean`` as its command and expects that
+    message, so the faulty layout is refused where the benches' netlist is
+    made.
+
 Shaper op-amp and Sallen-Key network
 ------------------------------------
 

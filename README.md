@@ -59,7 +59,7 @@ The table gives each row of the specification and the project's own rows, with t
 | enc_stretch (stretch) | at most 650 e- | 557.5 e-, met | ss_hot | 452.2 to 557.5 |
 | inl_80fc (stretch) | at most 1 % | 0.456 %, met | ff_cold | 0.232 to 0.456 |
 
-The INL at each corner, from 1 to 60 fC and from 1 to 80 fC, is 0.263 and 0.341 % at tt, 0.248 and 0.270 % at ss_hot, 0.180 and 0.232 % at ss_cold, and 0.354 and 0.456 % at ff_cold (same run). Before the conveyor's level shift s1, its comparator output do and the recovery gate were drawn as quiet nets, the drawn core gave 0.50 to 0.73 % and 0.63 to 0.75 % (failure note 27 of the core layout). The charge gain at aout is 10.94 mV/fC at tt, 10.32 to 11.48 over the corners (pulse bench, same run).
+The INL at each corner, from 1 to 60 fC and from 1 to 80 fC, is 0.263 and 0.341 % at tt, 0.248 and 0.270 % at ss_hot, 0.180 and 0.232 % at ss_cold, and 0.354 and 0.456 % at ff_cold (same run). Before the conveyor's level shift s1, its comparator output do and the recovery gate were drawn as quiet nets, the drawn core gave 0.50 to 0.73 % and 0.63 to 0.75 % (`make extracted`, sources of commit c22f1b8; failure note 27 of the core layout). The charge gain at aout is 10.94 mV/fC at tt, 10.32 to 11.48 over the corners (pulse bench, same run).
 
 signoff/core.toml holds the drawn core's DRC, its LVS against the core's schematic, the ENC row and the switch gates, in the same `.ci/run` (last line `SIGNOFF PASS`): DRC clean, LVS matched, the planted layout fault refused where the lean netlist is made, ENC 452.2 to 557.5 e-, the restore gate at 1.000 of vdd and the recovery gate at 3.3 to 3.5 mV at every corner. Its area is 247.2 by 669.6 um.
 
