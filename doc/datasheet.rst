@@ -50,6 +50,9 @@ in xschem.
 2 Features
 ----------
 
+The figures below come from the CI run named in section 4, on the
+transistors with the core from its lean extraction.
+
 - ENC of 524 e- rms at 20 pF at tt and at most 558 e- over the corners
   (.noise estimate on the lean extraction of the drawn core).
 - Linear range 1 to 80 fC with INL at most 0.46 % of full scale.
@@ -190,7 +193,7 @@ leakage; at ihyst 1 uA that is 17 mV, 1.6 fC at the typical gain.
 
 Leakage at in is carried by the conveyor's out1 and copied ten times into
 Rp, so it shifts the baseline at aout by about 0.17 fC per nA and csa_out by
-about 20 mV per nA. Every function row was met with 1 nA either way at all
+about 20 mV per nA (the plan's hand estimates, not a run). Every function row was met with 1 nA either way at all
 seven corners and crossings on the drawn core of commit c7947a5
 (``doc/crossings.rst``); the crossings were not run again on the present
 layout, whose quiet nets (failure note 27 of the core layout) moved its
@@ -201,7 +204,7 @@ wiring.
 
 aout sits behind the on-chip low-pass of 2.01 kohm and 4.99 pF. A load of 2
 pF moves its pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time
-at ss_hot. A resistive load draws from the low-pass and shifts the baseline;
+at ss_hot (``make crossings`` on the drawn core of commit c7947a5). A resistive load draws from the low-pass and shifts the baseline;
 a 1 Mohm probe to ground moves it by about 1.6 mV (0.8 uA through 2.01 kohm,
 worked by hand).
 
