@@ -39,10 +39,11 @@ build/cells/%.spice: cells/%.sch cells/wires/%.spice
 # ----------------------------------------------------------------------------
 # Bare netlists and the drawn core
 # ----------------------------------------------------------------------------
-# The drawn core is compared and simulated without estimated wire loads, so
-# its schematic takes the leaf netlists as xschem wrote them.
+# The drawn blocks are compared and simulated without estimated wire loads,
+# so their schematics take the leaf netlists as xschem wrote them.
 
-BARE := $(LEAVES:%=build/cells/bare/%.spice) build/cells/bare/core.spice
+BLOCKS := core shaper
+BARE   := $(LEAVES:%=build/cells/bare/%.spice) $(BLOCKS:%=build/cells/bare/%.spice)
 
 bare: $(BARE)
 
@@ -53,7 +54,7 @@ build/cells/bare/%.spice: build/cells/%.spice
 	printf '.ends\n' >> $@.tmp
 	mv $@.tmp $@
 
-build/cells/bare/core.spice: cells/core.spice
+$(BLOCKS:%=build/cells/bare/%.spice): build/cells/bare/%.spice: cells/%.spice
 	@mkdir -p build/cells/bare
 	sed -e 's|^\.include \.\./build/cells/|.include |' $< > $@
 

@@ -35,17 +35,18 @@ Ihyst     vdd         ihyst    1u
 xcore     in  load  drive    pz  vref  vdd  vss  ib_csa  ib_conv  core
 Vprobe    load        drive  DC 0 AC {vinj}
 Iprobe    0           load   DC 0 AC {iinj}
-xshaper   pz          aout  vref  vdd  vss  ib_shp   shaper
+xshaper   pz          aout  vref  vdd  vss  ib_shp  shaper_out  shaper_out  shaper
 xdisc     aout vth ihyst dout vdd vss ib_disc discriminator
 Caout     aout        vss    0.5p
 Cdout     dout        vss    1p
 .ends csa_loop
 
 * ----------------------------------------------------------------------------
-* Shaper loop, broken at the op-amp output, fed from a real core
+* Shaper loop, broken between the shaper's out and fb pins
 * ----------------------------------------------------------------------------
-* The probe sits between the op-amp and everything that it drives: the
-* feedback network and the aout low-pass with its loads.
+* The probe sits between the op-amp's output and everything that it drives:
+* the feedback network and the aout low-pass with its loads. Both are pins of
+* the shaper, so the same deck runs on its drawn and extracted netlists.
 .subckt shaper_loop drive load vinj=0 iinj=0
 Vsupply   vdd_board   0      {vdd}
 Rvdd      vdd_board   vdd    1
@@ -62,12 +63,10 @@ Ibshp     vdd         ib_shp   10u
 Ibdisc    vdd         ib_disc  10u
 Ihyst     vdd         ihyst    1u
 xcore     in  csa_out  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
-*         inp   inn   out    vdd  vss  ib
-xopamp    inp   inn   drive  vdd  vss  ib_shp  opamp
+*         pz  aout  vref  vdd  vss  ib_shp  out    fb
+xshaper   pz  aout  vref  vdd  vss  ib_shp  drive  load  shaper
 Vprobe    load        drive  DC 0 AC {vinj}
 Iprobe    0           load   DC 0 AC {iinj}
-xsk       pz    load  inp  inn  vref  vss  sallen_key
-xfilter   load  aout  vss  lowpass
 xdisc     aout vth ihyst dout vdd vss ib_disc discriminator
 Caout     aout        vss    0.5p
 Cdout     dout        vss    1p

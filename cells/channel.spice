@@ -11,8 +11,8 @@
 *              in  fb       csa_out  pz  vref  vdd  vss  ib_csa  ib_conv
 xcore          in  csa_out  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
 
-*              pz  aout  vref  vdd  vss  ib_shp
-xshaper        pz  aout  vref  vdd  vss  ib_shp  shaper
+*              pz  aout  vref  vdd  vss  ib_shp  out         fb
+xshaper        pz  aout  vref  vdd  vss  ib_shp  shaper_out  shaper_out  shaper
 
 * The discriminator has supply pins of its own, so that the edges of dout
 * do not reach the charge amplifier's input through the supply.

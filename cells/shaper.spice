@@ -4,11 +4,14 @@
 
 .include ../build/cells/opamp.spice
 
-.subckt shaper pz aout vref vdd vss ib_shp
+* The op-amp's output (out) and the node that feeds the feedback network and
+* the low-pass (fb) are two ports, joined by the level above, so that the
+* stability bench can break the loop at ports of the drawn shaper.
+.subckt shaper pz aout vref vdd vss ib_shp out fb
 *          inp   inn   out   vdd   vss   ib
 xopamp     inp   inn   out   vdd   vss   ib_shp  opamp
-xnetwork   pz    out   inp   inn   vref  vss     sallen_key
-xfilter    out   aout  vss   lowpass
+xnetwork   pz    fb    inp   inn   vref  vss     sallen_key
+xfilter    fb    aout  vss   lowpass
 .ends shaper
 
 * ----------------------------------------------------------------------------
@@ -18,7 +21,7 @@ xfilter    out   aout  vss   lowpass
 * real pole and a complex pair. Every feedback element sits on the op-amp
 * output, ahead of the low-pass: a feedback-zero capacitor fed through the low-pass
 * would cost the loop about 35 degrees. The stability bench breaks the loop
-* between xopamp and both this subcircuit and the low-pass.
+* between the shaper's ports out and fb.
 
 .subckt sallen_key pz out inp inn vref vss
 

@@ -49,8 +49,8 @@ XRp   pz    vref  0  rppd      w=0.5u    l=121.8u   b=0  m=1  $ 62 kohm
 * ----------------------------------------------------------------------------
 * Shaper and aout loads
 * ----------------------------------------------------------------------------
-*       pz   aout  vref  vdd  vss  ib_shp
-xshp    pz   aout  vref  vdd  0    ib     shaper
+*       pz   aout  vref  vdd  vss  ib_shp  out  fb
+xshp    pz   aout  vref  vdd  0    ib      oa   oa   shaper
 Ccmp  aout  0     0.3p
 Ctp   aout  0     0.5p
 

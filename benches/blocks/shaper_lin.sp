@@ -53,8 +53,8 @@ Iinj  0     pz    pulse(0 10u 1u 0.1n 0.1n 0.9n 1)
 * ----------------------------------------------------------------------------
 * Shaper and aout loads (comparator gate pair, test point)
 * ----------------------------------------------------------------------------
-*       pz   aout  vref  vdd  vss  ib_shp
-xshp    pz   aout  vref  vdd  0    ib     shaper
+*       pz   aout  vref  vdd  vss  ib_shp  out  fb
+xshp    pz   aout  vref  vdd  0    ib      oa   oa   shaper
 Ccmp  aout  0     0.3p
 Ctp   aout  0     0.5p
 

@@ -49,10 +49,8 @@ XRp   pz    vref  0  rppd      w=0.5u    l=121.8u   b=0  m=1
 * ----------------------------------------------------------------------------
 * Sallen-Key stage and low-pass of the shaper cell
 * ----------------------------------------------------------------------------
-*          inp   inn   out   vdd   vss   ib
-xopamp     inp   inn   oa    vdd   0     ib    opamp
-xnetwork   pz    load  inp   inn   vref  0     sallen_key
-xfilter    load  aout  0     lowpass
+*       pz   aout  vref  vdd  vss  ib_shp  out  fb
+xshp    pz   aout  vref  vdd  0    ib      oa   load  shaper
 
 * ----------------------------------------------------------------------------
 * aout loads: comparator gate pair, test point
