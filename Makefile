@@ -58,44 +58,49 @@ $(BLOCKS:%=build/cells/bare/%.spice): build/cells/bare/%.spice: cells/%.spice
 	@mkdir -p build/cells/bare
 	sed -e 's|^\.include \.\./build/cells/|.include |' $< > $@
 
-LAYOUT_TCL := $(wildcard layout/*.tcl)
-MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/core.gds
+# Each block is drawn by its own script, in a folder of its own, from the
+# bare netlists of its cells.
+DRAWN    := core
+GDS      := $(DRAWN:%=build/layout/%.gds)
+LEAN     := $(DRAWN:%=build/lean/%.spice)
 
-build/layout/core.gds: $(LAYOUT_TCL) layout/fix_gds.py build/cells/bare/csa.spice \
-                       build/cells/bare/conveyor.spice build/cells/bare/core.spice
-	@mkdir -p build/layout
-	rm -f build/layout/core_magic.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || \
+layout: $(GDS)
+
+build/layout/core.gds: build/cells/bare/csa.spice build/cells/bare/conveyor.spice \
+                       build/cells/bare/core.spice
+
+build/layout/%.gds: layout/%.tcl layout/fix_gds.py
+	@mkdir -p build/layout/$*
+	rm -f build/layout/$*/$*_magic.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 || \
 	    { tail -30 magic.log; exit 1; }
-	@test -f build/layout/core_magic.gds || \
-	    { grep -i error build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/fix_gds.py build/layout/core_magic.gds $@
+	@test -f build/layout/$*/$*_magic.gds || \
+	    { grep -i error build/layout/$*/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/$*/$*_magic.gds $@
 
 # ----------------------------------------------------------------------------
-# Lean extraction of the drawn core
+# Lean extractions of the drawn blocks
 # ----------------------------------------------------------------------------
-# Every bench simulates this netlist. With the key core_extracted set, signoff
-# copies the given file back, so the extraction runs with the key empty. Its
-# finger-by-finger output is kept beside the lean netlist for comparison.
-
-LEAN := build/lean/core.spice
+# Every bench simulates these netlists. With the key BLOCK_extracted set,
+# signoff copies the given file back, so the extraction runs with the key
+# empty. The finger-by-finger output is kept beside each lean netlist.
 
 lean: $(LEAN)
 
-$(LEAN): build/layout/core.gds $(BARE) tools/lean.py signoff/core.toml
+build/lean/%.spice: build/layout/%.gds $(BARE) tools/lean.py signoff/%.toml
 	@mkdir -p build/lean
-	rm -f build/extracted/core.spice
-	signoff extract signoff/core.toml core -D core_extracted= > build/lean/extract.log 2>&1 || \
-	    { cat build/lean/extract.log; exit 1; }
-	cp build/extracted/core.spice build/lean/core_full.spice
-	$(PYTHON) tools/lean.py build/lean/core_full.spice $@
+	rm -f build/extracted/$*.spice
+	signoff extract signoff/$*.toml $* -D $*_extracted= --out build/signoff/$*.extract \
+	    > build/lean/$*.extract.log 2>&1 || { cat build/lean/$*.extract.log; exit 1; }
+	cp build/extracted/$*.spice build/lean/$*_full.spice
+	$(PYTHON) tools/lean.py build/lean/$*_full.spice $@
 
 picture: doc/plots/core_layout.png
 
-doc/plots/core_layout.png: build/layout/core.gds tools/layout_picture.py
+doc/plots/%_layout.png: build/layout/%.gds tools/layout_picture.py
 	$(PYTHON_EXE) tools/layout_picture.py $< $@
 
 # ----------------------------------------------------------------------------
@@ -116,7 +121,7 @@ test:
 
 # One pulse at tt on the lean drawn core, without mismatch samples.
 pulse: netlists bare lean
-	@echo "pulse: core from $(LEAN), the lean extraction of build/layout/core.gds"
+	@echo "pulse: drawn blocks from $(LEAN), the lean extractions of their GDS"
 	signoff sim signoff/channel.toml pulse --corner tt --samples 0
 
 # The pulse bench over the 30 fixed-seed samples of undershoot_mismatch.
