@@ -9,7 +9,7 @@ JOBS     ?= 8
 
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
-.PHONY: all setup netlists bare layout lean picture test signoff pulse pulse-mismatch \
+.PHONY: all setup netlists bare layout lean macro picture test signoff pulse pulse-mismatch \
         pulse-schematic check crossings mismatch compare model-curves budget clean
 
 all: netlists
@@ -42,7 +42,7 @@ build/cells/%.spice: cells/%.sch cells/wires/%.spice
 # The drawn blocks are compared and simulated without estimated wire loads,
 # so their schematics take the leaf netlists as xschem wrote them.
 
-BLOCKS := core shaper
+BLOCKS := core shaper channel
 BARE   := $(LEAVES:%=build/cells/bare/%.spice) $(BLOCKS:%=build/cells/bare/%.spice)
 
 bare: $(BARE)
@@ -54,9 +54,11 @@ build/cells/bare/%.spice: build/cells/%.spice
 	printf '.ends\n' >> $@.tmp
 	mv $@.tmp $@
 
+# The channel's estimated loads between blocks are dropped from its bare
+# netlist, which the macro's layout is compared with.
 $(BLOCKS:%=build/cells/bare/%.spice): build/cells/bare/%.spice: cells/%.spice
 	@mkdir -p build/cells/bare
-	sed -e 's|^\.include \.\./build/cells/|.include |' $< > $@
+	sed -e 's|^\.include \.\./build/cells/|.include |' -e '/cparasitic/d' $< > $@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -88,7 +90,7 @@ build/layout/%.gds: layout/%.tcl layout/fix_gds.py
 # signoff copies the given file back, so the extraction runs with the key
 # empty. The finger-by-finger output is kept beside each lean netlist.
 
-lean: $(LEAN)
+lean: $(LEAN) build/lean/channel.spice
 
 build/lean/%.spice: build/layout/%.gds $(BARE) tools/lean.py signoff/%.toml
 	@mkdir -p build/lean
@@ -98,7 +100,27 @@ build/lean/%.spice: build/layout/%.gds $(BARE) tools/lean.py signoff/%.toml
 	cp build/extracted/$*.spice build/lean/$*_full.spice
 	$(PYTHON) tools/lean.py build/lean/$*_full.spice $@
 
-picture: doc/plots/core_layout.png
+# ----------------------------------------------------------------------------
+# Macro: the three drawn blocks in one column, and its LEF abstract
+# ----------------------------------------------------------------------------
+
+macro: build/layout/channel.gds build/layout/channel.lef build/lean/channel.spice
+
+build/layout/channel.gds: $(GDS) build/cells/bare/channel.spice
+
+build/layout/channel.lef: build/layout/channel.gds
+	cp build/layout/channel/channel.lef $@
+
+build/lean/channel.spice: build/layout/channel.gds build/layout/channel.lef $(BARE) \
+                          tools/lean.py signoff/macro.toml
+	@mkdir -p build/lean
+	rm -f build/extracted/channel.spice
+	signoff extract signoff/macro.toml channel -D channel_extracted= --out build/signoff/macro.extract \
+	    > build/lean/channel.extract.log 2>&1 || { cat build/lean/channel.extract.log; exit 1; }
+	cp build/extracted/channel.spice build/lean/channel_full.spice
+	$(PYTHON) tools/lean.py build/lean/channel_full.spice $@
+
+picture: doc/plots/core_layout.png doc/plots/channel_layout.png
 
 doc/plots/%_layout.png: build/layout/%.gds tools/layout_picture.py
 	$(PYTHON_EXE) tools/layout_picture.py $< $@
@@ -142,9 +164,32 @@ SCHEMATIC_CORE := -D core_layout= -D core_extracted= -D core_schematic=cells/cor
 # Each step prints its wall and CPU seconds (GNU time), children included.
 TIMED = /usr/bin/time -f "time: $(1) %e s wall, %U s user, %S s sys"
 
+# The configurations share one pool of JOBS cores in two lanes: the channel's,
+# the longest, with all but SIDE_JOBS of them, and the others one after
+# another on the rest. Each run's output is kept and printed when it ends; a
+# run that leaves no status has failed.
+MAIN_CONFIG  := signoff/channel.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+SIDE_JOBS    ?= 2
+
 signoff: netlists bare lean
-	@status=0; for config in $(CONFIGS); do \
-	    $(call TIMED,signoff $$config) signoff run $$config -j $(JOBS) || status=1; \
+	@mkdir -p build/logs
+	@rm -f build/logs/*.status
+	@( $(call TIMED,signoff $(MAIN_CONFIG)) signoff run $(MAIN_CONFIG) \
+	    -j $$(( $(JOBS) - $(SIDE_JOBS) )) > build/logs/channel.log 2>&1; \
+	    echo $$? > build/logs/channel.status ) & \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(call TIMED,signoff $$config) signoff run $$config -j $(SIDE_JOBS) \
+	        > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status; \
+	    cat build/logs/$$name.log; \
+	done; \
+	wait; cat build/logs/channel.log; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || \
+	        { echo "signoff: $$config did not pass"; status=1; }; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 

@@ -19,4 +19,12 @@ xshaper        pz  aout  vref  vdd  vss  ib_shp  shaper_out  shaper_out  shaper
 *              aout  vth  ihyst  dout  vdd   vss   ib
 xdiscriminator aout  vth  ihyst  dout  vddd  vssd  ib_disc  discriminator
 
+* Estimated loads of the macro's straps between the blocks, about 0.1 fF
+* per um of Metal5 over the blocks' wiring; each block's own wiring is in its
+* extraction. The macro's bare netlist leaves these out.
+XCw1  pz          vss  cparasitic  c=45f
+XCw2  aout        vss  cparasitic  c=30f
+XCw3  shaper_out  vss  cparasitic  c=10f
+XCw4  vref        vss  cparasitic  c=80f
+
 .ends channel
