@@ -31,6 +31,7 @@ def picture(gds, png):
     view.set_config("text-visible", "false")
     index = view.load_layout(gds, True)
     view.max_hier()
+    view.clear_layers()
     for name, layer, datatype, colour in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
