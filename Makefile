@@ -62,7 +62,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Each block is drawn by its own script, in a folder of its own, from the
 # bare netlists of its cells.
-DRAWN    := core
+DRAWN    := core shaper
 GDS      := $(DRAWN:%=build/layout/%.gds)
 LEAN     := $(DRAWN:%=build/lean/%.spice)
 
@@ -70,6 +70,7 @@ layout: $(GDS)
 
 build/layout/core.gds: build/cells/bare/csa.spice build/cells/bare/conveyor.spice \
                        build/cells/bare/core.spice
+build/layout/shaper.gds: build/cells/bare/opamp.spice build/cells/bare/shaper.spice
 
 build/layout/%.gds: layout/%.tcl layout/fix_gds.py
 	@mkdir -p build/layout/$*
