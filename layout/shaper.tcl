@@ -431,6 +431,9 @@ for {set r 0} {$r < [llength $placed]} {incr r} {
         set height [expr {max($height, [dict get [lindex $p 0] h])}]
         set right [expr {max($right, [lindex $p 1] + [dict get [lindex $p 0] w])}]
     }
+    puts [format "row %d from %.2f to %.2f um, %.2f um wide" $r [expr {$y / 200.0}] \
+        [expr {($y + $height) / 200.0}] [expr {([lindex $list end 1] + \
+        [dict get [lindex $list end 0] w]) / 200.0}]]
     set y [expr {$y + $height + [um 1.0]}]
 }
 set top [expr {$y + [um 2.0]}]
