@@ -733,3 +733,36 @@ on the lean drawn core at the four corners.
    bounds the model's time over threshold; the datasheet states the
    difference with its curve.
 
+
+Shaper layout
+-------------
+
+Figures are from ``make layout``, ``signoff extract signoff/shaper.toml
+shaper`` and ``signoff run signoff/shaper.toml`` on the drawn shaper.
+
+1. The first run of ``layout/shaper.tcl`` never ended. The script scaled
+   every size word of the netlist from metres to um, ng included, so the
+   generator was asked for 2,000,000 fingers of 0 um. Only w and l are now
+   scaled.
+
+2. The block's lower left corner came out at 1.23, 0 um: the n-well and
+   guard ring of the pair's first unit reach 0.77 um past the generator's
+   fixed box, which the rows start from. The script now moves the finished
+   drawing so that its bounding box starts at 0, 0, and shifts the port
+   places with it.
+
+3. The shaper_gain row was first not measured: the deck printed
+   ``gain.peak_mv_fc``, while signoff reads a bench's figure by its own name
+   (``peak_mv_fc``). The deck now prints the bare names.
+
+4. Both planted faults were first written with ``command = "make lean"``,
+   which signoff refused (a fault's own build is its ``build`` key; a
+   ``command`` is a test of its own that must print ``says``). They now
+   name the build, in both the shaper's and the channel's configurations.
+
+5. The drawn shaper gives 3.7 % more channel gain than its schematic with
+   estimated wire loads at tt (11.34 against 10.94 mV/fC, pulse bench) and
+   loses 3 degrees of loop margin (72.7 against 76). The wiring lowers the
+   gain (without any wiring capacitor the shaper's own gain rises from 14.23
+   to 15.30 mV/fC), so the rise comes from the devices as drawn; the split
+   resistors alone lower it (Rf1/Rf2 falls by 0.7 %). The cause is open.

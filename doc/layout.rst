@@ -170,3 +170,123 @@ twice the schematic's before s1, do and the recovery gate became quiet nets
 The gates bench probes the labelled nets of the drawn core by their flat
 names, ``xchannel.xcore.xconveyor_restore_gate``: signoff did not map the
 schematic form onto the extracted core below the channel's instance.
+
+Shaper layout
+=============
+
+The shaper (the two-stage op-amp, the Sallen-Key network and the aout
+low-pass) is drawn by ``layout/shaper.tcl`` from the kit's generators. Its
+devices, nets and sizes (w, l, ng and each resistor's length) are read from
+``build/cells/bare/shaper.spice`` and ``opamp.spice``; a device that the
+script's rows do not name stops the run. Resistors are drawn in segments of
+at most 30 um in an even count, so a resistor ten times longer is drawn in
+ten times as many segments and still passes LVS (both planted resistor
+faults are built and caught, section 4 of this part). Wires are straight
+metal2 risers, metal3 tracks and metal4 trunks at places computed from the
+placement; no router is used.
+
+.. image:: plots/shaper_layout.png
+   :width: 40%
+
+1 Floorplan
+-----------
+
+The block measures 233.1 um by 164.7 um (38 399 um2, the
+``shaper.area_um2`` figure), lower left corner at 0, 0. Devices stand in
+four rows; below each row runs a channel of metal3 tracks, first those of
+the gates of the row beneath, then those of the row's own drains, sources,
+resistor ends and capacitor drops, so that wires from above and below never
+share a height. Nets that join channels run on metal4 trunks to the right of
+the rows, where the ports are.
+
+==============  ===========================================================
+Row (from 0)    Contents
+==============  ===========================================================
+0 (17 to 49)    mirror load XM3/XM4, XM6, XMB1, XMB2; Rs1 and Rs2, Rf1,
+                Rf2, Cs2, Cs1 and Cf next to the trunks
+1 (57 to 78)    input pair XM1/XM2
+2 (86 to 92)    XM5, XM7, XMB3
+3 (103 to 162)  XCB (bias filter), XClp (low-pass), Rlp, XCC, RZ, RB
+==============  ===========================================================
+
+The input pair is one row of fourteen units of four 20 um by 2 um fingers:
+a dummy, three groups of XM1 XM2 XM2 XM1, and a dummy. Units abut and share
+their guard ring and n-well, which is the pair's source net tail, as the
+schematic has it; the dummies have every terminal on tail. The mirror load
+is drawn the same way in the row below, in units of two 6 um by 3 um
+fingers: a dummy, XM3 XM4 XM4 XM3, a dummy (all dummy terminals on vss).
+Rs1 and Rs2 are one rppd array of four 29.99 um segments, Rs1's two then
+Rs2's two, with a dummy segment on vss at each end. The trunks keep narrow
+vss trunks between inp, inn and the op-amp's high-impedance nodes.
+
+2 Ports
+-------
+
+Every port is a labelled metal4 rectangle in the top cell at the end of its
+trunk, with nothing above it (layout of commit bdacebe, from the
+Magic log of ``make layout``).
+
+=======  ==================  =====================  =======
+Port     x (um)              y (um)                 Edge
+=======  ==================  =====================  =======
+pz       211.50 to 213.90    0 to 2.40              bottom
+vref     208.50 to 210.90    0 to 2.40              bottom
+vdd      189.30 to 195.30    0 to 3.00              bottom
+vss      227.10 to 233.10    0 to 3.00              bottom
+ib_shp   198.30 to 200.70    162.33 to 164.73       top
+fb       218.10 to 220.50    162.33 to 164.73       top
+out      221.10 to 223.50    162.33 to 164.73       top
+aout     224.10 to 226.50    162.33 to 164.73       top
+=======  ==================  =====================  =======
+
+out and fb stand side by side, 0.6 um apart, for the macro's short strap.
+
+Wires use metal1 to metal4. Metal5 and TopMetal1 are used only by the six
+MIM capacitors, whose plates lie between those two layers (their plates and
+the stacks that bring each plate down to metal4): within x 0.8 to 170.0 um,
+in the bands y 17.3 to 39.0 um (Cs2, Cs1, Cf) and y 102.8 to 161.7 um (XCB,
+XClp, XCC). The rest of the block, the whole trunk and port strip right of
+x 170 um included, carries no Metal5 or TopMetal1.
+
+3 Sign-off
+----------
+
+``signoff run signoff/shaper.toml -j 2`` ends ``SIGNOFF PASS`` (commit
+bdacebe, 39 s wall): DRC clean, LVS matched (31 devices, 17 nets after
+merging), pex, and the own row shaper_gain at the four corners. That row
+is the 20 fC peak at aout of the shaper alone, driven through a copy of the
+core's pz network (``benches/blocks/shaper_gain.sp``) on the lean
+extraction: 14.23 mV/fC at tt, 13.05 at ss_hot, 12.96 at ss_cold and 15.58
+at ff_cold, against bounds of 12.3 to 16.4. The bare schematic gives 13.85
+mV/fC at tt (``signoff sim ... --schematic``). Both planted resistor faults
+are redrawn by ``make lean`` and leave the bounds (7.8 and 4.6 mV/fC at
+ff_cold).
+
+4 Extracted netlist
+-------------------
+
+``make lean`` writes ``build/lean/shaper.spice``: 151 MOS fingers merged
+into 10 instances with m, 14 dummies dropped (12 MOS fingers and 2 resistor
+segments), 24 resistor segments and capacitors, and 126 of 234 wiring
+capacitors kept, 1266.0 of 1269.1 fF (99.76 %). The largest are inp to tail
+(136 fF) and inn to tail (129 fF), mostly the pair's own gate wiring over its
+n-well, then tail to xd (80 fF) and xd to vss (73 fF).
+
+On the channel's pulse and stability benches at tt (``signoff sim
+signoff/channel.toml pulse|stability --corner tt --samples 0 -j 1``,
+drawn core and drawn shaper from their lean extractions, commit bdacebe
+with the shaper cell's layout key set):
+
+================  =================  ======================================
+Figure            Drawn shaper       Shaper schematic with estimated loads
+================  =================  ======================================
+peaking_ns        101.16             100.23
+gain (mV/fC)      11.34              10.94
+undershoot (%)    0.0168             0.0181
+shaper_pm_deg     72.7               76 (CI run of 342173e)
+================  =================  ======================================
+
+The drawn shaper's gain is 3.7 % above its schematic's. Removing every
+wiring capacitor from the lean netlist raises the shaper's own gain further
+(14.23 to 15.30 mV/fC at tt), so the rise is not from wiring; the cause is
+not yet found. The loop loses about 3 degrees to the wiring at inn and x.
