@@ -762,7 +762,7 @@ shaper`` and ``signoff run signoff/shaper.toml`` on the drawn shaper.
 
 5. The drawn shaper gives 3.7 % more channel gain than its schematic with
    estimated wire loads at tt (11.34 against 10.94 mV/fC, pulse bench) and
-   loses 3 degrees of loop margin (72.7 against 76). The wiring lowers the
+   loses 3.4 degrees of loop margin (72.7 against 76.1). The wiring lowers the
    gain (without any wiring capacitor the shaper's own gain rises from 14.23
    to 15.30 mV/fC), so the rise comes from the devices as drawn; the split
    resistors alone lower it (Rf1/Rf2 falls by 0.7 %). The cause is open.

@@ -274,8 +274,9 @@ n-well, then tail to xd (80 fF) and xd to vss (73 fF).
 
 On the channel's pulse and stability benches at tt (``signoff sim
 signoff/channel.toml pulse|stability --corner tt --samples 0 -j 1``,
-drawn core and drawn shaper from their lean extractions, commit bdacebe
-with the shaper cell's layout key set):
+drawn core and drawn shaper from their lean extractions, sources of commit
+3060b40; the schematic column with ``-D shaper_layout= -D shaper_extracted=
+-D shaper_schematic=cells/shaper.spice``, same sources):
 
 ================  =================  ======================================
 Figure            Drawn shaper       Shaper schematic with estimated loads
@@ -283,10 +284,11 @@ Figure            Drawn shaper       Shaper schematic with estimated loads
 peaking_ns        101.16             100.23
 gain (mV/fC)      11.34              10.94
 undershoot (%)    0.0168             0.0181
-shaper_pm_deg     72.7               76 (CI run of 342173e)
+shaper_pm_deg     72.7               76.1
 ================  =================  ======================================
 
 The drawn shaper's gain is 3.7 % above its schematic's. Removing every
 wiring capacitor from the lean netlist raises the shaper's own gain further
 (14.23 to 15.30 mV/fC at tt), so the rise is not from wiring; the cause is
-not yet found. The loop loses about 3 degrees to the wiring at inn and x.
+not yet found. The loop loses 3.4 degrees and its crossover falls from
+10.3 to 9.9 MHz.
