@@ -14,7 +14,7 @@ Ihyst     vdd         ihyst  1u
 Vth       vth_board   0      0.835
 Rth       vth_board   vth    1k
 Cdout     dout        vss    1p
-Xdisc     aout vth ihyst dout vdd vss ib discriminator
+Xdisc     aout vth ihyst dout vdd vss ib vss discriminator
 
 * ----------------------------------------------------------------------------
 * aout ramped 0.80 -> 0.87 -> 0.80 V at 3.5 mV/us through vth

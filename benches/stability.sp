@@ -36,7 +36,7 @@ xcore     in  load  drive    pz  vref  vdd  vss  ib_csa  ib_conv  core
 Vprobe    load        drive  DC 0 AC {vinj}
 Iprobe    0           load   DC 0 AC {iinj}
 xshaper   pz          aout  vref  vdd  vss  ib_shp  shaper_out  shaper_out  shaper
-xdisc     aout vth ihyst dout vdd vss ib_disc discriminator
+xdisc     aout vth ihyst dout vdd vss ib_disc vss discriminator
 Caout     aout        vss    0.5p
 Cdout     dout        vss    1p
 .ends csa_loop
@@ -67,7 +67,7 @@ xcore     in  csa_out  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
 xshaper   pz  aout  vref  vdd  vss  ib_shp  drive  load  shaper
 Vprobe    load        drive  DC 0 AC {vinj}
 Iprobe    0           load   DC 0 AC {iinj}
-xdisc     aout vth ihyst dout vdd vss ib_disc discriminator
+xdisc     aout vth ihyst dout vdd vss ib_disc vss discriminator
 Caout     aout        vss    0.5p
 Cdout     dout        vss    1p
 .ends shaper_loop

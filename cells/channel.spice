@@ -15,8 +15,10 @@ xcore          in  csa_out  csa_out  pz  vref  vdd  vss  ib_csa  ib_conv  core
 xshaper        pz  aout  vref  vdd  vss  ib_shp  shaper_out  shaper_out  shaper
 
 * The discriminator has supply pins of its own, so that the edges of dout
-* do not reach the charge amplifier's input through the supply.
-*              aout  vth  ihyst  dout  vdd   vss   ib
-xdiscriminator aout  vth  ihyst  dout  vddd  vssd  ib_disc  discriminator
+* do not reach the charge amplifier's input through the supply. Its ground
+* vssd carries no substrate tap; its NMOS bodies (sub) go to vss, the one
+* net that taps the p-substrate.
+*              aout  vth  ihyst  dout  vdd   vss   ib       sub
+xdiscriminator aout  vth  ihyst  dout  vddd  vssd  ib_disc  vss  discriminator
 
 .ends channel

@@ -14,6 +14,9 @@ C {devices/opin.sym} 1160 125 0 0 {name=p4 lab=dout}
 C {devices/iopin.sym} -860 -320 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -860 420 0 1 {name=p6 lab=vss}
 C {devices/ipin.sym} -820 220 0 0 {name=p7 lab=ib}
+C {devices/iopin.sym} -860 520 0 1 {name=p8 lab=sub}
+T {sub: every NMOS body. vss carries no substrate tap;
+the channel ties sub to its vss, the net that taps} -860 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -720 300 0 1 {name=MN0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MN0: ib_disc 10 uA diode,
 L 2u: mirror accuracy} -920 350 0 0 0.2 0.2 {}
@@ -26,9 +29,9 @@ N -740 220 -660 220 {}
 N -660 220 -660 300 {}
 N -700 300 -660 300 {}
 N -660 300 -620 300 {}
-N -740 300 -740 330 {}
+N -740 300 -770 300 {}
 N -740 330 -740 420 {}
-N -580 300 -580 330 {}
+N -580 300 -550 300 {}
 N -580 330 -580 420 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -560 -230 0 1 {name=MP0 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MP0: PMOS unit 10 uA,
@@ -67,9 +70,9 @@ N -210 130 -210 200 {}
 N -240 200 -210 200 {}
 N -210 200 -180 200 {}
 N -330 200 -280 200 {}
-C {devices/lab_pin.sym} -330 200 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -330 200 0 0 {name=l1 sig_type=std_logic lab=sub}
 N -140 200 -90 200 {}
-C {devices/lab_pin.sym} -90 200 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -90 200 0 1 {name=l2 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 330 0 0 {name=MN9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MN9: always on: matches
 MN7 drop, 1u like it} -500 380 0 0 0.2 0.2 {}
@@ -80,11 +83,11 @@ into n1} -120 380 0 0 0.2 0.2 {}
 N -280 230 -280 265 {}
 N -280 265 -280 300 {}
 C {devices/lab_pin.sym} -320 330 0 0 {name=l3 sig_type=std_logic lab=vdd}
-N -280 330 -280 360 {}
+N -280 330 -250 330 {}
 N -280 360 -280 420 {}
 N -140 230 -140 265 {}
 N -140 265 -140 300 {}
-N -140 330 -140 360 {}
+N -140 330 -110 330 {}
 N -140 360 -140 420 {}
 N -140 150 -140 170 {}
 N -140 150 60 150 {}
@@ -118,9 +121,9 @@ N 60 170 150 170 {}
 N 150 170 150 250 {}
 N 100 250 150 250 {}
 N 150 250 200 250 {}
-N 60 250 60 280 {}
+N 60 250 30 250 {}
 N 60 280 60 420 {}
-N 240 250 240 280 {}
+N 240 250 270 250 {}
 N 240 280 240 420 {}
 N 240 -20 240 40 {}
 N 240 40 240 100 {}
@@ -135,7 +138,7 @@ on x} 390 295 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 -230 0 0 {name=l4 sig_type=std_logic lab=pb}
 N 380 -260 380 -230 {}
 N 380 -320 380 -260 {}
-N 380 250 380 280 {}
+N 380 250 410 250 {}
 N 380 280 380 420 {}
 N 240 100 300 100 {}
 N 300 100 300 250 {}
@@ -158,7 +161,7 @@ N 580 80 580 125 {}
 N 580 125 580 170 {}
 N 580 20 580 50 {}
 N 580 -320 580 20 {}
-N 580 200 580 230 {}
+N 580 200 610 200 {}
 N 580 230 580 420 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 50 0 0 {name=MP11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MP11: taper x2} 870 20 0 0 0.2 0.2 {}
@@ -174,7 +177,7 @@ N 800 80 800 125 {}
 N 800 125 800 170 {}
 N 800 20 800 50 {}
 N 800 -320 800 20 {}
-N 800 200 800 230 {}
+N 800 200 830 200 {}
 N 800 230 800 420 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 50 0 0 {name=MP12 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MP12: 1 pF in
@@ -196,7 +199,7 @@ N 1020 80 1020 125 {}
 N 1020 125 1020 170 {}
 N 1020 20 1020 50 {}
 N 1020 -320 1020 20 {}
-N 1020 200 1020 230 {}
+N 1020 200 1050 200 {}
 N 1020 230 1020 420 {}
 N 1020 125 1160 125 {}
 N 640 125 640 300 {}
@@ -230,3 +233,13 @@ N 240 420 380 420 {}
 N 380 420 580 420 {}
 N 580 420 800 420 {}
 N 800 420 1020 420 {}
+C {devices/lab_pin.sym} -770 300 0 0 {name=l20 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} -550 300 0 1 {name=l21 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} -250 330 0 1 {name=l22 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} -110 330 0 1 {name=l23 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} 30 250 0 0 {name=l24 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} 270 250 0 1 {name=l25 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} 410 250 0 1 {name=l26 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} 610 200 0 1 {name=l27 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} 830 200 0 1 {name=l28 sig_type=std_logic lab=sub}
+C {devices/lab_pin.sym} 1050 200 0 1 {name=l29 sig_type=std_logic lab=sub}

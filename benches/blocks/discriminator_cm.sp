@@ -34,7 +34,7 @@ vramp  as     vths   pwl(0 -0.03  1u -0.03  16u 0.03  31u -0.03  32u -0.03)
 raout  as     aout   1k
 cload  dout   0      1p
 
-xdut   aout vth ihyst dout vdd vss ib  discriminator
+xdut   aout vth ihyst dout vdd vss ib vss  discriminator
 
 .options method=gear reltol=1e-4
 

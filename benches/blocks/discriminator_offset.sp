@@ -34,7 +34,7 @@ vaout  as     0      pwl(0 0.825  1u 0.825  11u 0.845)
 raout  as     aout   1k
 cload  dout   0      1p
 
-xdut   aout vth ihyst dout vdd vss ib  discriminator
+xdut   aout vth ihyst dout vdd vss ib vss  discriminator
 
 .options method=gear reltol=1e-4
 

@@ -40,7 +40,7 @@ baout  as     0      v = 0.8 + p(tp1, 0.040) + p(tp2, 0.085) + p(tp3, 0.935) + p
 raout  as     aout   1k
 cload  dout   0      1p
 
-xdut   aout vth ihyst dout vdd vss ib  discriminator
+xdut   aout vth ihyst dout vdd vss ib vss  discriminator
 
 .options method=gear reltol=1e-4
 

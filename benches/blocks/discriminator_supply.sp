@@ -35,7 +35,7 @@ vaout  as     0      pwl(0 0.8  5u 0.8  5.01u 0.9)
 raout  as     aout   1k
 cload  dout   0      1p
 
-xdut   aout vth ihyst dout vdd vss ib  discriminator
+xdut   aout vth ihyst dout vdd vss ib vss  discriminator
 
 .options method=gear reltol=1e-4
 

@@ -36,7 +36,7 @@ vaout  as     0      pwl(0 0.8  2u 0.8  22u 0.87  42u 0.8  44u 0.8)
 raout  as     aout   1k
 cload  dout   0      1p
 
-xdut   aout vth ihyst dout vdd vss ib  discriminator
+xdut   aout vth ihyst dout vdd vss ib vss  discriminator
 
 .options method=gear reltol=1e-4
 

@@ -22,7 +22,7 @@ Vaout     aout_board  0      PWL(0 0.78  2u 0.78  12u 0.88  22u 0.78  24u 0.78
 +                                26.005u 0.78  28u 0.78)
 Raout     aout_board  aout   2.01k
 
-Xdut      aout vth ihyst dout vdd vss ib  discriminator
+Xdut      aout vth ihyst dout vdd vss ib vss  discriminator
 
 .save v(aout_board) v(dout) v(vth_board)
 .control
