@@ -43,11 +43,16 @@ N -580 -150 -510 -150 {}
 N -510 -230 -510 -150 {}
 N -580 -260 -580 -230 {}
 N -580 -320 -580 -260 {}
-C {sg13g2_pr/cap_cmim.sym} -440 -260 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {C1: holds PMOS Vsg
-through dout supply
-bounce} -420 -200 0 0 0.2 0.2 {}
-N -440 -320 -440 -290 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -270 0 0 {name=MC1 l=2u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MC1: gate capacitor, holds PMOS Vsg
+through dout supply bounce; a MOS
+device: Metal5 and TopMetal1 stay
+free over the block} -360 -200 0 0 0.2 0.2 {}
+N -380 -320 -380 -300 {}
+N -380 -300 -380 -270 {}
+N -380 -270 -380 -240 {}
+N -440 -270 -420 -270 {}
+N -440 -270 -440 -230 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -230 0 0 {name=MP1 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MP1: tail 6 units 60
 uA: gm for speed,
@@ -218,7 +223,8 @@ C {devices/lab_wire.sym} 640 300 0 0 {name=l12 sig_type=std_logic lab=hon}
 C {devices/lab_wire.sym} 880 125 0 0 {name=l13 sig_type=std_logic lab=hoff}
 N -860 -320 -580 -320 {}
 N -580 -320 -440 -320 {}
-N -440 -320 140 -320 {}
+N -440 -320 -380 -320 {}
+N -380 -320 140 -320 {}
 N 140 -320 380 -320 {}
 N 380 -320 580 -320 {}
 N 580 -320 800 -320 {}
