@@ -62,7 +62,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Each block is drawn by its own script, in a folder of its own, from the
 # bare netlists of its cells.
-DRAWN    := core
+DRAWN    := core discriminator
 GDS      := $(DRAWN:%=build/layout/%.gds)
 LEAN     := $(DRAWN:%=build/lean/%.spice)
 
@@ -70,6 +70,7 @@ layout: $(GDS)
 
 build/layout/core.gds: build/cells/bare/csa.spice build/cells/bare/conveyor.spice \
                        build/cells/bare/core.spice
+build/layout/discriminator.gds: build/cells/bare/discriminator.spice
 
 build/layout/%.gds: layout/%.tcl layout/fix_gds.py
 	@mkdir -p build/layout/$*
@@ -98,7 +99,7 @@ build/lean/%.spice: build/layout/%.gds $(BARE) tools/lean.py signoff/%.toml
 	cp build/extracted/$*.spice build/lean/$*_full.spice
 	$(PYTHON) tools/lean.py build/lean/$*_full.spice $@
 
-picture: doc/plots/core_layout.png
+picture: doc/plots/core_layout.png doc/plots/discriminator_layout.png
 
 doc/plots/%_layout.png: build/layout/%.gds tools/layout_picture.py
 	$(PYTHON_EXE) tools/layout_picture.py $< $@
