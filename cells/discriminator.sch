@@ -112,12 +112,13 @@ N 240 -120 240 -80 {}
 N 240 -80 240 -50 {}
 N -60 -50 20 -50 {}
 N 280 -50 340 -50 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 250 0 1 {name=MN2 l=4u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 250 0 1 {name=MN2 l=4u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MN2: load diode 30 uA,
 96 um2: offset 0.55 mV} -30 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 250 0 0 {name=MN3 l=4u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MN3: load mirror,
-equal to MN2} 240 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 250 0 0 {name=MN3 l=4u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MN3: load mirror, equal to MN2;
+2 fingers each: a short row
+keeps x's wiring short} 240 310 0 0 0.2 0.2 {}
 N 60 -20 60 100 {}
 N 60 100 60 150 {}
 N 60 150 60 170 {}
