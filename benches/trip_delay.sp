@@ -45,7 +45,7 @@ meas tran crossed when v(aout)=$&level rise=1 td=3u
 meas tran tripped when v(dout)=$&half rise=1 td=3u
 meas tran released when v(dout)=$&half fall=1 td=4u
 if dout_before > half
-  echo "dout is high before the step"
+  echo "Error: dout is high before the step"
   quit 1
 end
 let trip_delay_ns    = (tripped - crossed) * 1e9
