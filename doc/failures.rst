@@ -677,6 +677,46 @@ Figures are from ``make layout`` and from ``signoff extract`` and
     time +0.9 ns, gain +3 %, and ENC 4 to 5 e- lower at both corners (on the
     first lean netlist, whose ENC note 10 of the benches explains).
 
+Discriminator layout
+--------------------
+
+Figures are from ``make layout``, ``signoff run signoff/discriminator.toml``
+and its trip-delay bench on the lean extraction, and from the channel's
+function bench with the drawn discriminator.
+
+1. The hold capacitor C1, a 10 by 10 um cap_cmim from vdd to pb, could not
+   be drawn: a MIM lies between Metal5 and TopMetal1, which must stay free
+   over the block for the macro's straps. C1 became MC1, a PMOS gate
+   capacitor of 24/2 um in four fingers from vdd to pb; the pulse bench's
+   delays moved by under 0.2 ns (tt, schematic).
+
+2. DRC found metal2 slivers (M2.a, M2.b) at every dummy. The tie from the
+   dummy's first column to its gate bar was 0.2 um wide and met the bar's
+   narrower end. The tie now covers the bar's end up to its far edge.
+
+3. DRC found the contact bars of guard rings overlapping (CntB.a1, CntB.b,
+   CntB.b2, CntB.h1) where output devices of different sizes abutted, since
+   their rings did not line up. Unlike devices now stand 1 um apart.
+
+4. The first drawing tripped in 48.4 ns at tt (39.5 to 59.6 ns over the
+   corners) against 21.7 ns on the bare schematic, and after a first fix
+   (38.0 ns at tt) the channel's function bench at tt and ff_cold gave no
+   dout pulse for the near-threshold charge (near_pulses 0, one error in two
+   of its three settings). Removing the wiring capacitors of one net at a
+   time from the lean netlist: those of the first stage's output x alone
+   gave 21.7 ns, those of n1 35.7 ns, those of y 45.7 ns. x carried 35 fF:
+   the mirror's twelve 4 by 4 um units spread over 65 um with MN4 at the
+   row's end, and the drain columns of the pair and the mirror stood beside
+   source columns and guard rings. The mirror is now four fingers of 6 um in
+   ABBA units of two (the schematic's ng 6 became 4; same size), MN4 stands
+   between the XMN3 units and is turned so that its gate meets x in the
+   drain channel, and the pair's and MP4's units have their sources in the
+   outer columns. x carries 18.0 fF and y 20.9 fF; the trip delay is 23.0 to
+   32.2 ns (21.1 to 29.4 ns on the schematic with estimated wires), and the
+   function bench at tt and ff_cold gives no error and one near pulse. The
+   trip-delay row's upper bound, 38 ns, refuses a first stage as slow as
+   the first fix's.
+
 Model
 -----
 

@@ -170,3 +170,124 @@ twice the schematic's before s1, do and the recovery gate became quiet nets
 The gates bench probes the labelled nets of the drawn core by their flat
 names, ``xchannel.xcore.xconveyor_restore_gate``: signoff did not map the
 schematic form onto the extracted core below the channel's instance.
+
+Discriminator
+=============
+
+The discriminator is drawn by its own Magic script,
+``layout/discriminator.tcl``, from the kit's device generators, with every
+size and net read from the bare netlist (``make bare``), so a resized
+device is drawn resized. ``make layout`` writes
+``build/layout/discriminator.gds``; the Magic log gives the block's size and
+its port pads, and names any device drawn with other than its netlist's
+fingers. Only Metal1 to Metal4 are drawn: Metal5 and TopMetal1 stay free
+over the whole block for the macro's straps.
+
+.. image:: plots/discriminator_layout.png
+   :width: 40%
+
+1 Floorplan
+-----------
+
+The block measures 97.45 um by 76.54 um, its lower left corner at 0 0. Three
+rows of devices stand from aout's edge (the bottom, towards the shaper) to
+dout's (the top). Each row has a channel of metal3 tracks on either side,
+one for its gates and one for its drains, sources and guard rings; every
+terminal rises on metal2 to its net's track, and a net that joins two
+channels runs on a metal4 spine at a fixed x. The spines of the ports run on
+to their pads at the edge.
+
+=======  ==================================================================
+Row      Contents
+=======  ==================================================================
+input    input pair XMP2 and XMP3 with dummies, MP4, tail source MP1, bias
+         diode MP0, hold capacitor MC1; gates at the bottom
+mirror   mirror XMN2 and XMN3 with dummies, second stage MN4 in its middle
+output   bias mirror MN0 and MN1, hysteresis MN5, MN6, MN9 and MN7, the
+         three inverters; drains at the top, under the pads
+=======  ==================================================================
+
+Every port is a labelled Metal4 pad 2 um high in the top cell, in um from
+the block's lower left corner:
+
+======  ======  ================  ==============
+Port    Edge    x                 y
+======  ======  ================  ==============
+aout    bottom  26.38 to 28.38    0.00 to 2.00
+vth     top     7.96 to 9.96      74.54 to 76.54
+ihyst   top     0.96 to 2.96      74.54 to 76.54
+dout    top     64.46 to 66.46    74.54 to 76.54
+vdd     top     67.46 to 73.46    74.54 to 76.54
+vss     top     77.46 to 83.46    74.54 to 76.54
+ib      top     3.96 to 5.96      74.54 to 76.54
+sub     top     84.46 to 90.46    74.54 to 76.54
+======  ======  ================  ==============
+
+2 Pair, mirror and the first stage's output
+-------------------------------------------
+
+The input pair (two 40/1 um PMOS in eight 5 um fingers) is one abutted row
+of four-finger units, ABBA (XMP2, XMP3, XMP3, XMP2), with a two-finger dummy
+at each end on the pair's own well and body, tail. The mirror (two 24/4 um
+NMOS in four 6 um fingers) is one row of two-finger units, ABBA again, with
+a one-finger dummy at each end and MN4 between the two XMN3 units, so that
+both devices keep one centroid; it stands centred over the pair, and aout
+and the first stage's output x leave on spines at the pair's centre line.
+
+x is the node whose capacitance sets the trip delay at small overdrive. The
+pair's and MP4's units have their sources in the outer columns, so their
+drains lie between source columns and never beside a guard ring, and MN4 is
+turned in its row so that its gate lands in the drain channel beside x's
+track. x carries 18.0 fF of wiring in the lean extraction (6.9 fF of it to
+tail, inside the pair's own finger wiring), against the schematic's 6 fF
+estimate; the first drawing carried 35 fF and was twice as slow (failure
+note 4 of the discriminator layout).
+
+3 The sub port
+--------------
+
+In SG13G2 every NMOS body is the one p-substrate, and Magic joins every net
+that taps it. The discriminator's ground vss is vssd in the channel, kept
+apart from vss so that dout's edge currents return through vssd's own
+supply and not through the detector's reference (the plan, section 11 item
+2). vss therefore carries no substrate tap: the NMOS guard rings are the
+block's only ptap, and they are on the port ``sub`` with the mirror's
+dummies. Every NMOS body names sub in the schematic, and the channel ties
+sub to vss, the one net that taps the substrate. LVS matches sub and vss as
+two nets.
+
+4 Sign-off and figures
+----------------------
+
+``signoff run signoff/discriminator.toml -j 2`` on the sources of commit
+efa504b, after ``make netlists bare lean``, ends in ``SIGNOFF PASS``: DRC
+clean in the kit's KLayout decks, LVS matched, pex, and the trip-delay row
+at the four corners (34 s). The lean netlist has the schematic's 21 devices
+(77 drawn fingers merged with m, 6 dummies dropped) and keeps 366.7 of the
+367.3 fF of wiring that Magic extracted.
+
+The row steps aout 5 mV past vth through the low-pass resistor (2.01 kohm),
+with 1 pF on dout, ihyst 1 uA and vth = vref + 30 mV, and reads the delay
+from aout's crossing of vth to dout at half swing (``benches/trip_delay.sp``,
+``signoff sim signoff/discriminator.toml trip_delay``, with ``--schematic``
+for the bare schematic). Its bounds are 18 to 38 ns.
+
+================================  ======  ======  =======  =======
+Trip delay at 5 mV (ns)           tt      ss_hot  ss_cold  ff_cold
+================================  ======  ======  =======  =======
+drawn, lean extraction            27.0    32.2    27.5     23.0
+schematic with estimated wires    24.7    29.4    25.4     21.1
+bare schematic                    21.9    25.6    22.3     19.1
+first drawing, lean extraction    48.4    59.6    49.4     39.5
+================================  ======  ======  =======  =======
+
+The schematic with estimated wires is the netlist that the channel's
+sign-off used before the discriminator was drawn; its row was run by hand
+with the same deck and models. The channel's function bench on the drawn
+discriminator and the lean drawn core (``signoff sim signoff/channel.toml
+function --corner tt --samples 0``, and the same at ff_cold, commit
+800f79a) gives no wrong decision and one dout pulse for the near-threshold
+charge at both corners, in all three settings, with overload recovery at
+0.13 % (tt) and 0.13 % (ff_cold). The function bench was not run at ss_hot
+and ss_cold, and no other bench of the channel has run on the drawn
+discriminator.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout_picture.py    PNG of the drawn core from its GDS
+# layout_picture.py    PNG of a drawn block from its GDS
 # ----------------------------------------------------------------------------
 # Run with the Python that carries the klayout module ($PYTHON_EXE).
 

@@ -2,7 +2,7 @@
 
 pukeko-front is a charge-sensitive readout channel for one strip of a Micromegas-type gaseous detector, built as hard IP on IHP SG13G2 with sg13_hv devices at 3.3 V (3.0 to 3.6 V, -20 to 85 C). A charge amplifier integrates the strip charge on a 100 fF feedback capacitor. An attenuating current conveyor stands in for its 20 Mohm feedback resistor, and the conveyor's second output, scaled by M = Cz/Cf = 10, drives the pole-zero node, so the amplifier's 2 us decay is cancelled by a capacitor ratio and a mirror ratio alone. A Sallen-Key stage shapes the pulse to a peak about 100 ns after the charge, a 15.9 MHz low-pass behind it removes the shaper's noise above the signal band, and a continuous-time discriminator with release-side hysteresis gives the hit output.
 
-The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic. Every channel bench simulates it from its lean extraction, which `make lean` writes from the kit's Magic extraction of the current GDS with parallel fingers merged and the wiring capacitance kept (`doc/extracted.rst`). The shaper and the discriminator are schematics with estimated wire loads. A Python model with parameters fitted to block runs at each corner gives ENC against detector capacitance, INL and time over threshold, and is compared with the transistors in CI. The datasheet is `doc/datasheet.rst`.
+The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic. Every channel bench simulates it from its lean extraction, which `make lean` writes from the kit's Magic extraction of the current GDS with parallel fingers merged and the wiring capacitance kept (`doc/extracted.rst`). The discriminator is drawn in Magic too, and the channel's benches simulate it from its lean extraction in the same way (`signoff/discriminator.toml` holds its DRC, LVS and trip delay); the shaper is a schematic with estimated wire loads. A Python model with parameters fitted to block runs at each corner gives ENC against detector capacitance, INL and time over threshold, and is compared with the transistors in CI. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -22,12 +22,12 @@ The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic. E
 | csa | xschem leaf `cells/csa.sch` | folded-cascode OTA, 3.2 mm sg13_hv PMOS input in eight units, Cf, output follower, filtered bias |
 | conveyor | xschem leaf `cells/conveyor.sch` | level shift and flipped follower onto 200 kohm, out1 (1/100), out2 (10/100), balancing sinks, restore path with a trip that follows a replica of the follower's ceiling, recovery sink |
 | opamp | xschem leaf `cells/opamp.sch` | two-stage Miller op-amp, 480/2 um PMOS input pair, filtered bias |
-| discriminator | xschem leaf `cells/discriminator.sch` | PMOS-input comparator, switched hysteresis current, CMOS output |
+| discriminator | xschem leaf `cells/discriminator.sch`, layout `layout/discriminator.tcl` | PMOS-input comparator, switched hysteresis current, CMOS output; NMOS bodies on a port sub, tied to vss in the channel |
 | core | SPICE `cells/core.spice`, layout `layout/core.tcl` | csa, conveyor and the pz network (Cz, Cp, Rp); pins in, fb, csa_out, pz, vref, vdd, vss, ib_csa, ib_conv |
 | shaper | SPICE `cells/shaper.spice` | op-amp, Sallen-Key network and the aout low-pass |
 | channel | SPICE `cells/channel.spice` | core (fb and csa_out joined), shaper and discriminator |
 
-Every current that the conveyor returns to `in` (out1, the restore path and the recovery sink) also reaches `pz`, M times larger. The pole-zero cancellation therefore holds through overloads, and a 1 pC charge gives one dout pulse and a normal 5 fC response 10 us later. The core's layout is described in `doc/layout.rst`.
+Every current that the conveyor returns to `in` (out1, the restore path and the recovery sink) also reaches `pz`, M times larger. The pole-zero cancellation therefore holds through overloads, and a 1 pC charge gives one dout pulse and a normal 5 fC response 10 us later. The layouts of the core and the discriminator are described in `doc/layout.rst`.
 
 ![Core layout](doc/plots/core_layout.png)
 
@@ -152,7 +152,7 @@ signoff is the sign-off tool that the project needs. Only a last line of `SIGNOF
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf schematics, SPICE cells above them, and `cells/wires/`, the estimated wire loads of each leaf (estimates, inserted by the Makefile into the netlists of the shaper and discriminator; the drawn core has none) |
+| cells/ | leaf schematics, SPICE cells above them, and `cells/wires/`, the estimated wire loads of each leaf (estimates, inserted by the Makefile into the leaf netlists; the drawn core and discriminator are simulated without them) |
 | layout/ | `core.tcl`, the Magic script that draws the core, and `fix_gds.py`, which adds the layers that Magic leaves out of IHP resistors |
 | benches/ | channel benches (plain ngspice decks, `board.spice` for the board they share), `crossings.toml` with the crossing corners and the trip and hysteresis benches, `benches/blocks/` for the leaf benches, `benches/checks/` for the kT/C check of the noise integration |
 | pukeko/ | measurement code: ENC integration, peaking time, undershoot, INL, logic edges, Tian loop gain, ringing count |
