@@ -18,7 +18,7 @@ from pathlib import Path
 # Where each configuration's benches take the core from; signoff's own
 # netlist column names every simulated netlist "schematic" in kind models.
 NETLIST = {
-    "channel": "lean extraction of the drawn core; shaper and discriminator schematics",
+    "channel": "lean extractions of the drawn core and discriminator; shaper schematic",
     "core": "lean extraction of the drawn core; shaper and discriminator schematics",
 }
 MODEL_ROWS = {"model_agreement", "model_enc", "model_peaking_time"}

@@ -163,8 +163,9 @@ def main(argv=None):
         "",
         "The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs",
         "passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C",
-        "(ff_wcs_cold). The shaper and the discriminator are schematics with their estimated wire loads in",
-        "every run. A figure shown as 'no figure' was not printed by its run, which then failed.",
+        "(ff_wcs_cold). The shaper is a schematic with its estimated wire loads and the discriminator the lean",
+        "extraction of its layout in every run. A figure shown as 'no figure' was not printed by its run, which",
+        "then failed.",
         "",
     ]
     title = {"schematic": "Schematic core", "layout": "Extracted core"}[args.netlist]
