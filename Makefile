@@ -64,7 +64,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Each block is drawn by its own script, in a folder of its own, from the
 # bare netlists of its cells.
-DRAWN    := core shaper
+DRAWN    := core shaper discriminator
 GDS      := $(DRAWN:%=build/layout/%.gds)
 LEAN     := $(DRAWN:%=build/lean/%.spice)
 
@@ -73,6 +73,7 @@ layout: $(GDS)
 build/layout/core.gds: build/cells/bare/csa.spice build/cells/bare/conveyor.spice \
                        build/cells/bare/core.spice
 build/layout/shaper.gds: build/cells/bare/opamp.spice build/cells/bare/shaper.spice
+build/layout/discriminator.gds: build/cells/bare/discriminator.spice
 
 build/layout/%.gds: layout/%.tcl layout/fix_gds.py
 	@mkdir -p build/layout/$*
@@ -121,7 +122,8 @@ build/lean/channel.spice: build/layout/channel.gds build/layout/channel.lef $(BA
 	cp build/extracted/channel.spice build/lean/channel_full.spice
 	$(PYTHON) tools/lean.py build/lean/channel_full.spice $@
 
-picture: doc/plots/core_layout.png doc/plots/channel_layout.png
+picture: doc/plots/core_layout.png doc/plots/shaper_layout.png doc/plots/discriminator_layout.png \
+         doc/plots/channel_layout.png
 
 doc/plots/%_layout.png: build/layout/%.gds tools/layout_picture.py
 	$(PYTHON_EXE) tools/layout_picture.py $< $@
