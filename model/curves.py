@@ -12,6 +12,7 @@ import matplotlib
 import numpy as np
 
 from pukeko.measure import inl_percent
+from pukeko.records import list_table
 
 from . import parameters
 from .channel import Channel
@@ -134,14 +135,6 @@ def plot_all(results, folder):
 # Record
 # ----------------------------------------------------------------------------
 
-def table(lines, header, rows):
-    lines += [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    lines.append("")
-
-
 def relative(path):
     path = Path(path)
     try:
@@ -183,13 +176,13 @@ def record(results, path):
     rows = []
     for capacitance_index, capacitance in enumerate(CAPACITANCES):
         rows.append([f"{capacitance:g}"] + [f"{results[corner][2]['enc'][capacitance_index]:.0f}" for corner in corners])
-    table(lines, ["pF"] + [f"model {corner}" for corner in corners], rows)
+    lines += list_table(["pF"] + [f"model {corner}" for corner in corners], rows)
     rows = []
     for index, point in enumerate(first[1]["enc"]):
         rows.append([f"{point['detector_pf']:g}"]
                     + [f"{results[corner][1]['enc'][index]['noise_enc_e']:.0f}" for corner in corners])
     lines += ["The transistors' .noise points of the same runs are these.", ""]
-    table(lines, ["pF"] + [f".noise {corner}" for corner in corners], rows)
+    lines += list_table(["pF"] + [f".noise {corner}" for corner in corners], rows)
 
     lines += [
         ".. image:: plots/model_inl.png",
@@ -202,13 +195,13 @@ def record(results, path):
     ]
     rows = [[corner, f"{result['inl']:.2f}", f"{result['inl80']:.2f}", f"{result['model_inl80']:.2f}",
              f"{result['measured_inl80']:.2f}"] for corner, (_, _, result) in results.items()]
-    table(lines, ["corner", "model 1 to 60 fC", "model 1 to 80 fC", "model, five charges", "transistors, five charges"],
-          rows)
+    lines += list_table(["corner", "model 1 to 60 fC", "model 1 to 80 fC", "model, five charges",
+                         "transistors, five charges"], rows)
     rows = []
     for index, charge in enumerate(CHARGES):
         rows.append([f"{charge:g}"] + [f"{results[corner][2]['heights'][index] * 1e3:.1f}" for corner in corners])
     lines += ["The model's peaks in mV are these.", ""]
-    table(lines, ["fC"] + corners, rows)
+    lines += list_table(["fC"] + corners, rows)
 
     errors = {}
     for corner in corners:
@@ -230,13 +223,13 @@ def record(results, path):
     rows = []
     for index, charge in enumerate(TOT_CHARGES):
         rows.append([f"{charge:g}"] + [f"{results[corner][2]['tot'][index] * 1e9:.0f}" for corner in corners])
-    table(lines, ["fC"] + [f"model {corner}" for corner in corners], rows)
+    lines += list_table(["fC"] + [f"model {corner}" for corner in corners], rows)
     rows = []
     for index, point in enumerate(first[1]["tot"]):
         rows.append([f"{point['charge_fc']:g}"]
                     + [f"{results[corner][1]['tot'][index]['tot_ns']:.0f}" for corner in corners])
     lines += ["The transistors' times in ns, from the same runs, are these.", ""]
-    table(lines, ["fC"] + [f"transistors {corner}" for corner in corners], rows)
+    lines += list_table(["fC"] + [f"transistors {corner}" for corner in corners], rows)
     Path(path).write_text("\n".join(lines))
 
 

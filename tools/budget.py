@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import numpy as np                                   # noqa: E402
 
 import enc_split                                     # noqa: E402
+from pukeko.records import list_table                # noqa: E402
 from stamp import commit                             # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -334,14 +335,6 @@ def noise_shares(parameters):
 # Record
 # ----------------------------------------------------------------------------
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
 def section(number, title):
     heading = f"{number} {title}"
     return [heading, "-" * len(heading), ""]
@@ -397,7 +390,7 @@ def write(inputs, output):
     # Runs
     text += section(1, "Runs")
     text += paragraph("The table names each run that gives a line, the netlist it simulated and its corners.")
-    text += table(["run", "netlist", "corners"], [
+    text += list_table(["run", "netlist", "corners"], [
         ["noise bench, ``signoff sim`` without samples", "channel, core from build/lean/core.spice",
          ", ".join(CORNERS)],
         ["linearity bench, ``signoff sim`` without samples", "channel, core from build/lean/core.spice",
@@ -420,7 +413,7 @@ def write(inputs, output):
         "the division at the pz node, the shaper's gain and the peak factor of the loaded network. The model",
         "fits each factor to block runs at each corner. The table gives each factor, the model's gain and the",
         "noise bench's transient gain on the transistors.")
-    text += table(header, [
+    text += list_table(header, [
         ["CSA step 1/Cf' (mV/fC)", "10.0"] + [f"{factors[c][0]:.3f}" for c in CORNERS],
         ["pz division", "0.588"] + [f"{factors[c][1]:.4f}" for c in CORNERS],
         ["shaper gain", "3"] + [f"{factors[c][2]:.3f}" for c in CORNERS],
@@ -443,7 +436,7 @@ def write(inputs, output):
         ["model gain", "none"] + per_corner(model_spread, "{:+.2f}"),
         ["transistors' gain", "none"] + per_corner(bench_spread, "{:+.2f}"),
     ]
-    text += table(header, rows)
+    text += list_table(header, rows)
 
     trip = {c: THRESHOLD_SETTING + model[c].discriminator_offset - model[c].aout_offset for c in CORNERS}
     threshold = {c: trip[c] * 1e3 / gain[c] for c in CORNERS}
@@ -456,7 +449,7 @@ def write(inputs, output):
         "as 3 fC, the trip level at aout is that setting plus the discriminator's mean offset less the shaper's",
         "baseline offset, both from the model's parameter files of the corner. The table gives the trip level",
         "over the transistors' gain.")
-    text += table(header, [
+    text += list_table(header, [
         ["discriminator mean offset (mV)", "none"] + [f"{model[c].discriminator_offset * 1e3:+.2f}" for c in CORNERS],
         ["aout baseline less vref (mV)", "none"] + [f"{model[c].aout_offset * 1e3:+.2f}" for c in CORNERS],
         ["threshold (fC)", "3.0"] + per_corner(threshold, "{:.3f}"),
@@ -508,7 +501,7 @@ def write(inputs, output):
             ["channel, offset bench, 200 samples", "0.21 fC", "", "", "pending"],
         ]
         total, total_words = measured, "The two blocks alone give"
-    text += table(["source", "plan", "mean (mV)", "sigma (mV)", "sigma (fC)"], rows)
+    text += list_table(["source", "plan", "mean (mV)", "sigma (mV)", "sigma (fC)"], rows)
     _, value, left, share = margin(OFFSET_LIMIT, {"tt": total})
     text += paragraph(
         f"{total_words} {value:.3f} fC against the specification's limit of {OFFSET_LIMIT} fC, which leaves",
@@ -553,7 +546,7 @@ def write(inputs, output):
         rest = {c: bench[c] - abs(summed[c]) for c in CORNERS}
         rests += rest.values()
         text += paragraph(f"From 1 to {upto} fC ({words}) the lines are these.")
-        text += table(header, [
+        text += list_table(header, [
             ["charge amplifier (model)", "none"] + [f"{lines[c][upto]['csa']:+.3f}" for c in CORNERS],
             ["shaper and aout (model)", "none"] + [f"{lines[c][upto]['shaper']:+.3f}" for c in CORNERS],
             ["sum of the two", "0.5"] + per_corner(summed, "{:+.3f}"),
@@ -597,7 +590,7 @@ def write(inputs, output):
         ["sum in quadrature", "475"] + per_corner(totals, "{:.1f}"),
         ["noise bench, enc_e", "475"] + per_corner(enc, "{:.1f}"),
     ]
-    text += table(header, rows)
+    text += list_table(header, rows)
     corner, value, left, share = margin(ENC_LIMIT, enc)
     stretch = margin(ENC_STRETCH, enc)
     ratio, name, figure, plan = max(over)
@@ -609,12 +602,12 @@ def write(inputs, output):
         "channel, and stay in the sum because the row judges the bench's figure.")
     groups = sorted({g for c in CORNERS for g in split[c]}, key=lambda g: -split["tt"].get(g, 0.0))
     text += paragraph("The finer groups of devices are these, in e- rms.")
-    text += table(["group", *CORNERS], [[g] + [f"{split[c].get(g, 0.0):.0f}" for c in CORNERS] for g in groups])
+    text += list_table(["group", *CORNERS], [[g] + [f"{split[c].get(g, 0.0):.0f}" for c in CORNERS] for g in groups])
     shares = {c: noise_shares(model[c]) for c in CORNERS}
     text += paragraph(
         "The model splits the same ENC by kind of source from its fitted noise densities. Its lines are set",
         "beside the nearest line of the plan.")
-    text += table(header, [
+    text += list_table(header, [
         ["series white", "380 (input device)"] + [f"{shares[c][1]['series_white']:.0f}" for c in CORNERS],
         ["series 1/f", "120 (input device)"] + [f"{shares[c][1]['series_flicker']:.0f}" for c in CORNERS],
         ["parallel", "120 (conveyor)"] + [f"{shares[c][1]['parallel']:.0f}" for c in CORNERS],

@@ -25,7 +25,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from stamp import commit
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pukeko.records import list_table               # noqa: E402
+from stamp import commit                            # noqa: E402
 
 OUT = Path("build/compare")
 CONFIG = "signoff/channel.toml"
@@ -202,13 +206,6 @@ def change(kind, before, after):
     return after - before if kind in ("ns", "abs") else (after - before) / before * 100
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *[f"     - {cell}" for cell in row[1:]]]
-    return lines + [""]
-
-
 def mismatch_sentence():
     """The 200-sample offset run of doc/mismatch.rst, as its record gives it."""
     text = Path("doc/mismatch.rst").read_text() if Path("doc/mismatch.rst").is_file() else ""
@@ -264,7 +261,7 @@ def record(output):
         noise = figures(run(name, "noise", "tt"))
         rows.append([spec["about"], mos, others, f"{caps} ({total:.0f} fF)", f"{cpu(OUT / 'timing' / name):.1f}",
                      f"{pulse['peaking_ns']:.3f}", f"{pulse['gain_mv_per_fc']:.4f}", f"{noise['enc_e']:.1f}"])
-    lines += table(["netlist", "MOS instances", "other devices", "wiring capacitors", "pulse deck CPU s",
+    lines += list_table(["netlist", "MOS instances", "other devices", "wiring capacitors", "pulse deck CPU s",
                     "peaking time ns", "gain mV/fC", "ENC e-"], rows)
     lines += [
         "The schematic's wiring capacitors are the estimated wire loads of the charge amplifier and the",
@@ -302,7 +299,7 @@ def record(output):
                          f"{a['near_pulses']:g} / {b['near_pulses']:g}, recovery {a['recovery_pct']:.3f} / "
                          f"{b['recovery_pct']:.3f} %")
         rows.append([cells[0], *cells[1:4], "; ".join(cells[4:])])
-    lines += table(["corner", "peaking time ns, lean / full", "gain mV/fC, lean / full", "ENC e-, lean / full",
+    lines += list_table(["corner", "peaking time ns, lean / full", "gain mV/fC, lean / full", "ENC e-, lean / full",
                     "function bench, lean / full"], rows)
     verdict = all(worst[figure] <= limit for figure, (_, limit) in AGREEMENT.items()) and same
     lines += [
@@ -343,7 +340,7 @@ def record(output):
             rows.append([bench, corner, "; ".join(cells),
                          f"{cpu(OUT / 'steps' / bench / corner / 'fine'):.1f} to "
                          f"{cpu(OUT / 'steps' / bench / corner / 'grid'):.1f}"])
-    lines += table(["deck", "corner", "figure with 1 ns, with the grid (change, tolerance)", "CPU s"], rows)
+    lines += list_table(["deck", "corner", "figure with 1 ns, with the grid (change, tolerance)", "CPU s"], rows)
     lines += [
         f"Every figure {'moved less than its tolerance' if clean else 'did not stay within its tolerance'}.",
         "",
