@@ -152,6 +152,30 @@ def undershoot_percent(time, signal, peak_time, height, level, stop):
     return max(deepest, 0.0) / height * 100
 
 
+def pile_up(time, signal, first, period, count, settle=50e-9, span=0.4e-6):
+    """Levels just before each of count pulses and their peaks, less the quiet baseline before the first.
+
+    The level is the mean over settle before each charge; the peak is the highest point within span
+    after it. Returns (levels, peaks), each one value a pulse, in the signal's unit.
+    """
+    if count < 2 or not period > span or not settle > 0:
+        raise MeasurementError("pile-up needs two or more pulses, each longer than its peak window")
+    last = first + (count - 1) * period
+    if time[0] > first - period or time[-1] < last + span:
+        raise MeasurementError(f"the data cover {time[0]:g} to {time[-1]:g} s, not {first - period:g} to "
+                               f"{last + span:g} s")
+    quiet = baseline(time, signal, first - period, first)
+    levels, peaks = [], []
+    for index in range(count):
+        at = first + index * period
+        levels.append(baseline(time, signal, at - settle, at) - quiet)
+        peaks.append(peak(time, signal, at, at + span)[1] - quiet)
+    levels, peaks = np.array(levels), np.array(peaks)
+    if not peaks[0] > 0:
+        raise MeasurementError("no positive first pulse")
+    return levels, peaks
+
+
 def swing_count(time, signal, start, stop, threshold):
     """Swings larger than the threshold between start and stop, each counted at the turn that begins it.
 

@@ -35,6 +35,10 @@ RATE_AT = 10e-6
 RATE_PERIOD = 10e-6
 RATE_PULSES = 15
 
+PILEUP_AT = 10e-6
+PILEUP_PERIOD = 1e-6
+PILEUP_PULSES = 40
+
 OFFSET_GAIN_AT = 10e-6
 OFFSET_GAIN_CHARGE = 10.0
 OFFSET_RAMP = (12e-6, 22e-6)
@@ -163,6 +167,17 @@ def rate():
     say("shift_mv", (last_level - first_level) * 1e3)
 
 
+def pileup():
+    time, aout = waveform("pileup.dat", "v(aout)")
+    levels, peaks = measure.pile_up(time, aout, PILEUP_AT, PILEUP_PERIOD, PILEUP_PULSES)
+    say("level_last_pct", levels[-1] / peaks[0] * 100)
+    say("level_max_pct", float(np.max(levels[1:])) / peaks[0] * 100)
+    say("peak_change_pct", (peaks[-1] - peaks[0]) / peaks[0] * 100)
+    say("first_peak_mv", peaks[0] * 1e3)
+    note("before pulses 2, 5, 10, 20, 40 (% of the first peak): "
+         + ", ".join(f"{levels[index - 1] / peaks[0] * 100:.3f}" for index in (2, 5, 10, 20, 40)))
+
+
 def offset():
     data = table("offset.dat")
     time = measure.column(data, "time")
@@ -275,7 +290,8 @@ def trip():
 
 
 BENCHES = {name: globals()[name] for name in
-           ("pulse", "noise", "linearity", "rate", "offset", "function", "stability", "startup", "trip")}
+           ("pulse", "noise", "linearity", "rate", "pileup", "offset", "function", "stability", "startup",
+            "trip")}
 
 
 def main(argv=None):
