@@ -235,6 +235,36 @@ run named in section 4 (supplies and biases ramped from 0 V over 10 us).
 
 .. include:: powerup.rst
 
+6.6 Pile-up at high rate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+After its peak the pulse does not return to the baseline at once: 1 us
+after the peak of 20 fC it still stands 0.69 % of the peak above it at tt
+(pulse bench, commit 9887792), falling with about 0.6 us, set by the charge amplifier's cascode gate
+filter (failure note 16 of the charge amplifier). At 100 kHz this tail is
+gone before the next pulse (the baseline_shift row, section 4). The
+pile-up bench sends 40 pulses of 16 fC at 1 MHz; the table gives the level
+just before the 40th pulse, the highest level before any pulse, and the
+40th peak's change against the first, all in percent of the first peak
+and measured from the quiet baseline before the first pulse. The figures
+are from ``signoff sim signoff/channel.toml pileup --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`` on commit 1d8f393, with the
+core from its lean extraction and the shaper and discriminator as
+schematics with estimated wire loads. No mismatch samples were run.
+
+=======  ================  ==============  ===============  ===============
+Corner   first peak (mV)   level before    highest level    40th peak
+                           40th pulse      before a pulse   against first
+=======  ================  ==============  ===============  ===============
+tt       175.0             0.98 %          0.99 %           +2.13 %
+ss_hot   165.0             1.26 %          1.26 %           +2.12 %
+ss_cold  166.2             1.09 %          1.13 %           +1.84 %
+ff_cold  183.7             0.78 %          0.80 %           +2.25 %
+=======  ================  ==============  ===============  ===============
+
+At 1 MHz the threshold in charge therefore falls by about 1 % of a 16 fC
+pulse (0.16 fC), and a peak reads about 2 % high against an isolated one.
+
 7 Layout
 --------
 

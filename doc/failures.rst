@@ -114,6 +114,30 @@ Charge amplifier and conveyor
     at the follower's 0.25 uA/um, gate at vdd), so it follows the ceiling
     with the supply and the NMOS threshold (block bench core_trip.sp).
 
+16. Pile-up at 1 MHz. 1 us after the peak of 20 fC, aout still stood 0.69 %
+    of its peak above the baseline at tt (0.62 to 0.75 % over the corners),
+    falling with about 0.6 us, so 16 fC at 1 MHz lifts the level before the
+    40th pulse by 0.78 to 1.26 % of the first peak (pile-up bench). The 2 us
+    pole is not the cause: 13 fF added from fb to pz (Cz/Cf from the
+    extracted 9.87 to 10.0) moved that figure only to 0.632 %, and 100 fF
+    brought it to 0.252 % but left aout 0.23 % under its baseline 3 us after
+    the peak. out2 stays 10.04 times out1 from 0.5 us after the charge, so
+    the conveyor's lag (0.54 us) is copied into pz as it should be. The input
+    is where the charge waits: 0.1 us after 20 fC, in stands 42 uV under its
+    baseline (about 1 fC on its 23 pF) and returns with 0.68 us. The time
+    constant belongs to the charge amplifier's cascode gate filter vcn (Mcnb
+    and Rcn with three Cvcn): with one Cvcn of three the figure fell to
+    0.272 % (0.052 % 1.5 us after the peak), with six it rose to 0.738 %
+    (0.456 %); doubling the filter capacitors of vbn or vbp moved it to
+    0.593 and 0.633 %. How the signal reaches vcn inside the amplifier was
+    not probed. Each run was
+    the pulse bench's deck at tt (``signoff sim signoff/channel.toml pulse``,
+    commit 9887792, lean drawn core) with the one element changed in the
+    core's netlist. No fix is made now: the core is drawn and its layout
+    signed off, and a smaller Cvcn or a stiffer vcn raises the cascode
+    gate's noise (49 e- of the ENC at tt), whose cost was not run. The
+    pile-up bench gives the figure to the datasheet.
+
 Benches
 -------
 
