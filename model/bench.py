@@ -95,12 +95,12 @@ def fit_parameters(folder, corner, netlist, notes):
     amplifier = fit.amplifier(folder, notes)
     noise = fit.input_noise(folder, notes)
     amplifier = fit.finish_amplifier(amplifier, noise["input_capacitance"], notes)
-    network = fit.pole_zero_and_shaper(folder, amplifier["decay_time"], CZ_OVER_CF, notes)
+    network = fit.pole_zero_and_shaper(folder, amplifier["decay_time"], amplifier["conveyor_time"], CZ_OVER_CF, notes)
     transient = fit.pulse(folder, notes)
     effective = amplifier["feedback_capacitance"] * (1 + (fit.NOMINAL_DETECTOR + noise["input_capacitance"])
                                                     / (amplifier["feedback_capacitance"] * amplifier["open_loop_gain"]))
     network_gain = (network["pz_gain"] * network["pz_time"] * network["conveyor_ratio"]
-                    / (CZ_OVER_CF * amplifier["decay_time"]) * network["shaper_gain"])
+                    / (CZ_OVER_CF * amplifier["decay_time"]) * network["shaper_gain"] * (1 + network["settle_share"]))
     large = fit.large(folder, effective, amplifier["decay_time"], network_gain, transient["aout_quadratic"], notes)
     values = {
         "corner": corner, "netlist": netlist, "detector_capacitance": fit.NOMINAL_DETECTOR, "cz_over_cf": CZ_OVER_CF,
@@ -110,6 +110,7 @@ def fit_parameters(folder, corner, netlist, notes):
         "aout_offset": transient["aout_offset"], "shaper_noise": 0.0,
     }
     values["restore_delay"] = 0.0
+    large["tot"] = {**fit.small_tot(folder, notes), **large["tot"]}
     values.update(fit.restore_timing(
         lambda current, delay: Channel(parameters.Parameters(**{**values, "restore_current": current,
                                                                  "restore_delay": delay})),
@@ -177,9 +178,13 @@ def run():
 
     # Threshold and time over threshold
     say("threshold_fc", channel.threshold_fc())
+    errors = []
     for charge, value in large["tot"].items():
         model_tot = channel.time_over_threshold(charge * FEMTO)
-        note(f"time over threshold at {charge:4d} fC: transistors {value * 1e9:6.0f} ns, model {model_tot * 1e9:6.0f} ns")
+        errors.append((model_tot - value) / value * 100)
+        note(f"time over threshold at {charge:4d} fC: transistors {value * 1e9:6.0f} ns, model {model_tot * 1e9:6.0f} ns, "
+             f"{errors[-1]:+.1f} %")
+    say("tot_error_max_pct", max(abs(error) for error in errors))
     model_tot = channel.time_over_threshold(fit.OVERLOAD_CHARGE)
     transistor_tot = large["tot"][round(fit.OVERLOAD_CHARGE / FEMTO)]
     say("tot_1pc_ns", model_tot * 1e9)

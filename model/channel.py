@@ -64,12 +64,16 @@ class Channel:
     # ------------------------------------------------------------------------
     # Conveyor and pole-zero network
     # ------------------------------------------------------------------------
-    # pz collects s Cz v + M v / R_f from csa_out, which puts the zero
-    #   w_z = M / ((Cz/Cf) tau_f)
-    # on the csa_out decay and cancels it when M = Cz/Cf. The Sallen-Key input
-    # loads pz, so pz and the Sallen-Key stage form one network from csa_out:
-    #   aout / csa_out = k G (s + w_z) / (s + 1/tau_pz) * w0^2 / (s^2 + s w0/Q + w0^2)
-    #                    / ((1 + s tau_a) (1 + s tau_lp)) exp(-s T_s)
+    # pz collects s Cz v + M v / (R_f (1 + s tau_c)) from csa_out: out2 copies
+    # the conveyor's current with its lag. That puts the zeros
+    #   tau_c s^2 + s + w_z,  w_z = M / ((Cz/Cf) tau_f)
+    # on the csa_out poles and cancels them when M = Cz/Cf. The Sallen-Key
+    # input loads pz, so pz and the Sallen-Key stage form one network:
+    #   aout / csa_out = k G (tau_c s^2 + s + w_z) / ((1 + s tau_c) (s + 1/tau_pz)) D(s)
+    #                    * w0^2 / (s^2 + s w0/Q + w0^2) / ((1 + s tau_a) (1 + s tau_lp)) exp(-s T_s)
+    # A share e of the signal reaches aout tau_s late, a doublet that the
+    # block runs show between csa_out and aout near 0.6 us:
+    #   D(s) = 1 + e / (1 + s tau_s)
     # A current i that out2 copies beside its M v / R_f reaches aout as a
     # voltage R_f i would through the w_z term.
 
@@ -77,8 +81,14 @@ class Channel:
     def zero_time(self):
         return self.p.cz_over_cf * self.p.decay_time / self.p.conveyor_ratio
 
+    def settling(self):
+        tau_s, share = self.p.settle_time, self.p.settle_share
+        return Transfer([tau_s, 1.0 + share], [tau_s, 1.0])
+
     def pole_zero(self):
-        return gain(self.p.pz_gain) * Transfer([1.0, 1.0 / self.zero_time], [1.0, 1.0 / self.p.pz_time])
+        tau_c = self.p.conveyor_time
+        return (gain(self.p.pz_gain) * Transfer([tau_c, 1.0, 1.0 / self.zero_time], [1.0, 1.0 / self.p.pz_time])
+                * pole(tau_c) * self.settling())
 
     def shaper(self):
         """The Sallen-Key pair, the op-amp's pole, the RC low-pass and the delay."""

@@ -17,6 +17,7 @@ CSA_BAND = (1e3, 100e6)               # Hz, csa_out with its delay
 TRANSFER_BAND = (1e3, 30e6)           # Hz, where the shaped signal lies
 NOISE_BAND = (1e3, 50e6)
 DIVISION_FREQUENCY = 100e6            # Hz, where pz over csa_out is Cz over the node's capacitance
+SETTLE_START = (0.6e-6, 0.2)          # s and share that start the fit of the late share; 0.03 found none at ss_cold
 
 
 # ----------------------------------------------------------------------------
@@ -76,10 +77,13 @@ def csa_shape(frequency, feedback, decay, conveyor, rise, second, delay):
             / (feedback * (s * s * conveyor + s + 1 / decay) * (1 + s * rise + s * s * rise * second)))
 
 
-def network_shape(frequency, scale, zero_time, pole_time, natural, quality, amplifier, lowpass, delay):
+def network_shape(frequency, scale, zero_time, pole_time, natural, quality, amplifier, lowpass, delay, settle, share,
+                  conveyor=0.0):
+    """aout over csa_out; out2's copy of the conveyor current lags by the conveyor's time."""
     s = 2j * np.pi * frequency
     w0 = 2 * np.pi * natural
-    return (scale * (s + 1 / zero_time) / (s + 1 / pole_time) * w0 ** 2 / (s * s + s * w0 / quality + w0 ** 2)
+    return (scale * (conveyor * s * s + s + 1 / zero_time) / ((1 + s * conveyor) * (s + 1 / pole_time))
+            * (1 + share / (1 + s * settle)) * w0 ** 2 / (s * s + s * w0 / quality + w0 ** 2)
             / ((1 + s * amplifier) * (1 + s * lowpass)) * np.exp(-s * delay))
 
 
@@ -133,24 +137,30 @@ def finish_amplifier(fitted, input_capacitance, notes):
             "conveyor_time": fitted["conveyor_time"], "csa_delay": fitted["csa_delay"]}
 
 
-def pole_zero_and_shaper(folder, decay_time, cz_over_cf, notes):
+def pole_zero_and_shaper(folder, decay_time, conveyor_time, cz_over_cf, notes):
     """The loaded network from csa_out to aout, and pz's capacitive division above the band.
 
     aout lags by a few nanoseconds more than the fitted poles give; without the delay the fit missed
-    by 30 % at 30 MHz and the model peaked 4 ns early.
+    by 30 % at 30 MHz and the model peaked 4 ns early. The conveyor's lag comes from the csa_out fit.
     """
     frequency, csa_out, pz, aout = transfers(folder / "transfer_20p.dat")
     division = float(np.abs(pz / csa_out)[np.argmin(np.abs(frequency - DIVISION_FREQUENCY))])
     chosen = band(frequency, TRANSFER_BAND)
-    values, worst = fit_transfer(frequency[chosen], (aout / csa_out)[chosen], network_shape,
-                                 [1.7, decay_time, 100e-9, 4e6, 0.6, 2e-9, 10e-9, 1e-9])
-    scale, zero_time, pole_time, natural, quality, first, second, delay = values
+
+    def shape(frequency, scale, *values):
+        return network_shape(frequency, scale, decay_time, *values, conveyor=conveyor_time)
+
+    values, worst = fit_transfer(frequency[chosen], (aout / csa_out)[chosen], shape,
+                                 [1.7, 100e-9, 4e6, 0.6, 2e-9, 10e-9, 1e-9, *SETTLE_START])
+    scale, pole_time, natural, quality, first, second, delay, settle, share = values
+    zero_time = decay_time
     notes.append(f"aout over csa_out: worst misfit {worst * 100:.1f} %, pz division {division:.4f}, "
-                 f"delay {delay * 1e9:.2f} ns")
+                 f"delay {delay * 1e9:.2f} ns, {share * 100:.1f} % of the signal {settle * 1e9:.0f} ns late")
     # The low-pass is the slower of the two real poles.
     return {"pz_gain": division, "conveyor_ratio": cz_over_cf * decay_time / zero_time, "pz_time": pole_time,
             "shaper_gain": scale / division, "shaper_frequency": natural, "shaper_q": quality,
-            "amplifier_time": min(first, second), "lowpass_time": max(first, second), "shaper_delay": delay}
+            "amplifier_time": min(first, second), "lowpass_time": max(first, second), "shaper_delay": delay,
+            "settle_time": settle, "settle_share": share}
 
 
 # ----------------------------------------------------------------------------
@@ -273,6 +283,27 @@ def pulse(folder, notes):
         "peak": height, "peaking": peaking, "aout_offset": aout_base - vref_base, "csa_baseline": csa_base,
         "charges": charges, "heights": heights, "csa_quadratic": csa_quadratic, "aout_quadratic": aout_quadratic,
     }
+
+
+TOT_SMALL = {5: 16e-6, 20: 10e-6, 50: 40e-6}                        # fC: time of the charge in the pulse deck
+TOT_SPAN = 3e-6
+
+
+def small_tot(folder, notes):
+    """The transistors' time over threshold at the pulse deck's 5, 20 and 50 fC."""
+    data = measure.read_table(folder / "pulse.dat")
+    time, dout = measure.column(data, "time"), measure.column(data, "v(dout)")
+    supply = float(np.max(dout))
+    tot = {}
+    for charge, at in sorted(TOT_SMALL.items()):
+        chosen = measure.window(time, at, at + TOT_SPAN)
+        rising, falling = measure.edges(time[chosen], dout[chosen], supply / 2)
+        if len(rising) != 1 or len(falling) != 1:
+            raise ModelError(f"dout rose {len(rising)} and fell {len(falling)} times after {charge} fC, not once each")
+        tot[charge] = falling[0] - rising[0]
+    notes.append("transistors' time over threshold: " + ", ".join(f"{charge} fC {value * 1e9:.0f} ns"
+                                                                 for charge, value in tot.items()))
+    return tot
 
 
 # ----------------------------------------------------------------------------

@@ -33,6 +33,8 @@ class Parameters:
     cz_over_cf: float                 # capacitor ratio of the layout
     pz_gain: float                    # Cz over the pz node's capacitance, pz over csa_out at high frequency
     pz_time: float                    # s, the real pole of the loaded network
+    settle_share: float               # share of the signal that reaches aout late, D(s) between csa_out and aout
+    settle_time: float                # s, with which that share arrives
 
     # shaper and low-pass
     shaper_gain: float                # V/V, aout over pz in the signal band

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import parameters
+from model import fit, parameters
 from model.channel import FEMTO, Channel
 from model.figures import inl_percent
-from model.network import Transfer, cr_rc, peak, response
+from model.network import ModelError, Transfer, cr_rc, peak, response
 from model.noise import ELECTRON, enc_electrons, frequencies, input_current_density
 
 CASES = Path(__file__).parent / "cases"
@@ -84,6 +84,26 @@ def test_pole_zero_mismatch_moves_the_tail(ideal):
     assert abs(tail(10.0)[0]) < 1e-5
     assert -0.008 < tail(9.0)[0] < -0.004
     assert 0.004 < tail(11.0)[1] < 0.008 and tail(11.0)[0] > -1e-5
+
+
+def test_conveyor_lag_cancels_at_pz(ideal):
+    """out2 copies the conveyor's lag, so with M = Cz/Cf the lagged csa_out decay leaves no tail."""
+    lagged = dataclasses.replace(ideal, decay_time=2e-6, conveyor_time=0.5e-6)
+    time, shape = Channel(lagged).impulse(10e-6, 2e-9)
+    assert np.max(np.abs(shape[time > 1e-6])) / np.max(shape) < 1e-5
+
+
+def test_late_share_tail(ideal):
+    """D(s) = 1 + e / (1 + s tau_s) leaves (k G / Cf) e tau_p / (tau_s - tau_p) H(-1/tau_s) exp(-t / tau_s)."""
+    share, settle = 0.1, 1e-6
+    channel = Channel(dataclasses.replace(ideal, settle_share=share, settle_time=settle))
+    time, shape = channel.impulse(8e-6, 2e-9)
+    w0 = 2 * math.pi * ideal.shaper_frequency
+    pair = w0 ** 2 / (settle ** -2 - w0 / (ideal.shaper_q * settle) + w0 ** 2)
+    amplitude = (ideal.pz_gain * ideal.shaper_gain / FEEDBACK * share * ideal.pz_time / (settle - ideal.pz_time)
+                 * pair)
+    for when in (3e-6, 6e-6):
+        assert np.interp(when, time, shape) == pytest.approx(amplitude * math.exp(-when / settle), rel=2e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -194,3 +214,33 @@ def test_restore_path_drains_at_its_current(ideal):
     assert -slope == pytest.approx(current / channel.effective_feedback, rel=0.02)
     assert voltage[-1] == pytest.approx(0.5, abs=0.01)
     assert channel.csa_waveform(90 * FEMTO, time)[1].max() == 0.0
+
+
+# ----------------------------------------------------------------------------
+# The transistors' time over threshold at small charges
+# ----------------------------------------------------------------------------
+
+def pulse_file(folder, widths, extra=None):
+    """dout of the pulse deck: one pulse of each width after each small charge, at 3.3 V."""
+    time = np.arange(0.0, 43e-6, 1e-9)
+    dout = np.zeros_like(time)
+    for charge, at in fit.TOT_SMALL.items():
+        dout[(time >= at + 50e-9) & (time < at + 50e-9 + widths[charge])] = 3.3
+    if extra is not None:
+        dout[(time >= extra) & (time < extra + 20e-9)] = 3.3
+    np.savetxt(folder / "pulse.dat", np.column_stack([time, dout]), header=" time v(dout)", comments="")
+
+
+def test_small_time_over_threshold(tmp_path):
+    widths = {5: 120e-9, 20: 300e-9, 50: 450e-9}
+    pulse_file(tmp_path, widths)
+    tot = fit.small_tot(tmp_path, [])
+    assert list(tot) == [5, 20, 50]
+    for charge, width in widths.items():
+        assert tot[charge] == pytest.approx(width, abs=1.1e-9)
+
+
+def test_second_dout_pulse_fails(tmp_path):
+    pulse_file(tmp_path, {5: 120e-9, 20: 300e-9, 50: 450e-9}, extra=fit.TOT_SMALL[20] + 1e-6)
+    with pytest.raises(ModelError):
+        fit.small_tot(tmp_path, [])
