@@ -177,16 +177,39 @@ class Channel:
         return self.trip_level() / (self.gain_mv_per_fc() * 1e-3)
 
     def time_over_threshold(self, charge, span=20e-6, step=1e-9):
-        """dout's high time in s for a charge in coulombs; zero below the threshold."""
+        """dout's high time in s for a charge in coulombs; zero below the threshold.
+
+        dout turns once the overdrive past the trip (on the way up) or past the release level (on the
+        way down), integrated from its crossing, reaches its share, and a delay later.
+        """
         time, aout = self.aout_waveform(charge, span, step)
-        rising, _ = crossings(time, aout, self.trip_level())
-        if not rising:
+        level = self.trip_level()
+        rising, _ = crossings(time, aout, level)
+        rise = _turn(time, aout - level, rising, self.p.rise_overdrive)
+        if rise is None:
             return 0.0
-        _, falling = crossings(time, aout, self.trip_level() - self.p.hysteresis)
-        falling = [when for when in falling if when > rising[0]]
-        if not falling:
+        release = level - self.p.hysteresis
+        _, falling = crossings(time, aout, release)
+        fall = _turn(time, release - aout, [when for when in falling if when > rise], self.p.fall_overdrive)
+        if fall is None:
             raise ModelError(f"aout stays above the release level for {span * 1e6:g} us after {charge / FEMTO:g} fC")
-        return falling[0] - rising[0] + self.p.fall_delay - self.p.rise_delay
+        return fall - rise + self.p.fall_delay - self.p.rise_delay
+
+
+def _turn(time, overdrive, starts, share):
+    """First moment after one of the crossings at which the overdrive, integrated from it, reaches the share."""
+    for start in starts:
+        after = time > start
+        t = np.concatenate([[start], time[after]])
+        v = np.concatenate([[0.0], overdrive[after]])
+        total = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))])
+        if share <= 0:
+            return start
+        reached = np.flatnonzero(total >= share)
+        if reached.size:
+            index = reached[0]
+            return float(np.interp(share, total[index - 1:index + 1], t[index - 1:index + 1]))
+    return None
 
 
 def _discrete(a, step):

@@ -5,7 +5,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from pukeko import measure
 
@@ -446,6 +446,9 @@ RAMP_UP = (2e-6, 12e-6)
 RAMP_DOWN = (12e-6, 22e-6)
 STEP_UP = (24e-6, 26e-6)
 STEP_DOWN = (26e-6, 28e-6)
+RAMPS_UP = [(at, at + 1.5e-6) for at in (28e-6, 31e-6, 34e-6, 37e-6)]        # 0.1, 0.3, 1 and 3 mV/ns
+RAMPS_DOWN = [(at + 1.5e-6, at + 3e-6) for at in (28e-6, 31e-6, 34e-6, 37e-6)]
+OVERDRIVE_LIMIT = 1e-9                # V s, the most overdrive integral the fit tries
 
 
 def discriminator(folder, threshold, notes):
@@ -478,10 +481,49 @@ def discriminator(folder, threshold, notes):
             raise ModelError(f"the drive never passes {level:.4f} V")
         return crossings[0]
 
-    rise_delay = step_up - crossing(STEP_UP, rise_level)
-    fall_delay = step_down - crossing(STEP_DOWN, fall_level)
+    # Each edge: the drive's overdrive, integrated from its crossing, reaches a share, and a delay later dout turns.
+    turns = {}
+    for name, level, sign, spans in (("rise", rise_level, 1.0, [STEP_UP] + RAMPS_UP),
+                                     ("fall", fall_level, -1.0, [STEP_DOWN] + RAMPS_DOWN)):
+        edges = [(crossing(span, level), edge(span, sign > 0)) for span in spans]
+        turns[name] = integrating_edge(time, sign * (source - level), edges)
+    (rise_share, rise_delay, rise_worst), (fall_share, fall_delay, fall_worst) = turns["rise"], turns["fall"]
     notes.append(f"discriminator: trip {(rise_level - reference) * 1e3:+.2f} mV from vth, "
-                 f"hysteresis {(rise_level - fall_level) * 1e3:.2f} mV, delays {rise_delay * 1e9:.1f} and "
-                 f"{fall_delay * 1e9:.1f} ns")
+                 f"hysteresis {(rise_level - fall_level) * 1e3:.2f} mV; rise after {rise_share * 1e12:.1f} mV ns "
+                 f"and {rise_delay * 1e9:.1f} ns, fall after {fall_share * 1e12:.1f} mV ns and {fall_delay * 1e9:.1f} ns "
+                 f"(misfits {rise_worst * 1e9:.1f} and {fall_worst * 1e9:.1f} ns over the step and four ramps)")
     return {"threshold": threshold, "discriminator_offset": rise_level - reference,
-            "hysteresis": rise_level - fall_level, "rise_delay": rise_delay, "fall_delay": fall_delay}
+            "hysteresis": rise_level - fall_level, "rise_delay": rise_delay, "fall_delay": fall_delay,
+            "rise_overdrive": rise_share, "fall_overdrive": fall_share}
+
+
+def integrating_edge(time, overdrive, edges):
+    """(share in V s, delay in s, worst misfit in s) that give dout's edges from the drive's crossings.
+
+    dout turns a delay after the overdrive, integrated from the crossing, reaches the share: on a ramp
+    of slope k that takes sqrt(2 share / k), on a step of height V share / V.
+    """
+    def reach(share):
+        times = []
+        for start, _ in edges:
+            after = time > start
+            t = np.concatenate([[start], time[after]])
+            v = np.concatenate([[0.0], overdrive[after]])
+            total = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))])
+            index = int(np.argmax(total >= share)) if share > 0 else 0
+            if share > 0 and total[index] < share:
+                raise ModelError("the drive's overdrive never reaches the share")
+            times.append(float(np.interp(share, total[max(index - 1, 0):index + 1],
+                                         t[max(index - 1, 0):index + 1])) if index else start)
+        return np.array(times)
+
+    turned = np.array([when for _, when in edges])
+
+    def misfit(share):
+        lag = turned - reach(share)
+        return float(np.sum((lag - np.mean(lag)) ** 2))
+
+    share = minimize_scalar(misfit, bounds=(0.0, OVERDRIVE_LIMIT), method="bounded",
+                            options={"xatol": 1e-15}).x
+    lag = turned - reach(share)
+    return float(share), float(np.mean(lag)), float(np.max(np.abs(lag - np.mean(lag))))

@@ -62,8 +62,10 @@ class Parameters:
     threshold: float                  # V, vth less vref
     discriminator_offset: float       # V, rising trip less vth
     hysteresis: float                 # V, rising trip less falling trip
-    rise_delay: float                 # s, aout through the trip to dout at half supply
+    rise_delay: float                 # s, from the overdrive integral's end to dout at half supply
     fall_delay: float                 # s
+    rise_overdrive: float             # V s, overdrive past the trip that the discriminator integrates before it turns
+    fall_overdrive: float             # V s, the same past the release level
 
     # noise densities, one-sided
     series_white: float               # V^2/Hz at the input

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from model import fit, parameters
+from pukeko import measure
 from model.channel import FEMTO, Channel
 from model.figures import inl_percent
 from model.network import ModelError, Transfer, cr_rc, peak, response
@@ -244,3 +245,39 @@ def test_second_dout_pulse_fails(tmp_path):
     pulse_file(tmp_path, {5: 120e-9, 20: 300e-9, 50: 450e-9}, extra=fit.TOT_SMALL[20] + 1e-6)
     with pytest.raises(ModelError):
         fit.small_tot(tmp_path, [])
+
+
+# ----------------------------------------------------------------------------
+# The discriminator's integrated overdrive
+# ----------------------------------------------------------------------------
+
+def test_edges_of_ramps_and_a_step_give_share_and_delay():
+    """On a ramp of slope k dout turns sqrt(2 share / k) after the crossing, on a step of V share / V, plus the delay."""
+    share, delay = 28e-12, 8e-9
+    time = np.arange(0.0, 10e-6, 0.1e-9)
+    overdrive = np.full_like(time, -0.02)
+    edges = []
+    for index, slope in enumerate([0.1e6, 0.3e6, 1e6, 3e6]):              # V/s: 0.1 to 3 mV/ns
+        start = 1e-6 + 2e-6 * index
+        ramp = (time >= start - 0.5e-6) & (time < start + 0.5e-6)
+        overdrive[ramp] = slope * (time[ramp] - start)
+        edges.append((start, start + math.sqrt(2 * share / slope) + delay))
+    step = time >= 9e-6
+    overdrive[step] = 0.02
+    edges.append((9e-6, 9e-6 + share / 0.02 + delay))
+    found_share, found_delay, worst = fit.integrating_edge(time, overdrive, edges)
+    assert found_share == pytest.approx(share, rel=0.02)
+    assert found_delay == pytest.approx(delay, abs=0.2e-9)
+    assert worst < 0.3e-9
+
+
+def test_fall_overdrive_lengthens_the_time_over_threshold(ideal):
+    """The fall's overdrive integral moves dout's fall by sqrt(2 share / k), k aout's slope at the release level."""
+    channel = Channel(ideal)
+    share = 20e-12
+    slow = Channel(dataclasses.replace(ideal, fall_overdrive=share))
+    time, aout = channel.aout_waveform(20 * FEMTO, 20e-6, 1e-9)
+    _, falling = measure.edges(time, aout, ideal.threshold - ideal.hysteresis)
+    slope = -np.interp(falling[0], time, np.gradient(aout, time))
+    added = slow.time_over_threshold(20 * FEMTO) - channel.time_over_threshold(20 * FEMTO)
+    assert added == pytest.approx(math.sqrt(2 * share / slope), rel=0.05)
