@@ -91,12 +91,26 @@ def simulate(folder, deck):
 # Parameters
 # ----------------------------------------------------------------------------
 
+def small_signal(corner, netlist, amplifier, noise, network, transient):
+    """Parameters of the linear channel before the large-signal and discriminator fits: restore path off."""
+    return parameters.Parameters(
+        corner=corner, netlist=netlist, detector_capacitance=fit.NOMINAL_DETECTOR, cz_over_cf=CZ_OVER_CF,
+        **amplifier, **noise, **network, csa_quadratic=transient["csa_quadratic"],
+        aout_quadratic=transient["aout_quadratic"], csa_ceiling=10.0, restore_trip=10.0, restore_delay=0.0,
+        restore_release=9.0, restore_current=0.0, restore_share=0.0, aout_ceiling=10.0, aout_offset=0.0,
+        threshold=THRESHOLD, discriminator_offset=0.0, hysteresis=0.0, rise_delay=0.0, fall_delay=0.0,
+        rise_overdrive=0.0, fall_overdrive=0.0, shaper_noise=0.0)
+
+
 def fit_parameters(folder, corner, netlist, notes):
     amplifier = fit.amplifier(folder, notes)
     noise = fit.input_noise(folder, notes)
     amplifier = fit.finish_amplifier(amplifier, noise["input_capacitance"], notes)
     network = fit.pole_zero_and_shaper(folder, amplifier["decay_time"], amplifier["conveyor_time"], CZ_OVER_CF, notes)
     transient = fit.pulse(folder, notes)
+    network.update(fit.late_share(folder, lambda share, time: Channel(small_signal(
+        corner, netlist, amplifier, noise, {**network, "settle_share": share, "settle_time": time}, transient)),
+        [network["settle_share"], network["settle_time"]], notes))
     effective = amplifier["feedback_capacitance"] * (1 + (fit.NOMINAL_DETECTOR + noise["input_capacitance"])
                                                     / (amplifier["feedback_capacitance"] * amplifier["open_loop_gain"]))
     network_gain = (network["pz_gain"] * network["pz_time"] * network["conveyor_ratio"]

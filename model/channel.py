@@ -71,8 +71,8 @@ class Channel:
     # input loads pz, so pz and the Sallen-Key stage form one network:
     #   aout / csa_out = k G (tau_c s^2 + s + w_z) / ((1 + s tau_c) (s + 1/tau_pz)) D(s)
     #                    * w0^2 / (s^2 + s w0/Q + w0^2) / ((1 + s tau_a) (1 + s tau_lp)) exp(-s T_s)
-    # A share e of the signal reaches aout tau_s late, a doublet that the
-    # block runs show between csa_out and aout near 0.6 us:
+    # A share e of the signal reaches aout tau_s late, a doublet that the ac
+    # runs show between csa_out and aout, refitted to the 20 fC pulse's fall:
     #   D(s) = 1 + e / (1 + s tau_s)
     # A current i that out2 copies beside its M v / R_f reaches aout as a
     # voltage R_f i would through the w_z term.

@@ -28,6 +28,7 @@ CHARGES = np.array([1, 2, 5, 10, 20, 30, 40, 50, 60, 70, 80], float)   # fC, as 
 TOT_CHARGES = np.array([3, 5, 10, 20, 50, 100, 150, 200, 300, 500, 700, 1000], float)
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 LINEAR_RANGE = 60.0
+TOT_AGREEMENT = 10.0                  # %, the model's time over threshold against the transistors'
 
 
 class CurveError(Exception):
@@ -135,6 +136,19 @@ def plot_all(results, folder):
 # Record
 # ----------------------------------------------------------------------------
 
+def tot_errors(results):
+    """{charge in fC: {corner: model's time over threshold against the transistors' in percent}}."""
+    errors = {}
+    for corner, (_, points, result) in results.items():
+        for point in points["tot"]:
+            charge = point["charge_fc"]
+            if charge not in TOT_CHARGES:
+                raise CurveError(f"no model time over threshold at the transistors' {charge:g} fC")
+            modelled = result["tot"][list(TOT_CHARGES).index(charge)] * 1e9
+            errors.setdefault(charge, {})[corner] = (modelled - point["tot_ns"]) / point["tot_ns"] * 100
+    return dict(sorted(errors.items()))
+
+
 def relative(path):
     path = Path(path)
     try:
@@ -144,7 +158,8 @@ def relative(path):
 
 
 def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    """The commit the curves start from, marked -dirty when the work tree differs from it."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
     return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
@@ -203,23 +218,29 @@ def record(results, path):
     lines += ["The model's peaks in mV are these.", ""]
     lines += list_table(["fC"] + corners, rows)
 
-    errors = {}
-    for corner in corners:
-        for point in results[corner][1]["tot"]:
-            charge = point["charge_fc"]
-            modelled = results[corner][2]["tot"][list(TOT_CHARGES).index(charge)] * 1e9
-            errors.setdefault(charge, []).append((modelled - point["tot_ns"]) / point["tot_ns"] * 100)
-    spread = ", ".join(f"{min(values):+.0f} to {max(values):+.0f} % at {charge:g} fC"
-                       for charge, values in sorted(errors.items()))
+    errors = tot_errors(results)
+    spread = ", ".join(f"{min(values.values()):+.0f} to {max(values.values()):+.0f} % at {charge:g} fC"
+                       for charge, values in errors.items())
+    worst = max(abs(value) for values in errors.values() for value in values.values())
+    outside = [f"{charge:g} fC" for charge, values in errors.items()
+               if max(abs(value) for value in values.values()) > TOT_AGREEMENT]
     lines += [
         ".. image:: plots/model_tot.png",
         "",
-        "Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. A charge that lifts csa_out past",
-        "the restore path's trip is cleared within a few hundred nanoseconds, so the transistors' time over",
-        "threshold at 200 fC is shorter than at 100 fC; the model does the same. Against the transistors,",
-        f"the model's times over the corners are {spread}.",
+        "Time over threshold at vth = vref + 30 mV and ihyst 1 uA, the function bench's setting, follows. A",
+        "charge that lifts csa_out past the restore path's trip is cleared within a few hundred nanoseconds,",
+        "so the transistors' time over threshold at 200 fC is shorter than at 100 fC; the model does the",
+        "same. The transistors' times come from dout in the model bench's runs: 5, 20 and 50 fC from its",
+        "pulse deck, 100 fC to 1 pC from its large-charge deck. Against the transistors, the model's times",
+        f"over the corners are {spread}. The worst is {worst:.1f} %; "
+        + (f"the model is within {TOT_AGREEMENT:g} % at every charge and corner."
+           if not outside else f"the model misses {TOT_AGREEMENT:g} % at {', '.join(outside)}."),
         "",
     ]
+    rows = [[f"{charge:g}"] + [f"{values[corner]:+.1f}" if corner in values else "not run" for corner in corners]
+            for charge, values in errors.items()]
+    lines += ["The model's time against the transistors', in percent, is this.", ""]
+    lines += list_table(["fC"] + [f"model - transistors {corner}" for corner in corners], rows)
     rows = []
     for index, charge in enumerate(TOT_CHARGES):
         rows.append([f"{charge:g}"] + [f"{results[corner][2]['tot'][index] * 1e9:.0f}" for corner in corners])

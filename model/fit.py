@@ -285,6 +285,36 @@ def pulse(folder, notes):
     }
 
 
+TAIL = (0.35e-6, 3e-6)                # s after the 20 fC charge, where the late share is fitted
+
+
+def late_share(folder, channel, start, notes, step=0.5e-9):
+    """Share and time of the signal that reaches aout late, fitted to aout's fall after 20 fC.
+
+    channel(share, time) gives the model with those two values; start is the ac fit's pair. Both
+    pulses are taken in percent of their own peak from 0.35 to 3 us after the charge: the ac fit's
+    single doublet left the model's tail up to 40 % high from 0.5 to 1 us, where 100 fC releases.
+    """
+    data = measure.read_table(folder / "pulse.dat")
+    time, aout = measure.column(data, "time"), measure.column(data, "v(aout)")
+    _, height = measure.peaking_time(time, aout, PULSE_AT, PULSE_AT + PEAK_SPAN)
+    base = measure.baseline(time, aout, PULSE_AT - 1e-6, PULSE_AT)
+    chosen = measure.window(time, PULSE_AT + TAIL[0], PULSE_AT + TAIL[1])
+    after, measured = time[chosen] - PULSE_AT, (aout[chosen] - base) / height
+
+    def residual(values):
+        model_time, model_aout = channel(*values).aout_waveform(PULSE_CHARGE, TAIL[1] + 0.1e-6, step)
+        return (np.interp(after, model_time, model_aout) / np.max(model_aout) - measured) * 100
+
+    result = least_squares(residual, start, x_scale=[0.01, 0.1e-6], bounds=([0.0, 50e-9], [1.0, 5e-6]))
+    if not result.success:
+        raise ModelError(f"late share fit failed: {result.message}")
+    share, settle = (float(value) for value in result.x)
+    notes.append(f"late share from the 20 fC fall: {share * 100:.1f} % of the signal {settle * 1e9:.0f} ns late, "
+                 f"misfit at most {np.max(np.abs(result.fun)):.3f} % of the peak")
+    return {"settle_share": share, "settle_time": settle}
+
+
 TOT_SMALL = {5: 16e-6, 20: 10e-6, 50: 40e-6}                        # fC: time of the charge in the pulse deck
 TOT_SPAN = 3e-6
 

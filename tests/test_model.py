@@ -281,3 +281,28 @@ def test_fall_overdrive_lengthens_the_time_over_threshold(ideal):
     slope = -np.interp(falling[0], time, np.gradient(aout, time))
     added = slow.time_over_threshold(20 * FEMTO) - channel.time_over_threshold(20 * FEMTO)
     assert added == pytest.approx(math.sqrt(2 * share / slope), rel=0.05)
+
+
+def test_time_over_threshold_against_the_transistors():
+    from model import curves
+    modelled = np.array([(550e-9 if charge == 100 else 200e-9) for charge in curves.TOT_CHARGES])
+    results = {"tt": (None, {"tot": [{"charge_fc": 100.0, "tot_ns": 500.0}, {"charge_fc": 5.0, "tot_ns": 250.0}]},
+                      {"tot": modelled})}
+    assert curves.tot_errors(results) == {5.0: {"tt": pytest.approx(-20.0)}, 100.0: {"tt": pytest.approx(10.0)}}
+    results["tt"][1]["tot"].append({"charge_fc": 7.0, "tot_ns": 300.0})
+    with pytest.raises(curves.CurveError):
+        curves.tot_errors(results)
+
+
+def test_late_share_from_the_20_fc_fall(ideal, tmp_path):
+    """A pulse that the model itself gives with a late share of 15 % after 300 ns gives that pair back."""
+    def channel(share, settle):
+        return Channel(dataclasses.replace(ideal, settle_share=share, settle_time=settle))
+
+    pulse_time, pulse = channel(0.15, 300e-9).aout_waveform(fit.PULSE_CHARGE, 4e-6, 0.5e-9)
+    time = np.concatenate([np.arange(0.0, fit.PULSE_AT, 10e-9), fit.PULSE_AT + pulse_time[1:]])
+    aout = 0.8 + np.concatenate([np.zeros(time.size - pulse_time.size + 1), pulse[1:]])
+    np.savetxt(tmp_path / "pulse.dat", np.column_stack([time, aout]), header=" time v(aout)", comments="")
+    found = fit.late_share(tmp_path, channel, [0.2, 600e-9], [])
+    assert found["settle_share"] == pytest.approx(0.15, rel=0.02)
+    assert found["settle_time"] == pytest.approx(300e-9, rel=0.02)
