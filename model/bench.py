@@ -91,16 +91,30 @@ def simulate(folder, deck):
 # Parameters
 # ----------------------------------------------------------------------------
 
+def small_signal(corner, netlist, amplifier, noise, network, transient):
+    """Parameters of the linear channel before the large-signal and discriminator fits: restore path off."""
+    return parameters.Parameters(
+        corner=corner, netlist=netlist, detector_capacitance=fit.NOMINAL_DETECTOR, cz_over_cf=CZ_OVER_CF,
+        **amplifier, **noise, **network, csa_quadratic=transient["csa_quadratic"],
+        aout_quadratic=transient["aout_quadratic"], csa_ceiling=10.0, restore_trip=10.0, restore_delay=0.0,
+        restore_release=9.0, restore_current=0.0, restore_share=0.0, aout_ceiling=10.0, aout_offset=0.0,
+        threshold=THRESHOLD, discriminator_offset=0.0, hysteresis=0.0, rise_delay=0.0, fall_delay=0.0,
+        rise_overdrive=0.0, fall_overdrive=0.0, shaper_noise=0.0)
+
+
 def fit_parameters(folder, corner, netlist, notes):
     amplifier = fit.amplifier(folder, notes)
     noise = fit.input_noise(folder, notes)
     amplifier = fit.finish_amplifier(amplifier, noise["input_capacitance"], notes)
-    network = fit.pole_zero_and_shaper(folder, amplifier["decay_time"], CZ_OVER_CF, notes)
+    network = fit.pole_zero_and_shaper(folder, amplifier["decay_time"], amplifier["conveyor_time"], CZ_OVER_CF, notes)
     transient = fit.pulse(folder, notes)
+    network.update(fit.late_share(folder, lambda share, time: Channel(small_signal(
+        corner, netlist, amplifier, noise, {**network, "settle_share": share, "settle_time": time}, transient)),
+        [network["settle_share"], network["settle_time"]], notes))
     effective = amplifier["feedback_capacitance"] * (1 + (fit.NOMINAL_DETECTOR + noise["input_capacitance"])
                                                     / (amplifier["feedback_capacitance"] * amplifier["open_loop_gain"]))
     network_gain = (network["pz_gain"] * network["pz_time"] * network["conveyor_ratio"]
-                    / (CZ_OVER_CF * amplifier["decay_time"]) * network["shaper_gain"])
+                    / (CZ_OVER_CF * amplifier["decay_time"]) * network["shaper_gain"] * (1 + network["settle_share"]))
     large = fit.large(folder, effective, amplifier["decay_time"], network_gain, transient["aout_quadratic"], notes)
     values = {
         "corner": corner, "netlist": netlist, "detector_capacitance": fit.NOMINAL_DETECTOR, "cz_over_cf": CZ_OVER_CF,
@@ -110,6 +124,7 @@ def fit_parameters(folder, corner, netlist, notes):
         "aout_offset": transient["aout_offset"], "shaper_noise": 0.0,
     }
     values["restore_delay"] = 0.0
+    large["tot"] = {**fit.small_tot(folder, notes), **large["tot"]}
     values.update(fit.restore_timing(
         lambda current, delay: Channel(parameters.Parameters(**{**values, "restore_current": current,
                                                                  "restore_delay": delay})),
@@ -177,9 +192,13 @@ def run():
 
     # Threshold and time over threshold
     say("threshold_fc", channel.threshold_fc())
+    errors = []
     for charge, value in large["tot"].items():
         model_tot = channel.time_over_threshold(charge * FEMTO)
-        note(f"time over threshold at {charge:4d} fC: transistors {value * 1e9:6.0f} ns, model {model_tot * 1e9:6.0f} ns")
+        errors.append((model_tot - value) / value * 100)
+        note(f"time over threshold at {charge:4d} fC: transistors {value * 1e9:6.0f} ns, model {model_tot * 1e9:6.0f} ns, "
+             f"{errors[-1]:+.1f} %")
+    say("tot_error_max_pct", max(abs(error) for error in errors))
     model_tot = channel.time_over_threshold(fit.OVERLOAD_CHARGE)
     transistor_tot = large["tot"][round(fit.OVERLOAD_CHARGE / FEMTO)]
     say("tot_1pc_ns", model_tot * 1e9)

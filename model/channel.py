@@ -64,12 +64,16 @@ class Channel:
     # ------------------------------------------------------------------------
     # Conveyor and pole-zero network
     # ------------------------------------------------------------------------
-    # pz collects s Cz v + M v / R_f from csa_out, which puts the zero
-    #   w_z = M / ((Cz/Cf) tau_f)
-    # on the csa_out decay and cancels it when M = Cz/Cf. The Sallen-Key input
-    # loads pz, so pz and the Sallen-Key stage form one network from csa_out:
-    #   aout / csa_out = k G (s + w_z) / (s + 1/tau_pz) * w0^2 / (s^2 + s w0/Q + w0^2)
-    #                    / ((1 + s tau_a) (1 + s tau_lp)) exp(-s T_s)
+    # pz collects s Cz v + M v / (R_f (1 + s tau_c)) from csa_out: out2 copies
+    # the conveyor's current with its lag. That puts the zeros
+    #   tau_c s^2 + s + w_z,  w_z = M / ((Cz/Cf) tau_f)
+    # on the csa_out poles and cancels them when M = Cz/Cf. The Sallen-Key
+    # input loads pz, so pz and the Sallen-Key stage form one network:
+    #   aout / csa_out = k G (tau_c s^2 + s + w_z) / ((1 + s tau_c) (s + 1/tau_pz)) D(s)
+    #                    * w0^2 / (s^2 + s w0/Q + w0^2) / ((1 + s tau_a) (1 + s tau_lp)) exp(-s T_s)
+    # A share e of the signal reaches aout tau_s late, a doublet that the ac
+    # runs show between csa_out and aout, refitted to the 20 fC pulse's fall:
+    #   D(s) = 1 + e / (1 + s tau_s)
     # A current i that out2 copies beside its M v / R_f reaches aout as a
     # voltage R_f i would through the w_z term.
 
@@ -77,8 +81,14 @@ class Channel:
     def zero_time(self):
         return self.p.cz_over_cf * self.p.decay_time / self.p.conveyor_ratio
 
+    def settling(self):
+        tau_s, share = self.p.settle_time, self.p.settle_share
+        return Transfer([tau_s, 1.0 + share], [tau_s, 1.0])
+
     def pole_zero(self):
-        return gain(self.p.pz_gain) * Transfer([1.0, 1.0 / self.zero_time], [1.0, 1.0 / self.p.pz_time])
+        tau_c = self.p.conveyor_time
+        return (gain(self.p.pz_gain) * Transfer([tau_c, 1.0, 1.0 / self.zero_time], [1.0, 1.0 / self.p.pz_time])
+                * pole(tau_c) * self.settling())
 
     def shaper(self):
         """The Sallen-Key pair, the op-amp's pole, the RC low-pass and the delay."""
@@ -167,16 +177,39 @@ class Channel:
         return self.trip_level() / (self.gain_mv_per_fc() * 1e-3)
 
     def time_over_threshold(self, charge, span=20e-6, step=1e-9):
-        """dout's high time in s for a charge in coulombs; zero below the threshold."""
+        """dout's high time in s for a charge in coulombs; zero below the threshold.
+
+        dout turns once the overdrive past the trip (on the way up) or past the release level (on the
+        way down), integrated from its crossing, reaches its share, and a delay later.
+        """
         time, aout = self.aout_waveform(charge, span, step)
-        rising, _ = crossings(time, aout, self.trip_level())
-        if not rising:
+        level = self.trip_level()
+        rising, _ = crossings(time, aout, level)
+        rise = _turn(time, aout - level, rising, self.p.rise_overdrive)
+        if rise is None:
             return 0.0
-        _, falling = crossings(time, aout, self.trip_level() - self.p.hysteresis)
-        falling = [when for when in falling if when > rising[0]]
-        if not falling:
+        release = level - self.p.hysteresis
+        _, falling = crossings(time, aout, release)
+        fall = _turn(time, release - aout, [when for when in falling if when > rise], self.p.fall_overdrive)
+        if fall is None:
             raise ModelError(f"aout stays above the release level for {span * 1e6:g} us after {charge / FEMTO:g} fC")
-        return falling[0] - rising[0] + self.p.fall_delay - self.p.rise_delay
+        return fall - rise + self.p.fall_delay - self.p.rise_delay
+
+
+def _turn(time, overdrive, starts, share):
+    """First moment after one of the crossings at which the overdrive, integrated from it, reaches the share."""
+    for start in starts:
+        after = time > start
+        t = np.concatenate([[start], time[after]])
+        v = np.concatenate([[0.0], overdrive[after]])
+        total = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))])
+        if share <= 0:
+            return start
+        reached = np.flatnonzero(total >= share)
+        if reached.size:
+            index = reached[0]
+            return float(np.interp(share, total[index - 1:index + 1], t[index - 1:index + 1]))
+    return None
 
 
 def _discrete(a, step):

@@ -5,7 +5,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from pukeko import measure
 
@@ -17,6 +17,7 @@ CSA_BAND = (1e3, 100e6)               # Hz, csa_out with its delay
 TRANSFER_BAND = (1e3, 30e6)           # Hz, where the shaped signal lies
 NOISE_BAND = (1e3, 50e6)
 DIVISION_FREQUENCY = 100e6            # Hz, where pz over csa_out is Cz over the node's capacitance
+SETTLE_START = (0.6e-6, 0.2)          # s and share that start the fit of the late share; 0.03 found none at ss_cold
 
 
 # ----------------------------------------------------------------------------
@@ -76,10 +77,13 @@ def csa_shape(frequency, feedback, decay, conveyor, rise, second, delay):
             / (feedback * (s * s * conveyor + s + 1 / decay) * (1 + s * rise + s * s * rise * second)))
 
 
-def network_shape(frequency, scale, zero_time, pole_time, natural, quality, amplifier, lowpass, delay):
+def network_shape(frequency, scale, zero_time, pole_time, natural, quality, amplifier, lowpass, delay, settle, share,
+                  conveyor=0.0):
+    """aout over csa_out; out2's copy of the conveyor current lags by the conveyor's time."""
     s = 2j * np.pi * frequency
     w0 = 2 * np.pi * natural
-    return (scale * (s + 1 / zero_time) / (s + 1 / pole_time) * w0 ** 2 / (s * s + s * w0 / quality + w0 ** 2)
+    return (scale * (conveyor * s * s + s + 1 / zero_time) / ((1 + s * conveyor) * (s + 1 / pole_time))
+            * (1 + share / (1 + s * settle)) * w0 ** 2 / (s * s + s * w0 / quality + w0 ** 2)
             / ((1 + s * amplifier) * (1 + s * lowpass)) * np.exp(-s * delay))
 
 
@@ -133,24 +137,30 @@ def finish_amplifier(fitted, input_capacitance, notes):
             "conveyor_time": fitted["conveyor_time"], "csa_delay": fitted["csa_delay"]}
 
 
-def pole_zero_and_shaper(folder, decay_time, cz_over_cf, notes):
+def pole_zero_and_shaper(folder, decay_time, conveyor_time, cz_over_cf, notes):
     """The loaded network from csa_out to aout, and pz's capacitive division above the band.
 
     aout lags by a few nanoseconds more than the fitted poles give; without the delay the fit missed
-    by 30 % at 30 MHz and the model peaked 4 ns early.
+    by 30 % at 30 MHz and the model peaked 4 ns early. The conveyor's lag comes from the csa_out fit.
     """
     frequency, csa_out, pz, aout = transfers(folder / "transfer_20p.dat")
     division = float(np.abs(pz / csa_out)[np.argmin(np.abs(frequency - DIVISION_FREQUENCY))])
     chosen = band(frequency, TRANSFER_BAND)
-    values, worst = fit_transfer(frequency[chosen], (aout / csa_out)[chosen], network_shape,
-                                 [1.7, decay_time, 100e-9, 4e6, 0.6, 2e-9, 10e-9, 1e-9])
-    scale, zero_time, pole_time, natural, quality, first, second, delay = values
+
+    def shape(frequency, scale, *values):
+        return network_shape(frequency, scale, decay_time, *values, conveyor=conveyor_time)
+
+    values, worst = fit_transfer(frequency[chosen], (aout / csa_out)[chosen], shape,
+                                 [1.7, 100e-9, 4e6, 0.6, 2e-9, 10e-9, 1e-9, *SETTLE_START])
+    scale, pole_time, natural, quality, first, second, delay, settle, share = values
+    zero_time = decay_time
     notes.append(f"aout over csa_out: worst misfit {worst * 100:.1f} %, pz division {division:.4f}, "
-                 f"delay {delay * 1e9:.2f} ns")
+                 f"delay {delay * 1e9:.2f} ns, {share * 100:.1f} % of the signal {settle * 1e9:.0f} ns late")
     # The low-pass is the slower of the two real poles.
     return {"pz_gain": division, "conveyor_ratio": cz_over_cf * decay_time / zero_time, "pz_time": pole_time,
             "shaper_gain": scale / division, "shaper_frequency": natural, "shaper_q": quality,
-            "amplifier_time": min(first, second), "lowpass_time": max(first, second), "shaper_delay": delay}
+            "amplifier_time": min(first, second), "lowpass_time": max(first, second), "shaper_delay": delay,
+            "settle_time": settle, "settle_share": share}
 
 
 # ----------------------------------------------------------------------------
@@ -273,6 +283,57 @@ def pulse(folder, notes):
         "peak": height, "peaking": peaking, "aout_offset": aout_base - vref_base, "csa_baseline": csa_base,
         "charges": charges, "heights": heights, "csa_quadratic": csa_quadratic, "aout_quadratic": aout_quadratic,
     }
+
+
+TAIL = (0.35e-6, 3e-6)                # s after the 20 fC charge, where the late share is fitted
+
+
+def late_share(folder, channel, start, notes, step=0.5e-9):
+    """Share and time of the signal that reaches aout late, fitted to aout's fall after 20 fC.
+
+    channel(share, time) gives the model with those two values; start is the ac fit's pair. Both
+    pulses are taken in percent of their own peak from 0.35 to 3 us after the charge: the ac fit's
+    single doublet left the model's tail up to 40 % high from 0.5 to 1 us, where 100 fC releases.
+    """
+    data = measure.read_table(folder / "pulse.dat")
+    time, aout = measure.column(data, "time"), measure.column(data, "v(aout)")
+    _, height = measure.peaking_time(time, aout, PULSE_AT, PULSE_AT + PEAK_SPAN)
+    base = measure.baseline(time, aout, PULSE_AT - 1e-6, PULSE_AT)
+    chosen = measure.window(time, PULSE_AT + TAIL[0], PULSE_AT + TAIL[1])
+    after, measured = time[chosen] - PULSE_AT, (aout[chosen] - base) / height
+
+    def residual(values):
+        model_time, model_aout = channel(*values).aout_waveform(PULSE_CHARGE, TAIL[1] + 0.1e-6, step)
+        return (np.interp(after, model_time, model_aout) / np.max(model_aout) - measured) * 100
+
+    result = least_squares(residual, start, x_scale=[0.01, 0.1e-6], bounds=([0.0, 50e-9], [1.0, 5e-6]))
+    if not result.success:
+        raise ModelError(f"late share fit failed: {result.message}")
+    share, settle = (float(value) for value in result.x)
+    notes.append(f"late share from the 20 fC fall: {share * 100:.1f} % of the signal {settle * 1e9:.0f} ns late, "
+                 f"misfit at most {np.max(np.abs(result.fun)):.3f} % of the peak")
+    return {"settle_share": share, "settle_time": settle}
+
+
+TOT_SMALL = {5: 16e-6, 20: 10e-6, 50: 40e-6}                        # fC: time of the charge in the pulse deck
+TOT_SPAN = 3e-6
+
+
+def small_tot(folder, notes):
+    """The transistors' time over threshold at the pulse deck's 5, 20 and 50 fC."""
+    data = measure.read_table(folder / "pulse.dat")
+    time, dout = measure.column(data, "time"), measure.column(data, "v(dout)")
+    supply = float(np.max(dout))
+    tot = {}
+    for charge, at in sorted(TOT_SMALL.items()):
+        chosen = measure.window(time, at, at + TOT_SPAN)
+        rising, falling = measure.edges(time[chosen], dout[chosen], supply / 2)
+        if len(rising) != 1 or len(falling) != 1:
+            raise ModelError(f"dout rose {len(rising)} and fell {len(falling)} times after {charge} fC, not once each")
+        tot[charge] = falling[0] - rising[0]
+    notes.append("transistors' time over threshold: " + ", ".join(f"{charge} fC {value * 1e9:.0f} ns"
+                                                                 for charge, value in tot.items()))
+    return tot
 
 
 # ----------------------------------------------------------------------------
@@ -415,6 +476,9 @@ RAMP_UP = (2e-6, 12e-6)
 RAMP_DOWN = (12e-6, 22e-6)
 STEP_UP = (24e-6, 26e-6)
 STEP_DOWN = (26e-6, 28e-6)
+RAMPS_UP = [(at, at + 1.5e-6) for at in (28e-6, 31e-6, 34e-6, 37e-6)]        # 0.1, 0.3, 1 and 3 mV/ns
+RAMPS_DOWN = [(at + 1.5e-6, at + 3e-6) for at in (28e-6, 31e-6, 34e-6, 37e-6)]
+OVERDRIVE_LIMIT = 1e-9                # V s, the most overdrive integral the fit tries
 
 
 def discriminator(folder, threshold, notes):
@@ -447,10 +511,49 @@ def discriminator(folder, threshold, notes):
             raise ModelError(f"the drive never passes {level:.4f} V")
         return crossings[0]
 
-    rise_delay = step_up - crossing(STEP_UP, rise_level)
-    fall_delay = step_down - crossing(STEP_DOWN, fall_level)
+    # Each edge: the drive's overdrive, integrated from its crossing, reaches a share, and a delay later dout turns.
+    turns = {}
+    for name, level, sign, spans in (("rise", rise_level, 1.0, [STEP_UP] + RAMPS_UP),
+                                     ("fall", fall_level, -1.0, [STEP_DOWN] + RAMPS_DOWN)):
+        edges = [(crossing(span, level), edge(span, sign > 0)) for span in spans]
+        turns[name] = integrating_edge(time, sign * (source - level), edges)
+    (rise_share, rise_delay, rise_worst), (fall_share, fall_delay, fall_worst) = turns["rise"], turns["fall"]
     notes.append(f"discriminator: trip {(rise_level - reference) * 1e3:+.2f} mV from vth, "
-                 f"hysteresis {(rise_level - fall_level) * 1e3:.2f} mV, delays {rise_delay * 1e9:.1f} and "
-                 f"{fall_delay * 1e9:.1f} ns")
+                 f"hysteresis {(rise_level - fall_level) * 1e3:.2f} mV; rise after {rise_share * 1e12:.1f} mV ns "
+                 f"and {rise_delay * 1e9:.1f} ns, fall after {fall_share * 1e12:.1f} mV ns and {fall_delay * 1e9:.1f} ns "
+                 f"(misfits {rise_worst * 1e9:.1f} and {fall_worst * 1e9:.1f} ns over the step and four ramps)")
     return {"threshold": threshold, "discriminator_offset": rise_level - reference,
-            "hysteresis": rise_level - fall_level, "rise_delay": rise_delay, "fall_delay": fall_delay}
+            "hysteresis": rise_level - fall_level, "rise_delay": rise_delay, "fall_delay": fall_delay,
+            "rise_overdrive": rise_share, "fall_overdrive": fall_share}
+
+
+def integrating_edge(time, overdrive, edges):
+    """(share in V s, delay in s, worst misfit in s) that give dout's edges from the drive's crossings.
+
+    dout turns a delay after the overdrive, integrated from the crossing, reaches the share: on a ramp
+    of slope k that takes sqrt(2 share / k), on a step of height V share / V.
+    """
+    def reach(share):
+        times = []
+        for start, _ in edges:
+            after = time > start
+            t = np.concatenate([[start], time[after]])
+            v = np.concatenate([[0.0], overdrive[after]])
+            total = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))])
+            index = int(np.argmax(total >= share)) if share > 0 else 0
+            if share > 0 and total[index] < share:
+                raise ModelError("the drive's overdrive never reaches the share")
+            times.append(float(np.interp(share, total[max(index - 1, 0):index + 1],
+                                         t[max(index - 1, 0):index + 1])) if index else start)
+        return np.array(times)
+
+    turned = np.array([when for _, when in edges])
+
+    def misfit(share):
+        lag = turned - reach(share)
+        return float(np.sum((lag - np.mean(lag)) ** 2))
+
+    share = minimize_scalar(misfit, bounds=(0.0, OVERDRIVE_LIMIT), method="bounded",
+                            options={"xatol": 1e-15}).x
+    lag = turned - reach(share)
+    return float(share), float(np.mean(lag)), float(np.max(np.abs(lag - np.mean(lag))))

@@ -33,6 +33,8 @@ class Parameters:
     cz_over_cf: float                 # capacitor ratio of the layout
     pz_gain: float                    # Cz over the pz node's capacitance, pz over csa_out at high frequency
     pz_time: float                    # s, the real pole of the loaded network
+    settle_share: float               # share of the signal that reaches aout late, D(s) between csa_out and aout
+    settle_time: float                # s, with which that share arrives
 
     # shaper and low-pass
     shaper_gain: float                # V/V, aout over pz in the signal band
@@ -60,8 +62,10 @@ class Parameters:
     threshold: float                  # V, vth less vref
     discriminator_offset: float       # V, rising trip less vth
     hysteresis: float                 # V, rising trip less falling trip
-    rise_delay: float                 # s, aout through the trip to dout at half supply
+    rise_delay: float                 # s, from the overdrive integral's end to dout at half supply
     fall_delay: float                 # s
+    rise_overdrive: float             # V s, overdrive past the trip that the discriminator integrates before it turns
+    fall_overdrive: float             # V s, the same past the release level
 
     # noise densities, one-sided
     series_white: float               # V^2/Hz at the input

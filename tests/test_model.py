@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import parameters
+from model import fit, parameters
+from pukeko import measure
 from model.channel import FEMTO, Channel
 from model.figures import inl_percent
-from model.network import Transfer, cr_rc, peak, response
+from model.network import ModelError, Transfer, cr_rc, peak, response
 from model.noise import ELECTRON, enc_electrons, frequencies, input_current_density
 
 CASES = Path(__file__).parent / "cases"
@@ -84,6 +85,26 @@ def test_pole_zero_mismatch_moves_the_tail(ideal):
     assert abs(tail(10.0)[0]) < 1e-5
     assert -0.008 < tail(9.0)[0] < -0.004
     assert 0.004 < tail(11.0)[1] < 0.008 and tail(11.0)[0] > -1e-5
+
+
+def test_conveyor_lag_cancels_at_pz(ideal):
+    """out2 copies the conveyor's lag, so with M = Cz/Cf the lagged csa_out decay leaves no tail."""
+    lagged = dataclasses.replace(ideal, decay_time=2e-6, conveyor_time=0.5e-6)
+    time, shape = Channel(lagged).impulse(10e-6, 2e-9)
+    assert np.max(np.abs(shape[time > 1e-6])) / np.max(shape) < 1e-5
+
+
+def test_late_share_tail(ideal):
+    """D(s) = 1 + e / (1 + s tau_s) leaves (k G / Cf) e tau_p / (tau_s - tau_p) H(-1/tau_s) exp(-t / tau_s)."""
+    share, settle = 0.1, 1e-6
+    channel = Channel(dataclasses.replace(ideal, settle_share=share, settle_time=settle))
+    time, shape = channel.impulse(8e-6, 2e-9)
+    w0 = 2 * math.pi * ideal.shaper_frequency
+    pair = w0 ** 2 / (settle ** -2 - w0 / (ideal.shaper_q * settle) + w0 ** 2)
+    amplitude = (ideal.pz_gain * ideal.shaper_gain / FEEDBACK * share * ideal.pz_time / (settle - ideal.pz_time)
+                 * pair)
+    for when in (3e-6, 6e-6):
+        assert np.interp(when, time, shape) == pytest.approx(amplitude * math.exp(-when / settle), rel=2e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -194,3 +215,94 @@ def test_restore_path_drains_at_its_current(ideal):
     assert -slope == pytest.approx(current / channel.effective_feedback, rel=0.02)
     assert voltage[-1] == pytest.approx(0.5, abs=0.01)
     assert channel.csa_waveform(90 * FEMTO, time)[1].max() == 0.0
+
+
+# ----------------------------------------------------------------------------
+# The transistors' time over threshold at small charges
+# ----------------------------------------------------------------------------
+
+def pulse_file(folder, widths, extra=None):
+    """dout of the pulse deck: one pulse of each width after each small charge, at 3.3 V."""
+    time = np.arange(0.0, 43e-6, 1e-9)
+    dout = np.zeros_like(time)
+    for charge, at in fit.TOT_SMALL.items():
+        dout[(time >= at + 50e-9) & (time < at + 50e-9 + widths[charge])] = 3.3
+    if extra is not None:
+        dout[(time >= extra) & (time < extra + 20e-9)] = 3.3
+    np.savetxt(folder / "pulse.dat", np.column_stack([time, dout]), header=" time v(dout)", comments="")
+
+
+def test_small_time_over_threshold(tmp_path):
+    widths = {5: 120e-9, 20: 300e-9, 50: 450e-9}
+    pulse_file(tmp_path, widths)
+    tot = fit.small_tot(tmp_path, [])
+    assert list(tot) == [5, 20, 50]
+    for charge, width in widths.items():
+        assert tot[charge] == pytest.approx(width, abs=1.1e-9)
+
+
+def test_second_dout_pulse_fails(tmp_path):
+    pulse_file(tmp_path, {5: 120e-9, 20: 300e-9, 50: 450e-9}, extra=fit.TOT_SMALL[20] + 1e-6)
+    with pytest.raises(ModelError):
+        fit.small_tot(tmp_path, [])
+
+
+# ----------------------------------------------------------------------------
+# The discriminator's integrated overdrive
+# ----------------------------------------------------------------------------
+
+def test_edges_of_ramps_and_a_step_give_share_and_delay():
+    """On a ramp of slope k dout turns sqrt(2 share / k) after the crossing, on a step of V share / V, plus the delay."""
+    share, delay = 28e-12, 8e-9
+    time = np.arange(0.0, 10e-6, 0.1e-9)
+    overdrive = np.full_like(time, -0.02)
+    edges = []
+    for index, slope in enumerate([0.1e6, 0.3e6, 1e6, 3e6]):              # V/s: 0.1 to 3 mV/ns
+        start = 1e-6 + 2e-6 * index
+        ramp = (time >= start - 0.5e-6) & (time < start + 0.5e-6)
+        overdrive[ramp] = slope * (time[ramp] - start)
+        edges.append((start, start + math.sqrt(2 * share / slope) + delay))
+    step = time >= 9e-6
+    overdrive[step] = 0.02
+    edges.append((9e-6, 9e-6 + share / 0.02 + delay))
+    found_share, found_delay, worst = fit.integrating_edge(time, overdrive, edges)
+    assert found_share == pytest.approx(share, rel=0.02)
+    assert found_delay == pytest.approx(delay, abs=0.2e-9)
+    assert worst < 0.3e-9
+
+
+def test_fall_overdrive_lengthens_the_time_over_threshold(ideal):
+    """The fall's overdrive integral moves dout's fall by sqrt(2 share / k), k aout's slope at the release level."""
+    channel = Channel(ideal)
+    share = 20e-12
+    slow = Channel(dataclasses.replace(ideal, fall_overdrive=share))
+    time, aout = channel.aout_waveform(20 * FEMTO, 20e-6, 1e-9)
+    _, falling = measure.edges(time, aout, ideal.threshold - ideal.hysteresis)
+    slope = -np.interp(falling[0], time, np.gradient(aout, time))
+    added = slow.time_over_threshold(20 * FEMTO) - channel.time_over_threshold(20 * FEMTO)
+    assert added == pytest.approx(math.sqrt(2 * share / slope), rel=0.05)
+
+
+def test_time_over_threshold_against_the_transistors():
+    from model import curves
+    modelled = np.array([(550e-9 if charge == 100 else 200e-9) for charge in curves.TOT_CHARGES])
+    results = {"tt": (None, {"tot": [{"charge_fc": 100.0, "tot_ns": 500.0}, {"charge_fc": 5.0, "tot_ns": 250.0}]},
+                      {"tot": modelled})}
+    assert curves.tot_errors(results) == {5.0: {"tt": pytest.approx(-20.0)}, 100.0: {"tt": pytest.approx(10.0)}}
+    results["tt"][1]["tot"].append({"charge_fc": 7.0, "tot_ns": 300.0})
+    with pytest.raises(curves.CurveError):
+        curves.tot_errors(results)
+
+
+def test_late_share_from_the_20_fc_fall(ideal, tmp_path):
+    """A pulse that the model itself gives with a late share of 15 % after 300 ns gives that pair back."""
+    def channel(share, settle):
+        return Channel(dataclasses.replace(ideal, settle_share=share, settle_time=settle))
+
+    pulse_time, pulse = channel(0.15, 300e-9).aout_waveform(fit.PULSE_CHARGE, 4e-6, 0.5e-9)
+    time = np.concatenate([np.arange(0.0, fit.PULSE_AT, 10e-9), fit.PULSE_AT + pulse_time[1:]])
+    aout = 0.8 + np.concatenate([np.zeros(time.size - pulse_time.size + 1), pulse[1:]])
+    np.savetxt(tmp_path / "pulse.dat", np.column_stack([time, aout]), header=" time v(aout)", comments="")
+    found = fit.late_share(tmp_path, channel, [0.2, 600e-9], [])
+    assert found["settle_share"] == pytest.approx(0.15, rel=0.02)
+    assert found["settle_time"] == pytest.approx(300e-9, rel=0.02)
