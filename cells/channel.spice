@@ -21,12 +21,14 @@ xshaper        pz  aout  vref  vdd  vss  ib_shp  shaper_out  shaper_out  shaper
 *              aout  vth  ihyst  dout  vdd   vss   ib       sub
 xdiscriminator aout  vth  ihyst  dout  vddd  vssd  ib_disc  vss  discriminator
 
-* Estimated loads of the macro's straps between the blocks, about 0.1 fF
-* per um of Metal5 over the blocks' wiring; each block's own wiring is in its
-* extraction. The macro's bare netlist leaves these out.
-XCw1  pz          vss  cparasitic  c=45f
-XCw2  aout        vss  cparasitic  c=30f
+* Loads of the macro's straps between the blocks, from its extraction
+* (tools/straps.py, the macro's wiring less that of the blocks, rounded up);
+* each block's own wiring is in its extraction. The macro's bare netlist
+* leaves these out.
+XCw1  pz          vss  cparasitic  c=40f
+XCw2  aout        vss  cparasitic  c=25f
 XCw3  shaper_out  vss  cparasitic  c=10f
-XCw4  vref        vss  cparasitic  c=80f
+XCw4  vref        vss  cparasitic  c=60f
+XCw5  csa_out     vss  cparasitic  c=75f
 
 .ends channel

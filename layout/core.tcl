@@ -991,7 +991,9 @@ foreach net $calm {
 lappend entries [list vss [iu 0.4]]
 set spine_at [dict create]
 set sx [expr {$right + [iu 2.0]}]
-set left [iu -2.0]
+# the input strap's end sets the left edge: 247.0 um to the last spine, the
+# pitch of the channel macro
+set left [iu -1.78]
 foreach entry $entries {
     lassign $entry net sw
     set cx [expr {$sx + $sw / 2}]
