@@ -163,7 +163,7 @@ def commit():
     return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
-def record(results, path):
+def record(results, path, ran_on):
     corners = list(results)
     first = results[corners[0]]
     lines = [
@@ -176,7 +176,7 @@ def record(results, path):
         "============",
         "",
         f"These curves come from the model bench's parameter files at {', '.join(corners)}, which",
-        f"``make model-curves`` ran on the model sources of commit {commit()}. Each parameter file was",
+        f"``make model-curves`` ran on the model sources of commit {ran_on}. Each parameter file was",
         f"fitted to block runs on the netlist \"{first[0].netlist}\"; the runs are in "
         + ", ".join(f"``{relative(points['run'])}``" for _, points, _ in results.values()) + ".",
         "The model's ENC is an estimate from .noise densities, as is the transistors' ENC beside it. The",
@@ -219,7 +219,7 @@ def record(results, path):
     lines += list_table(["fC"] + corners, rows)
 
     errors = tot_errors(results)
-    spread = ", ".join(f"{min(values.values()):+.0f} to {max(values.values()):+.0f} % at {charge:g} fC"
+    spread = ", ".join(f"{min(values.values()):+.1f} to {max(values.values()):+.1f} % at {charge:g} fC"
                        for charge, values in errors.items())
     worst = max(abs(value) for values in errors.values() for value in values.values())
     outside = [f"{charge:g} fC" for charge, values in errors.items()
@@ -261,6 +261,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--record", type=Path, default=Path("doc/model_curves.rst"))
     args = parser.parse_args(argv)
+    ran_on = commit()
     try:
         results = {}
         for folder in args.folders:
@@ -272,7 +273,7 @@ def main(argv=None):
         results = {corner: results[corner] for corner in CORNERS if corner in results}
         args.out.mkdir(parents=True, exist_ok=True)
         plot_all(results, args.out)
-        record(results, args.record)
+        record(results, args.record, ran_on)
     except (ModelError, CurveError, parameters.ParameterError) as error:
         print(f"error: model curves: {error}", file=sys.stderr)
         return 1
