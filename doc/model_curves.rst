@@ -7,7 +7,7 @@ Model curves
 ============
 
 These curves come from the model bench's parameter files at tt, ss_hot, ss_cold, ff_cold, which
-``make model-curves`` ran on the model sources of commit 81f50f8. Each parameter file was
+``make model-curves`` ran on the model sources of commit bc52609. Each parameter file was
 fitted to block runs on the netlist "core, extracted by the project"; the runs are in ``build/model/tt/spec/model/tt``, ``build/model/ss_hot/spec/model/ss_hot``, ``build/model/ss_cold/spec/model/ss_cold``, ``build/model/ff_cold/spec/model/ff_cold``.
 The model's ENC is an estimate from .noise densities, as is the transistors' ENC beside it. The
 transistors' ENC at 5 and 40 pF divides their .noise output by the 20 fC gain of the transient run,
@@ -26,60 +26,60 @@ The table gives the ENC in electrons rms.
      - model ss_cold
      - model ff_cold
    * - 0
-     - 315
-     - 345
-     - 295
+     - 313
+     - 340
      - 292
+     - 290
    * - 5
-     - 348
-     - 378
-     - 318
-     - 325
+     - 346
+     - 374
+     - 315
+     - 323
    * - 10
-     - 401
-     - 433
-     - 357
-     - 378
+     - 398
+     - 428
+     - 354
+     - 376
    * - 15
-     - 467
-     - 501
-     - 406
-     - 442
+     - 464
+     - 496
+     - 403
+     - 440
    * - 20
-     - 539
-     - 578
-     - 462
-     - 513
+     - 536
+     - 572
+     - 459
+     - 510
    * - 25
-     - 616
-     - 659
-     - 523
-     - 587
+     - 613
+     - 653
+     - 519
+     - 584
    * - 30
-     - 695
-     - 743
-     - 586
-     - 663
+     - 691
+     - 737
+     - 582
+     - 660
    * - 35
-     - 776
-     - 829
-     - 650
-     - 740
+     - 771
+     - 822
+     - 646
+     - 736
    * - 40
-     - 856
-     - 915
-     - 716
-     - 816
+     - 851
+     - 907
+     - 711
+     - 812
    * - 45
-     - 937
-     - 1001
-     - 781
-     - 893
+     - 931
+     - 993
+     - 776
+     - 888
    * - 50
-     - 1017
-     - 1087
-     - 847
-     - 969
+     - 1011
+     - 1078
+     - 842
+     - 964
 
 The transistors' .noise points of the same runs are these.
 
@@ -95,7 +95,7 @@ The transistors' .noise points of the same runs are these.
      - 340
      - 366
      - 307
-     - 319
+     - 320
    * - 20
      - 524
      - 558
@@ -104,8 +104,8 @@ The transistors' .noise points of the same runs are these.
    * - 40
      - 821
      - 873
-     - 699
-     - 780
+     - 698
+     - 779
 
 .. image:: plots/model_inl.png
 
@@ -128,17 +128,17 @@ charges, in percent of the largest peak of each range, and the INL of both over 
      - 0.32
      - 0.27
    * - ss_hot
-     - 0.33
-     - 0.47
-     - 0.33
+     - 0.34
+     - 0.48
+     - 0.34
      - 0.23
    * - ss_cold
-     - 0.20
+     - 0.21
      - 0.29
-     - 0.20
+     - 0.21
      - 0.19
    * - ff_cold
-     - 0.41
+     - 0.42
      - 0.59
      - 0.41
      - 0.35
@@ -154,67 +154,115 @@ The model's peaks in mV are these.
      - ss_cold
      - ff_cold
    * - 1
-     - 10.9
-     - 10.2
-     - 10.3
-     - 11.5
+     - 11.0
+     - 10.4
+     - 10.5
+     - 11.6
    * - 2
-     - 21.9
-     - 20.4
-     - 20.7
-     - 23.1
+     - 22.1
+     - 20.8
+     - 20.9
+     - 23.2
    * - 5
-     - 54.7
-     - 51.1
-     - 51.7
-     - 57.7
+     - 55.2
+     - 51.9
+     - 52.4
+     - 58.2
    * - 10
-     - 109.6
-     - 102.4
-     - 103.5
-     - 115.7
+     - 110.6
+     - 104.1
+     - 104.9
+     - 116.7
    * - 20
-     - 219.9
-     - 205.5
-     - 207.5
-     - 232.5
+     - 222.0
+     - 209.0
+     - 210.2
+     - 234.4
    * - 30
-     - 331.1
-     - 309.4
-     - 311.9
-     - 350.3
+     - 334.3
+     - 314.6
+     - 316.1
+     - 353.3
    * - 40
-     - 443.0
-     - 414.1
-     - 416.9
-     - 469.3
+     - 447.3
+     - 421.1
+     - 422.4
+     - 473.2
    * - 50
-     - 555.7
-     - 519.5
-     - 522.3
-     - 589.3
+     - 561.1
+     - 528.4
+     - 529.2
+     - 594.3
    * - 60
-     - 669.2
-     - 625.8
-     - 628.1
-     - 710.4
+     - 675.7
+     - 636.5
+     - 636.5
+     - 716.5
    * - 70
-     - 783.5
-     - 732.8
-     - 734.5
-     - 832.7
+     - 791.2
+     - 745.4
+     - 744.3
+     - 839.8
    * - 80
-     - 898.6
-     - 840.6
-     - 841.3
-     - 956.0
+     - 907.4
+     - 855.0
+     - 852.6
+     - 964.2
 
 .. image:: plots/model_tot.png
 
-Time over threshold at vth = vref + 30 mV and ihyst 1 uA follows. A charge that lifts csa_out past
-the restore path's trip is cleared within a few hundred nanoseconds, so the transistors' time over
-threshold at 200 fC is shorter than at 100 fC; the model does the same. Against the transistors,
-the model's times over the corners are +19 to +36 % at 100 fC, +23 to +40 % at 200 fC, +17 to +22 % at 500 fC, +5 to +8 % at 1000 fC.
+Time over threshold at vth = vref + 30 mV and ihyst 1 uA, the function bench's setting, follows. A
+charge that lifts csa_out past the restore path's trip is cleared within a few hundred nanoseconds,
+so the transistors' time over threshold at 200 fC is shorter than at 100 fC; the model does the
+same. The transistors' times come from dout in the model bench's runs: 5, 20 and 50 fC from its
+pulse deck, 100 fC to 1 pC from its large-charge deck. Against the transistors, the model's times
+over the corners are -3.4 to +0.5 % at 5 fC, -2.1 to -0.4 % at 20 fC, -0.5 to +2.2 % at 50 fC, -1.9 to +4.9 % at 100 fC, -26.5 to +10.6 % at 200 fC, -5.3 to +0.6 % at 500 fC, -2.9 to -1.2 % at 1000 fC. The worst is 26.5 %; the model misses 10 % at 200 fC.
+
+The model's time against the transistors', in percent, is this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fC
+     - model - transistors tt
+     - model - transistors ss_hot
+     - model - transistors ss_cold
+     - model - transistors ff_cold
+   * - 5
+     - -2.1
+     - +0.5
+     - -0.4
+     - -3.4
+   * - 20
+     - -1.1
+     - -0.5
+     - -0.4
+     - -2.1
+   * - 50
+     - +2.2
+     - -0.3
+     - -0.5
+     - +1.8
+   * - 100
+     - +4.9
+     - -1.7
+     - -1.9
+     - +4.6
+   * - 200
+     - -11.7
+     - -2.6
+     - +10.6
+     - -26.5
+   * - 500
+     - -3.0
+     - -5.3
+     - -2.1
+     - +0.6
+   * - 1000
+     - -2.1
+     - -2.9
+     - -1.2
+     - -2.3
 
 .. list-table::
    :header-rows: 1
@@ -225,65 +273,65 @@ the model's times over the corners are +19 to +36 % at 100 fC, +23 to +40 % at 2
      - model ss_cold
      - model ff_cold
    * - 3
-     - 55
-     - 47
-     - 50
-     - 53
+     - 65
+     - 56
+     - 60
+     - 63
    * - 5
-     - 121
-     - 138
      - 136
-     - 105
+     - 156
+     - 152
+     - 119
    * - 10
-     - 200
-     - 230
-     - 231
-     - 173
+     - 226
+     - 262
+     - 257
+     - 195
    * - 20
-     - 293
-     - 339
-     - 340
-     - 251
+     - 323
+     - 374
+     - 365
+     - 278
    * - 50
      - 469
-     - 532
      - 522
-     - 420
+     - 509
+     - 413
    * - 100
-     - 769
-     - 834
-     - 761
-     - 723
-   * - 150
-     - 1004
-     - 496
-     - 522
-     - 926
-   * - 200
-     - 497
-     - 529
-     - 551
-     - 460
-   * - 300
-     - 567
-     - 622
+     - 611
      - 643
-     - 504
+     - 626
+     - 555
+   * - 150
+     - 711
+     - 399
+     - 438
+     - 656
+   * - 200
+     - 328
+     - 372
+     - 437
+     - 275
+   * - 300
+     - 404
+     - 458
+     - 516
+     - 358
    * - 500
-     - 727
-     - 804
-     - 821
-     - 654
+     - 588
+     - 652
+     - 689
+     - 539
    * - 700
-     - 900
-     - 994
-     - 1004
-     - 809
+     - 779
+     - 855
+     - 880
+     - 714
    * - 1000
-     - 1172
-     - 1285
-     - 1288
-     - 1053
+     - 1066
+     - 1162
+     - 1177
+     - 976
 
 The transistors' times in ns, from the same runs, are these.
 
@@ -295,6 +343,21 @@ The transistors' times in ns, from the same runs, are these.
      - transistors ss_hot
      - transistors ss_cold
      - transistors ff_cold
+   * - 5
+     - 139
+     - 155
+     - 153
+     - 123
+   * - 20
+     - 327
+     - 376
+     - 366
+     - 284
+   * - 50
+     - 459
+     - 524
+     - 512
+     - 405
    * - 100
      - 583
      - 654
