@@ -154,12 +154,15 @@ ENC against detector capacitance, the model's INL curve to 80 fC and time
 over threshold against charge up to 1 pC come from the model at the four
 corners, with the transistors' points that its bench simulates beside it
 (``doc/model_curves.rst``, drawn by ``model/curves.py`` from ``make
-model-curves`` on the lean drawn core). The model's ENC lies 2 to 4 %
-above the transistors' .noise estimate at 20 pF. Its time over threshold
-follows the transistors' shape, including the shorter time at 200 fC once
-the restore path acts, but is 19 to 40 % long from 100 to 500 fC and 5 to
-8 % long at 1 pC; its INL lies within 0.1 % of full scale of the
-transistors' at the model bench's five charges.
+model-curves`` on commit bc52609, lean drawn core). The model's ENC lies
+1.5 to 2.7 % above the transistors' .noise estimate at 20 pF. Its time over
+threshold follows the transistors' shape, including the shorter time at
+200 fC once the restore path acts, and lies within 5.3 % of the
+transistors' at 5, 20, 50, 100 and 500 fC and 1 pC at every corner; at
+200 fC, where the restore path's release decides, it is 26.5 % short at
+ff_cold and 10.6 % long at ss_cold (Model note 6 of the failures). Its INL
+lies within 0.11 % of full scale of the transistors' at the model bench's
+five charges.
 
 .. image:: plots/model_enc.png
 

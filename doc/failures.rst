@@ -752,8 +752,66 @@ on the lean drawn core at the four corners.
    long, and copying only while clipped left 1 pC 12 % short; after note 2's
    fit, the plateau's share with the clipped span's end left 200 fC 54 %
    long. No constant share held 200 fC, 500 fC and 1 pC together. On the
-   present layout the model is 19 to 40 % long from 100 to 500 fC and 5 to
-   8 % long at 1 pC (doc/model_curves.rst). No row of the specification
-   bounds the model's time over threshold; the datasheet states the
-   difference with its curve.
+   present layout the model was 19 to 40 % long from 100 to 500 fC and 5 to
+   8 % long at 1 pC (Model curves, commit 81f50f8). Note 6 gives the cause
+   and the fix.
+
+6. Time over threshold against the transistors at 5, 20, 50, 100, 200 and
+   500 fC and 1 pC, the function bench's setting (vth = vref + 30 mV, ihyst
+   1 uA), the model at most 10 % off as the aim. The transistors' aout after
+   20 fC stands 2.3 % of its peak above the baseline 0.5 us after the peak
+   and 0.69 % 1 us after it; the model stood at 3.4 and 1.35 % and then
+   0.1 % under the baseline. The model's csa_out falls with two poles (the
+   conveyor's lag, 0.54 us at tt, and the 2.8 us decay), and its single pz
+   zero, fitted free (2.27 us), cancelled neither; out2 copies out1 with its
+   lag (10.04 times from 0.5 us after the charge, failure note 16 of the
+   charge amplifier), so the transistors' pz cancels both. Beyond that the
+   transistors' aout over csa_out holds a doublet near 0.6 us, a share of
+   the signal that reaches aout late (the tail of failure note 16), and the
+   discriminator falls 25 to 30 ns after aout passes the release level on a
+   pulse's slow tail (0.1 to 0.3 mV/ns), against the 8 ns that the trip
+   deck's 20 mV step gave. Each attempt ran ``make -j 2`` of the four model
+   runs (``signoff sim signoff/channel.toml model``) on the lean drawn core
+   and kept model_agreement, model_enc and model_peaking_time met. Figures
+   are model against transistors in percent at 5, 20, 50, 100, 200, 500 and
+   1000 fC, over tt, ss_hot, ss_cold and ff_cold.
+
+   a. Commit e1fdce7: pz copies the conveyor's lag (the zeros tau_c s^2 + s
+      + w_z), w_z tied to the decay, and the doublet 1 + e / (1 + s tau_s)
+      fitted with the network from csa_out to aout (e 17 to 23 %, tau_s
+      0.51 to 0.70 us); the plateau's network gain includes 1 + e. tt -12.4,
+      -8.7, -2.6, +9.1, -18.5, -3.5, -2.2; ss_hot -10.8, -7.8, -2.3, +7.4,
+      -6.2, -4.5, -2.5; ss_cold -11.1, -6.0, 0.0, +8.7, +19.4, +5.3, +1.3;
+      ff_cold -14.0, -9.7, -3.0, +11.3, -28.6, -0.2, -2.6. model_agreement
+      0.004 to 1.34 %.
+   b. Commit 2a8e1df: the discriminator turns once its overdrive,
+      integrated from the crossing, reaches a share, and a delay later; both
+      fitted for each edge to the step and to four ramps (0.1 to 3 mV/ns)
+      added to the trip deck (fall: 25.9 to 28.6 mV ns and 7.7 to 8.4 ns,
+      misfit 2.3 ns). tt -4.4, -3.8, +1.8, +14.0, -16.4, -2.6, -1.8; ss_hot
+      -3.3, -3.2, +1.8, +11.8, -3.1, -3.4, -1.9; ss_cold -3.4, -1.3, +4.1,
+      +12.9, +23.3, +7.1, +2.3; ff_cold -5.5, -4.6, +1.9, +16.7, -27.9,
+      +0.4, -2.4. The ac doublet left the model's fall after 20 fC 6 to
+      43 % high from 0.5 to 1 us after the charge, where 100 fC releases.
+   c. Commit bc52609 (``make model-curves``, Model curves): the doublet's
+      share and time refitted to the 20 fC pulse's fall from 0.35 to 3 us
+      after the charge (e 13 to 20 %, tau_s 0.21 to 0.31 us, misfit at most
+      0.52 % of the peak). tt -2.1, -1.1, +2.2, +4.9, -11.7, -3.0, -2.1;
+      ss_hot +0.5, -0.5, -0.3, -1.7, -2.6, -5.3, -2.9; ss_cold -0.4, -0.4,
+      -0.5, -1.9, +10.6, -2.1, -1.2; ff_cold -3.4, -2.1, +1.8, +4.6, -26.5,
+      +0.6, -2.3. model_agreement 1.23 to 2.05 %, model_enc 1.54 to 2.68 %,
+      model_peaking_time 81.6 to 119.4 ns.
+
+   Every charge but 200 fC is now within 5.3 %. 200 fC misses at tt (-11.7
+   %), ss_cold (+10.6 %) and ff_cold (-26.5 %). It lifts csa_out just past
+   the restore path's trip, and the transistors' restore path lets go at a
+   level that depends on the charge: at ff_cold csa_out stops falling at
+   about 1.3 V after 200 fC, against the 0.97 V release read after 1 pC,
+   and the model, restoring down to 0.97 V, drives aout 49 mV under the
+   baseline and drops dout early. Comparing the release with csa_out's
+   level before the loop's rise (a fourth try, not committed) moved tt,
+   ss_hot and ss_cold to +10.8, +14.5 and +18.3 % and left ff_cold at
+   -26.4 %. A release that depends on how long the path restored is not
+   modelled; no row of the specification bounds the model's time over
+   threshold.
 
