@@ -160,7 +160,7 @@ threshold follows the transistors' shape, including the shorter time at
 200 fC once the restore path acts, and lies within 5.3 % of the
 transistors' at 5, 20, 50, 100 and 500 fC and 1 pC at every corner; at
 200 fC, where the restore path's release decides, it is 26.5 % short at
-ff_cold and 10.6 % long at ss_cold (Model note 6 of the failures). Its INL
+ff_cold and 10.6 % long at ss_cold (failure note 6 of the model). Its INL
 lies within 0.11 % of full scale of the transistors' at the model bench's
 five charges.
 
