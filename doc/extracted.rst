@@ -199,3 +199,5 @@ Each part of ``make compare`` and the sources checked out when it started:
 
 The CPU seconds were taken while other runs shared the machine's cores; they compare runs of
 one table, not machines.
+
+.. include:: extracted_drawn.rst

@@ -293,8 +293,8 @@ wiring capacitor from the lean netlist raises the shaper's own gain further
 not yet found. The loop loses 3.4 degrees and its crossover falls from
 10.3 to 9.9 MHz.
 
-Discriminator
-=============
+Discriminator layout
+====================
 
 The discriminator is drawn by its own Magic script,
 ``layout/discriminator.tcl``, from the kit's device generators, with every
@@ -413,3 +413,119 @@ charge at both corners, in all three settings, with overload recovery at
 0.13 % (tt) and 0.13 % (ff_cold). The function bench was not run at ss_hot
 and ss_cold, and no other bench of the channel has run on the drawn
 discriminator.
+
+Channel macro
+=============
+
+The channel is one hard macro, drawn by ``layout/channel.tcl`` from the three
+blocks' GDS as they were signed off (``make macro`` writes
+``build/layout/channel.gds`` and ``channel.lef``). The script reads each
+block's outline and pin places from its GDS, stacks the blocks in one
+column with the core at the bottom, and draws the nets between them as
+straight straps. Metal5 runs up and down over the blocks' wiring, Metal4
+runs across in the gaps between the blocks, and the supplies are TopMetal1
+straps across the whole width. The blocks keep Metal5 and TopMetal1 free
+right of x = 170 um, where their pins lie, so no strap crosses another
+block's metal of the same layer.
+
+.. image:: plots/channel_layout.png
+   :width: 30%
+
+1 Floorplan
+-----------
+
+The macro measures 247.0 um by 976.8 um (241 300 um2). Its width is the
+core's and the pitch of a multi-channel array; copies abut on their left
+and right edges, where the supply straps end. The blocks stand as follows,
+from the bottom.
+
+================  ================  ===============================================
+Block             y (um)            Gap above it
+================  ================  ===============================================
+core              0 to 669.6        24 um: fb join, pz and vref on Metal4; vdd and
+                                    vss straps
+shaper            693.6 to 858.3    12 um: the shaper's out and fb joined, aout to
+                                    the discriminator
+discriminator     870.3 to 946.8    30 um: vss (for sub), vddd and vssd straps,
+                                    then the pins at the top edge
+================  ================  ===============================================
+
+The shaper and the discriminator stand at the left edge; the bias and
+reference straps rise at the right, over the shaper's trunks and beside the
+discriminator. in is at the core's end of the column, on the left edge
+beside the input device; aout, dout, vth, ihyst, vref and the bias pins are
+at the other end, so that dout's edges and the discriminator lie about
+900 um from in.
+
+2 Pins
+------
+
+Every pin is labelled in the macro's top cell on the strap that carries it,
+and the LEF abstract (Magic's ``lef write -hide``) gives each pin its
+geometry and covers everything else as obstruction.
+
+=========  =========  ============================  ==========================
+Pin        Layer      x (um)                        y (um)
+=========  =========  ============================  ==========================
+in         Metal3     0 to 6.9                      18.3 to 20.5, left edge
+aout       Metal5     225.0 to 225.6                top edge, 976.8
+dout       Metal5     65.0 to 65.6                  top edge
+vref       Metal5     217.1 to 217.7                top edge
+vth        Metal5     8.5 to 9.1                    top edge
+ihyst      Metal5     1.5 to 2.1                    top edge
+ib_csa     Metal5     207.3 to 207.9                top edge
+ib_conv    Metal5     210.8 to 211.4                top edge
+ib_shp     Metal5     199.2 to 199.8                top edge
+ib_disc    Metal5     4.5 to 5.1                    top edge
+vdd        TopMetal1  0 to 247.0                    679.1 to 684.1
+vss        TopMetal1  0 to 247.0                    686.1 to 691.1 and
+                                                    949.3 to 954.3
+vddd       TopMetal1  0 to 247.0                    956.3 to 961.3
+vssd       TopMetal1  0 to 247.0                    963.3 to 968.3
+=========  =========  ============================  ==========================
+
+vss and vssd are two pins and two nets. Only vss taps the substrate: the
+discriminator's NMOS bodies reach it through sub and the upper vss strap,
+so dout's edge currents return through vssd's own supply and not through
+the detector's reference (the plan, section 11 item 4).
+
+3 Straps against their estimates
+--------------------------------
+
+The channel's schematic carries an estimated load on each net between the
+blocks, to vss, which every channel bench simulates with the blocks' own
+extractions. ``tools/straps.py build/lean cells/channel.spice`` sets each
+against the macro's extraction: the capacitance from the net to every other
+net in the macro's lean netlist, less the same in the blocks' own lean
+netlists (``make lean``, @LEAN@).
+
+==========  =========  ==========  =========  ============  ============
+Net         Macro fF   Blocks fF   Straps fF  First guess   Now in the
+                                              fF            schematic fF
+==========  =========  ==========  =========  ============  ============
+pz          298.7      260.9       37.8       45            40
+aout        80.6       58.8        21.8       30            25
+shaper_out  158.1      151.2       6.9        10            10
+vref        105.2      49.9        55.3       80            60
+csa_out     250.0      179.6       70.4       none          75
+==========  =========  ==========  =========  ============  ============
+
+The first guesses, about 0.1 fF per um of Metal5 before the macro was
+drawn, bounded every strap but the core's fb to csa_out join, which runs
+two lanes from the core's pins up to the gap above it and was not
+estimated. The schematic now carries the extracted figures rounded up. The
+macro's function row sees the straps themselves, with the coupling between
+them that the estimates to vss leave out.
+
+4 Sign-off
+----------
+
+signoff/macro.toml lists the channel alone, with the macro's layout, the
+bare channel schematic with its leaves (the estimated strap loads left
+out), the lean extraction of the whole macro and the LEF abstract. In
+@CI@ it ended ``SIGNOFF PASS``: DRC clean, LVS matched, pex, the LEF true
+of its layout, and function_threshold_min (the function sequence at ihyst
+1 uA and vth = vref + 15 mV, 2 mV under the least threshold allowed there)
+with no wrong decision at the four corners on the whole extraction. The
+macro's lean netlist holds 94 MOS instances merged from 876 drawn fingers
+and 10.16 pF of wiring in 897 capacitors.

@@ -18,8 +18,11 @@ from pathlib import Path
 # Where each configuration's benches take the core from; signoff's own
 # netlist column names every simulated netlist "schematic" in kind models.
 NETLIST = {
-    "channel": "lean extractions of the drawn core and discriminator; shaper schematic",
+    "channel": "lean extractions of the drawn core, shaper and discriminator; straps estimated",
     "core": "lean extraction of the drawn core; shaper and discriminator schematics",
+    "shaper": "lean extraction of the drawn shaper",
+    "discriminator": "lean extraction of the drawn discriminator",
+    "macro": "lean extraction of the whole macro",
 }
 MODEL_ROWS = {"model_agreement", "model_enc", "model_peaking_time"}
 

@@ -354,6 +354,8 @@ def record(output):
         "The CPU seconds were taken while other runs shared the machine's cores; they compare runs of",
         "one table, not machines.",
         "",
+        ".. include:: extracted_drawn.rst",
+        "",
     ]
     Path(output).write_text("\n".join(lines))
     return verdict and clean
