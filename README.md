@@ -2,7 +2,7 @@
 
 pukeko-front is a charge-sensitive readout channel for one strip of a Micromegas-type gaseous detector, built as hard IP on IHP SG13G2 with sg13_hv devices at 3.3 V (3.0 to 3.6 V, -20 to 85 C). A charge amplifier integrates the strip charge on a 100 fF feedback capacitor. An attenuating current conveyor stands in for its 20 Mohm feedback resistor, and the conveyor's second output, scaled by M = Cz/Cf = 10, drives the pole-zero node, so the amplifier's 2 us decay is cancelled by a capacitor ratio and a mirror ratio alone. A Sallen-Key stage shapes the pulse to a peak about 100 ns after the charge, a 15.9 MHz low-pass behind it removes the shaper's noise above the signal band, and a continuous-time discriminator with release-side hysteresis gives the hit output.
 
-The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic. Every channel bench simulates it from its lean extraction, which `make lean` writes from the kit's Magic extraction of the current GDS with parallel fingers merged and the wiring capacitance kept (`doc/extracted.rst`). The discriminator is drawn in Magic too, and the channel's benches simulate it from its lean extraction in the same way (`signoff/discriminator.toml` holds its DRC, LVS and trip delay); the shaper is a schematic with estimated wire loads. A Python model with parameters fitted to block runs at each corner gives ENC against detector capacitance, INL and time over threshold, and is compared with the transistors in CI. The datasheet is `doc/datasheet.rst`.
+The channel is drawn as one hard macro, 247.0 um wide (the pitch of a multi-channel array) and 976.8 um tall, with its pins on the edges and a LEF abstract. Its three blocks are drawn in Magic, each by its own script and with its own sign-off: the core (charge amplifier, conveyor and pole-zero network), the shaper and the discriminator. Every channel bench simulates each block from its lean extraction, which `make lean` writes from the kit's Magic extraction of the block's current GDS with parallel fingers merged and the wiring capacitance kept, and the straps between the blocks as loads taken from the macro's extraction (`doc/extracted.rst`, `doc/layout.rst`). The whole macro's extraction runs the function sequence at the least threshold at every corner. A Python model with parameters fitted to block runs at each corner gives ENC against detector capacitance, INL and time over threshold, and is compared with the transistors in CI. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -22,14 +22,16 @@ The core (charge amplifier, conveyor and pole-zero network) is drawn in Magic. E
 | csa | xschem leaf `cells/csa.sch` | folded-cascode OTA, 3.2 mm sg13_hv PMOS input in eight units, Cf, output follower, filtered bias |
 | conveyor | xschem leaf `cells/conveyor.sch` | level shift and flipped follower onto 200 kohm, out1 (1/100), out2 (10/100), balancing sinks, restore path with a trip that follows a replica of the follower's ceiling, recovery sink |
 | opamp | xschem leaf `cells/opamp.sch` | two-stage Miller op-amp, 480/2 um PMOS input pair, filtered bias |
-| discriminator | xschem leaf `cells/discriminator.sch`, layout `layout/discriminator.tcl` | PMOS-input comparator, switched hysteresis current, CMOS output; NMOS bodies on a port sub, tied to vss in the channel |
+| discriminator | xschem leaf `cells/discriminator.sch`, layout `layout/discriminator.tcl` | PMOS-input comparator, switched hysteresis current, CMOS output; NMOS bodies on a port sub, tied to vss in the channel; pins aout vth ihyst dout vdd vss ib sub |
 | core | SPICE `cells/core.spice`, layout `layout/core.tcl` | csa, conveyor and the pz network (Cz, Cp, Rp); pins in, fb, csa_out, pz, vref, vdd, vss, ib_csa, ib_conv |
-| shaper | SPICE `cells/shaper.spice` | op-amp, Sallen-Key network and the aout low-pass |
-| channel | SPICE `cells/channel.spice` | core (fb and csa_out joined), shaper and discriminator |
+| shaper | SPICE `cells/shaper.spice`, layout `layout/shaper.tcl` | op-amp, Sallen-Key network and the aout low-pass; pins pz aout vref vdd vss ib_shp out fb, with out (the op-amp's output) and fb (the node that feeds the network and the low-pass) joined above |
+| channel | SPICE `cells/channel.spice`, macro `layout/channel.tcl` | core (fb and csa_out joined), shaper (out and fb joined) and discriminator (sub on vss), with the straps' loads; the macro stacks the three blocks' GDS in one column |
 
-Every current that the conveyor returns to `in` (out1, the restore path and the recovery sink) also reaches `pz`, M times larger. The pole-zero cancellation therefore holds through overloads, and a 1 pC charge gives one dout pulse and a normal 5 fC response 10 us later. The layouts of the core and the discriminator are described in `doc/layout.rst`.
+Every current that the conveyor returns to `in` (out1, the restore path and the recovery sink) also reaches `pz`, M times larger. The pole-zero cancellation therefore holds through overloads, and a 1 pC charge gives one dout pulse and a normal 5 fC response 10 us later. The layouts of the three blocks and the macro are described in `doc/layout.rst`.
 
-![Core layout](doc/plots/core_layout.png)
+<img src="doc/plots/channel_layout.png" width="200" alt="Channel macro">  <img src="doc/plots/shaper_layout.png" width="300" alt="Shaper">  <img src="doc/plots/discriminator_layout.png" width="200" alt="Discriminator">
+
+The macro (left): the core at the bottom, the shaper and the discriminator above it, straps on the right. The shaper (middle) and the discriminator (right) are shown at their own scale.
 
 ## 2 Results
 
@@ -103,6 +105,8 @@ Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
 Each supply pin is fed through 1 ohm in the benches. Bias inputs sink a current from the bench into a diode-connected device.
 
+The macro's pins are on its edges: `in` on the left edge beside the input device at the bottom (Metal3), the signal, reference and bias pins on the top edge (Metal5), and the supplies on TopMetal1 straps across the whole width (`doc/layout.rst`, section 2 of the macro).
+
 | Pin | Type | Nominal | Conditions and function |
 |---|---|---|---|
 | in | analog input | about vdd - 0.7 V | detector strip; 20 pF detector to vss |
@@ -129,9 +133,9 @@ make setup && export PATH=$PWD/build/venv/bin:$PATH && make pulse
 make check
 ```
 
-The first line installs the Python packages in `build/venv`, netlists the xschem cells, draws the core, writes its lean netlist and runs the channel's pulse bench once at tt on it (`signoff sim signoff/channel.toml pulse --corner tt --samples 0`), printing its figures and the netlist that made them. The second is the test command that CI runs: it netlists the cells, draws the core, runs the pytest cases of the measurement code, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs the packages it needs and calls `make check`.
+The first line installs the Python packages in `build/venv`, netlists the xschem cells, draws the three blocks and the macro, writes their lean netlists and runs the channel's pulse bench once at tt on it (`signoff sim signoff/channel.toml pulse --corner tt --samples 0`), printing its figures and the netlist that made them. The second is the test command that CI runs: it netlists the cells, draws the blocks and the macro, runs the pytest cases of the measurement code, runs `signoff run` on each configuration in `signoff/` (the channel's on six cores while the others run one after another on two), and prints `signoff/pending`. `.ci/run` installs the packages it needs and calls `make check`.
 
-Other targets: `make layout` draws the core into `build/layout/core.gds`, `make lean` writes its lean netlist `build/lean/core.spice` (and the finger-by-finger one beside it), `make picture` redraws `doc/plots/core_layout.png`, `make pulse-mismatch` runs the pulse bench over the 30 samples of undershoot_mismatch, `make pulse-schematic` runs it on the core's schematic with estimated wire loads, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst` (`python3 tools/crossings.py --netlist layout --resume` finishes a stopped run whose sources have not changed), `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`, `make compare` writes `doc/extracted.rst`, `make model-curves` runs the model bench at the four corners into `doc/model_curves.rst` and its plots, and `make budget` runs the noise and linearity benches at the four corners, the model bench's block runs and 200 fixed seeds of each block offset deck into `doc/error_budget.rst`. These run outside CI; each record names the commit it ran on. `tools/plots.py` draws the datasheet's pulse, linearity and offset plots, and `tools/characteristics.py` writes its tables, from the runs they are given.
+Other targets: `make layout` draws the core, the shaper and the discriminator into `build/layout/`, `make macro` assembles them into `build/layout/channel.gds` with its LEF abstract `channel.lef`, `make lean` writes the lean netlist of each block and of the macro into `build/lean/` (with the finger-by-finger ones beside them), `make picture` redraws the layout pictures in `doc/plots/`, `make pulse-mismatch` runs the pulse bench over the 30 samples of undershoot_mismatch, `make pulse-schematic` runs it on the core's schematic with estimated wire loads, `make crossings` (with `NETLIST=schematic` for the core's schematic) writes `doc/crossings.rst` (`python3 tools/crossings.py --netlist layout --resume` finishes a stopped run whose sources have not changed), `make mismatch` runs 200 offset samples at tt into `doc/mismatch.rst`, `make compare` writes `doc/extracted.rst`, `make model-curves` runs the model bench at the four corners into `doc/model_curves.rst` and its plots, and `make budget` runs the noise and linearity benches at the four corners, the model bench's block runs and 200 fixed seeds of each block offset deck into `doc/error_budget.rst`. These run outside CI; each record names the commit it ran on. `tools/plots.py` draws the datasheet's pulse, linearity and offset plots, and `tools/characteristics.py` writes its tables, from the runs they are given.
 
 ## 5 Tools
 
@@ -139,10 +143,10 @@ Other targets: `make layout` draws the core into `build/layout/core.gds`, `make 
 |---|---|
 | IHP SG13G2 kit under $PDK_ROOT | device models, xschem symbols, Magic device generators and rules |
 | xschem | netlists of the four leaf cells |
-| Magic | the core's layout, from `layout/core.tcl` |
+| Magic | the blocks' layouts from `layout/core.tcl`, `shaper.tcl` and `discriminator.tcl`, the macro from `layout/channel.tcl`, and its LEF abstract |
 | KLayout (the klayout module of $PYTHON_EXE) | the GDS mend of IHP resistors, and the layout picture |
 | ngspice 45 | every simulation |
-| signoff | the project's sign-off, which the project needs: corners, mismatch, rows, DRC, LVS, extraction and planted faults from `signoff/channel.toml` and `signoff/core.toml` |
+| signoff | the project's sign-off, which the project needs: corners, mismatch, rows, DRC, LVS, extraction, LEF and planted faults from the five configurations in `signoff/` |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement code in `pukeko/`, the model in `model/`, their tests, plots and the records |
 | GNU make | the build |
 
@@ -152,15 +156,15 @@ signoff is the sign-off tool that the project needs. Only a last line of `SIGNOF
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf schematics, SPICE cells above them, and `cells/wires/`, the estimated wire loads of each leaf (estimates, inserted by the Makefile into the leaf netlists; the drawn core and discriminator are simulated without them) |
-| layout/ | `core.tcl`, the Magic script that draws the core, and `fix_gds.py`, which adds the layers that Magic leaves out of IHP resistors |
+| cells/ | leaf schematics, SPICE cells above them, and `cells/wires/`, the estimated wire loads of each leaf (estimates, inserted by the Makefile into the leaf netlists; the drawn blocks are simulated without them) |
+| layout/ | `core.tcl`, `shaper.tcl` and `discriminator.tcl`, the Magic scripts that draw the blocks, `channel.tcl`, which assembles the macro, and `fix_gds.py`, which adds the layers that Magic leaves out of IHP resistors |
 | benches/ | channel benches (plain ngspice decks, `board.spice` for the board they share), `crossings.toml` with the crossing corners and the trip and hysteresis benches, `benches/blocks/` for the leaf benches, `benches/checks/` for the kT/C check of the noise integration |
 | pukeko/ | measurement code: ENC integration, peaking time, undershoot, INL, logic edges, Tian loop gain, ringing count |
 | model/ | the noise-and-error model, its block-run decks, fits and command bench, and its curves |
 | tests/ | pytest cases of known answer; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, layout notes, the records of the crossings, the mismatch run, the lean netlist and step limits, the model curves and the error budget, plots |
-| tools/ | `lean.py` (the lean netlist), `compare.py`, `crossings.py`, `mismatch.py`, `budget.py` (records), `plots.py` and `characteristics.py` (datasheet), `layout_picture.py`, `enc_split.py` (the ENC split by block), `netlist_compare.py` (two netlists compared as sets) and `stamp.py` (the commit a record ran on) |
+| tools/ | `lean.py` (the lean netlist), `compare.py`, `crossings.py`, `mismatch.py`, `budget.py`, `drawn.py` (records), `straps.py` (the macro's straps against their estimates), `plots.py` and `characteristics.py` (datasheet), `layout_picture.py`, `enc_split.py` (the ENC split by block), `netlist_compare.py` (two netlists compared as sets) and `stamp.py` (the commit a record ran on) |
 
 ![20 fC pulse at the four corners](doc/plots/pulse.png)
 
