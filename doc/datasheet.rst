@@ -30,10 +30,10 @@ output dout. The block diagram below shows the signal path.
            +-- out1 ----+ +-- out2 (x10) ------------+
            +-- restore -+   (restore and recovery copied x10 into pz)
 
-The charge amplifier, the conveyor and the pole-zero network form the core,
-which is drawn in Magic (section 7). The shaper and the discriminator are
-schematics with estimated wire loads. The leaf cells are drawn as circuits
-in xschem.
+The charge amplifier, the conveyor and the pole-zero network form the core.
+The core, the shaper and the discriminator are each drawn in Magic and
+assembled into one macro, 247.0 um wide and 976.8 um tall, with its pins on
+the edges (section 7). The leaf cells are drawn as circuits in xschem.
 
 .. image:: plots/csa_schematic.png
    :width: 100%
@@ -271,32 +271,81 @@ pulse (0.16 fC), and a peak reads about 2 % high against an isolated one.
 7 Layout
 --------
 
-The core is drawn by ``layout/core.tcl`` in Magic and measures 247.2 um by
-669.6 um. Its pins are labelled on Metal4 spines along the right edge (fb,
-pz, csa_out, vref, vss, vdd, ib_csa, ib_conv), and in on Metal3 at the
-bottom left, next to the input device. The input device is a
-common-centroid array at the bottom, the capacitor arrays of Cf and Cz with
-their dummies in the middle, and the bias filter capacitors at the top.
-``doc/layout.rst`` describes it.
+The channel is one hard macro of 247.0 um by 976.8 um (241 300 um2). Its
+width is the core's and the pitch of a multi-channel array: copies abut on
+their left and right edges, where the supply straps end. The core stands at
+the bottom with in on the left edge beside the input device; the shaper and
+the discriminator stand above it, and aout, dout, vth, ihyst, vref and the
+bias pins are on the top edge, about 900 um from in. The supplies run as
+TopMetal1 straps across the whole width: vdd and vss above the core, and
+vss again with vddd and vssd above the discriminator. vss and vssd are two
+pins and two nets, and only vss taps the substrate. Magic writes the LEF
+abstract with every pin's geometry and the rest as obstruction.
 
-.. image:: plots/core_layout.png
-   :width: 40%
+.. image:: plots/channel_layout.png
+   :width: 30%
+
+The table gives each pin's place, in um from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 30 40
+
+   * - Pin
+     - Layer
+     - x
+     - y
+   * - in
+     - Metal3
+     - 0 to 6.9 (left edge)
+     - 18.3 to 20.5
+   * - vth, ihyst, ib_disc, dout
+     - Metal5
+     - 8.5, 1.5, 4.5 and 65.0, each 0.6 wide
+     - top edge, 976.8
+   * - ib_shp, ib_csa, ib_conv, vref, aout
+     - Metal5
+     - 199.2, 207.3, 210.8, 217.1 and 225.0, each 0.6 wide
+     - top edge, 976.8
+   * - vdd
+     - TopMetal1
+     - 0 to 247.0
+     - 679.1 to 684.1
+   * - vss
+     - TopMetal1
+     - 0 to 247.0
+     - 686.1 to 691.1 and 949.3 to 954.3
+   * - vddd, vssd
+     - TopMetal1
+     - 0 to 247.0
+     - 956.3 to 961.3, 963.3 to 968.3
+
+The blocks measure 247.0 by 669.6 um (core), 233.1 by 164.7 um (shaper) and
+97.5 by 76.5 um (discriminator). ``doc/layout.rst`` describes each block's
+floorplan, its matched groups and the macro's straps.
 
 8 Verification
 --------------
 
-CI runs ``signoff run`` on two configurations. signoff/channel.toml simulates
-the whole channel with the core from its lean extraction, made from the
-current GDS by ``make lean``, at the four corners, with 30 fixed-seed
-mismatch samples at tt for the threshold offset and the undershoot, and
-holds every row of section 4. signoff/core.toml holds the core's DRC, its
-LVS against its schematic, the ENC row and the switch gates. Two faults are
-planted in circuits (the low-pass resistor drawn long, caught by the
-peaking time; a Sallen-Key resistor drawn ten times long, caught by the
-model's peaking time) and one in the layout (a Cz unit drawn as a dummy,
-refused where the lean netlist is made, by signoff's match). The records
-outside CI are ``doc/extracted.rst`` (the lean netlist against the
-finger-by-finger extraction and the benches' step limits),
+CI runs ``signoff run`` on five configurations. signoff/channel.toml
+simulates the whole channel with every block from its lean extraction, made
+from the block's current GDS by ``make lean``, and the straps between the
+blocks as loads taken from the macro's extraction, at the four corners, with
+30 fixed-seed mismatch samples at tt for the threshold offset and the
+undershoot, and holds every row of section 4. signoff/core.toml,
+shaper.toml and discriminator.toml hold each block's DRC, its LVS against
+its schematic and one row of its own (the core's ENC and switch gates, the
+shaper's 20 fC gain, the discriminator's trip delay). signoff/macro.toml
+holds the macro's DRC, its LVS against the channel's schematic, its LEF
+abstract and the function sequence at the least threshold on the whole
+macro's extraction. Two faults are planted in circuits (the low-pass
+resistor drawn long, caught by the peaking time; a Sallen-Key resistor
+drawn ten times long, caught by the model's peaking time; both redraw the
+shaper and rebuild its lean netlist) and one in the layout (a Cz unit drawn
+as a dummy, refused where the lean netlist is made, by signoff's match).
+The records outside CI are ``doc/extracted.rst`` (the lean netlist against
+the finger-by-finger extraction, the benches' step limits, and the rows
+before and after the shaper and the discriminator were drawn),
 ``doc/mismatch.rst`` (200 offset samples), ``doc/crossings.rst`` (the
 crossings of the specification's ranges that no corner covers) and
 ``doc/model_curves.rst``. Every unmet figure and unbuilt part is listed in
