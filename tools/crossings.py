@@ -163,32 +163,38 @@ def main(argv=None):
         "",
         "The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs",
         "passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C",
-        "(ff_wcs_cold). The shaper is a schematic with its estimated wire loads and the discriminator the lean",
-        "extraction of its layout in every run. A figure shown as 'no figure' was not printed by its run, which",
-        "then failed.",
+        "(ff_wcs_cold). In the part Drawn channel the core, the shaper and the discriminator are each the lean",
+        "extraction of its layout, with the straps between them as the channel's estimated loads. The part",
+        "Schematic core is kept from an earlier run on the sources that it names, with the core's schematic",
+        "and its estimated wire loads and the shaper and the discriminator as they stood then. A figure shown",
+        "as 'no figure' was not printed by its run, which then failed.",
         "",
     ]
-    title = {"schematic": "Schematic core", "layout": "Extracted core"}[args.netlist]
+    title = {"schematic": "Schematic core", "layout": "Drawn channel"}[args.netlist]
     part = [title, "*" * len(title), "",
             f"These runs were made on {datetime.date.today().isoformat()} by ``make crossings"
             f"{' NETLIST=schematic' if args.netlist == 'schematic' else ''}``"
-            f"{', with the core schematic and its estimated wire loads (cells/core.spice)' if args.netlist == 'schematic' else ', with the extracted core'}"
+            f"{', with the core schematic and its estimated wire loads (cells/core.spice)' if args.netlist == 'schematic' else ', with every block extracted'}"
             f", on the sources of commit {ran_on}.", ""]
     part += [line for section in sections for line in section]
 
-    # The other netlist's part, from an earlier run, is kept as it was.
+    # The other netlist's part, from an earlier run, is kept as it was; the
+    # part of the core alone drawn gives way to the drawn channel's.
+    names = ("Schematic core", "Extracted core", "Drawn channel")
     parts = {}
     output = Path(args.output)
     if output.is_file():
         text = output.read_text().splitlines()
-        for name in ("Schematic core", "Extracted core"):
+        for name in names:
             if name in text:
                 start = text.index(name)
                 stop = next((index for index in range(start + 1, len(text))
-                             if text[index] in ("Schematic core", "Extracted core")), len(text))
+                             if text[index] in names), len(text))
                 parts[name] = text[start:stop]
     parts[title] = part
-    body = [line for name in ("Schematic core", "Extracted core") if name in parts for line in parts[name]]
+    if title == "Drawn channel":
+        parts.pop("Extracted core", None)
+    body = [line for name in names if name in parts for line in parts[name]]
     output.write_text("\n".join(head + body).rstrip() + "\n")
     print(f"wrote {args.output}; {failed} sections without figures or without a zero exit code")
     return 1 if failed else 0

@@ -16,6 +16,7 @@ FIGURE = re.compile(r"^\s*threshold_fc\s*=\s*([-+0-9.eE]+)\s*$")
 LIMIT_FC = 0.35
 TARGET_FC = 0.28
 SCHEMATIC_SIGMA_FC = 0.2021    # this record on the core's schematic, sources of commit 21e5831
+CORE_ALONE_SIGMA_FC = 0.2232   # this record with the core alone drawn, sources of commit 479bfba
 
 
 def threshold(folder):
@@ -80,10 +81,11 @@ def main(argv=None):
         f"over {args.samples} fixed-seed mismatch samples, outside CI, on the sources of commit {ran_on}.",
         f"signoff reported: {netlist}",
         "",
-        "The core is simulated from its lean extraction (build/lean/core.spice) unless signoff's line",
-        "above names the core among the schematics. Samples of two netlists are not paired, because the",
-        "kit draws per instance in netlist order; the same record on the core's schematic gave a sigma of",
-        f"{SCHEMATIC_SIGMA_FC} fC.",
+        "Each drawn block (core, shaper, discriminator) is simulated from its lean extraction in build/lean/",
+        "unless signoff's line above names it among the schematics. Samples of two netlists are not paired,",
+        "because the kit draws per instance in netlist order; the same record gave a sigma of",
+        f"{CORE_ALONE_SIGMA_FC} fC with the core alone drawn (commit 479bfba) and {SCHEMATIC_SIGMA_FC} fC on",
+        "the core's schematic.",
         "",
         "The table gives the threshold referred to input charge, in fC.",
         "",
