@@ -47,6 +47,10 @@ the edges (section 7). The leaf cells are drawn as circuits in xschem.
 .. image:: plots/discriminator_schematic.png
    :width: 100%
 
+The discriminator's picture predates two changes in its schematic: the NMOS
+bodies are on the port sub, and the bias hold capacitor C1 is MC1, a 24/2 um
+PMOS gate capacitor from vdd to pb.
+
 2 Features
 ----------
 
