@@ -133,6 +133,27 @@ proc land {block name} {
     drop $x $y
 }
 
+# A block pin taken on Metal5 to a Metal4 track at y
+proc reach {block name y} {
+    land $block $name
+    lane [pin_x $block $name] [pin_y $block $name] $y
+    drop [pin_x $block $name] $y
+}
+
+# A block's supply pin taken on wide Metal5 to a TopMetal1 strap at y
+proc feed {block name y} {
+    land $block $name
+    lane [pin_x $block $name] [pin_y $block $name] $y 1.0
+    rise [pin_x $block $name] $y
+}
+
+# Two block pins joined along a track
+proc link {y block_a name_a block_b name_b} {
+    reach $block_a $name_a $y
+    reach $block_b $name_b $y
+    jog $y [pin_x $block_a $name_a] [pin_x $block_b $name_b]
+}
+
 # ----------------------------------------------------------------------------
 # Gap between the core and the shaper
 # ----------------------------------------------------------------------------
@@ -144,53 +165,25 @@ set track_pz   [expr {$g1 + [iu 5]}]
 set track_vref [expr {$g1 + [iu 7]}]
 set strap_vdd  [expr {$g1 + [iu 12]}]
 set strap_vss  [expr {$g1 + [iu 19]}]
-set shaper_bottom [expr {[dict get $top core] + [iu [dict get $gap core]]}]
 
-# csa_out and fb of the core, joined
-foreach name {fb csa_out} {
-    land core $name
-    lane [pin_x core $name] [pin_y core $name] $track_fb
-    drop [pin_x core $name] $track_fb
-}
-jog $track_fb [pin_x core fb] [pin_x core csa_out]
-
-# pz from the core to the shaper
-land core pz
-lane [pin_x core pz] [pin_y core pz] $track_pz
-drop [pin_x core pz] $track_pz
-jog $track_pz [pin_x core pz] [pin_x shaper pz]
-drop [pin_x shaper pz] $track_pz
-lane [pin_x shaper pz] $track_pz [pin_y shaper pz]
-land shaper pz
-
-# vref from the core to the shaper, and on to the top edge
-land core vref
+# csa_out and fb of the core joined, pz and vref from the core to the
+# shaper; vref runs on to the top edge.
+link $track_fb   core fb   core   csa_out
+link $track_pz   core pz   shaper pz
+link $track_vref core vref shaper vref
 lane [pin_x core vref] [pin_y core vref] $height
-drop [pin_x core vref] $track_vref
-jog $track_vref [pin_x core vref] [pin_x shaper vref]
-drop [pin_x shaper vref] $track_vref
-lane [pin_x shaper vref] $track_vref [pin_y shaper vref]
-land shaper vref
 
 # vdd and vss of the core and the shaper
 strap $strap_vdd
 strap $strap_vss
-land core vdd
-lane [pin_x core vdd] [pin_y core vdd] $strap_vdd 1.0
-rise [pin_x core vdd] $strap_vdd
-land shaper vdd
-lane [pin_x shaper vdd] $strap_vdd [pin_y shaper vdd] 1.0
-rise [pin_x shaper vdd] $strap_vdd
-land shaper vss
-lane [pin_x shaper vss] $strap_vss [pin_y shaper vss] 1.0
-rise [pin_x shaper vss] $strap_vss
+feed core   vdd $strap_vdd
+feed shaper vdd $strap_vdd
+feed shaper vss $strap_vss
 
 # The core's vss runs on to the discriminator's sub above.
-land core vss
 set strap_sub [expr {[dict get $top discriminator] + [iu 5]}]
-lane [pin_x core vss] [pin_y core vss] $strap_sub 1.0
+feed core vss $strap_sub
 rise [pin_x core vss] $strap_vss
-rise [pin_x core vss] $strap_sub
 
 # The core's bias pins run to the top edge.
 foreach name {ib_csa ib_conv} {
@@ -205,22 +198,11 @@ set g2 [dict get $top shaper]
 set track_loop [expr {$g2 + [iu 3]}]
 set track_aout [expr {$g2 + [iu 6]}]
 
-# out and fb of the shaper, joined
-foreach name {out fb} {
-    land shaper $name
-    lane [pin_x shaper $name] [pin_y shaper $name] $track_loop
-    drop [pin_x shaper $name] $track_loop
-}
-jog $track_loop [pin_x shaper out] [pin_x shaper fb]
-
-# aout from the shaper to the discriminator, and on to the top edge
-land shaper aout
+# out and fb of the shaper joined, aout from the shaper to the
+# discriminator and on to the top edge
+link $track_loop shaper out  shaper        fb
+link $track_aout shaper aout discriminator aout
 lane [pin_x shaper aout] [pin_y shaper aout] $height
-drop [pin_x shaper aout] $track_aout
-jog $track_aout [pin_x shaper aout] [pin_x discriminator aout]
-drop [pin_x discriminator aout] $track_aout
-lane [pin_x discriminator aout] $track_aout [pin_y discriminator aout]
-land discriminator aout
 
 land shaper ib_shp
 lane [pin_x shaper ib_shp] [pin_y shaper ib_shp] $height
@@ -236,9 +218,7 @@ strap $strap_sub
 strap $strap_vddd
 strap $strap_vssd
 foreach {name y} [list sub $strap_sub vdd $strap_vddd vss $strap_vssd] {
-    land discriminator $name
-    lane [pin_x discriminator $name] [pin_y discriminator $name] $y 1.0
-    rise [pin_x discriminator $name] $y
+    feed discriminator $name $y
 }
 foreach name {vth ihyst dout ib} {
     land discriminator $name
