@@ -888,3 +888,23 @@ shaper`` and ``signoff run signoff/shaper.toml`` on the drawn shaper.
    gain (without any wiring capacitor the shaper's own gain rises from 14.23
    to 15.30 mV/fC), so the rise comes from the devices as drawn; the split
    resistors alone lower it (Rf1/Rf2 falls by 0.7 %). The cause is open.
+
+Channel macro
+-------------
+
+Figures are from ``make macro``, ``tools/straps.py`` on the lean netlists
+of the blocks and of the macro, and ``signoff run signoff/macro.toml``.
+
+1. The straps' loads in the channel's schematic were first estimated for
+   the nets between blocks alone (pz, aout, the shaper's joined out and fb,
+   vref). The macro's extraction showed a fifth: the core's fb and
+   csa_out pins stand 183 um apart on the core's right edge, and their join
+   runs two Metal5 lanes up over the core's spines to the gap above it,
+   70 fF on csa_out that no bench had seen. The channel's schematic now
+   carries all five straps' loads, taken from the extraction and rounded up.
+
+2. The core was 247.2 um wide, its input strap running out to x = -2.0 um,
+   and the macro, whose width is the core's, came out 0.2 um over the 247 um
+   pitch that the plan gives an array. The input strap now ends at -1.78 um;
+   the core and the macro are 247.0 um wide, and the core's DRC, LVS and
+   layout fault were run again on it.
