@@ -254,19 +254,18 @@ pile-up bench sends 40 pulses of 16 fC at 1 MHz; the table gives the level
 just before the 40th pulse, the highest level before any pulse, and the
 40th peak's change against the first, all in percent of the first peak
 and measured from the quiet baseline before the first pulse. The figures
-are from ``signoff sim signoff/channel.toml pileup --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`` on commit 1d8f393, with the
-core from its lean extraction and the shaper and discriminator as
-schematics with estimated wire loads. No mismatch samples were run.
+are from ``signoff sim signoff/channel.toml pileup ripple --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`` on the sources of commit 461e852,
+with every block from its lean extraction. No mismatch samples were run.
 
 =======  ================  ==============  ===============  ===============
 Corner   first peak (mV)   level before    highest level    40th peak
                            40th pulse      before a pulse   against first
 =======  ================  ==============  ===============  ===============
-tt       175.0             0.98 %          0.99 %           +2.13 %
-ss_hot   165.0             1.26 %          1.26 %           +2.12 %
-ss_cold  166.2             1.09 %          1.13 %           +1.84 %
-ff_cold  183.7             0.78 %          0.80 %           +2.25 %
+tt       178.9             0.96 %          0.98 %           +2.11 %
+ss_hot   167.9             1.25 %          1.25 %           +2.10 %
+ss_cold  168.2             1.09 %          1.12 %           +1.83 %
+ff_cold  189.0             0.76 %          0.78 %           +2.23 %
 =======  ================  ==============  ===============  ===============
 
 At 1 MHz the threshold in charge therefore falls by about 1 % of a 16 fC
