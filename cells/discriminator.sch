@@ -53,8 +53,8 @@ N -380 -300 -380 -270 {}
 N -380 -270 -380 -240 {}
 N -440 -270 -420 -270 {}
 N -440 -270 -440 -230 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 -230 0 0 {name=MP1 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MP1: tail 6 units 60
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -230 0 0 {name=MP1 l=1u w=150u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MP1: tail 7.5 units 75
 uA: gm for speed,
 low Vdsat} 210 -260 0 0 0.2 0.2 {}
 N -540 -230 -510 -230 {}

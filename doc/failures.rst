@@ -741,6 +741,22 @@ function bench with the drawn discriminator.
    trip-delay row's upper bound, 38 ns, refuses a first stage as slow as
    the first fix's.
 
+5. ``make crossings`` on the drawn channel (sources of commit 461e852)
+   lost the near-threshold pulse at ss_bcs_hot (ss transistors, bcs
+   passives, 3.0 V, 85 C): one wrong decision and no dout pulse at ihyst
+   5 uA (vth = vref + 35 and 37 mV, with and without 1 nA of leakage) and
+   with 1 nA of leakage into in at ihyst 1 uA; the near charge passed vth
+   by 2.85 to 2.90 mV. The same runs passed with the discriminator's
+   schematic and its estimated wires in place of its extraction, so the
+   drawn block's trip, 2 to 3 ns slower, was the cause. The tail source MP1
+   was raised from 120 to 180 um (90 uA): every setting passed, but the
+   trip delay fell to 17.8 ns at ff_cold, under the trip_delay row's 18 ns.
+   At 150 um (75 uA) every one of those settings gives one dout pulse and
+   no error at ss_bcs_hot, and the trip delay is 19.9 to 27.3 ns over the
+   corners, within the row (``signoff sim benches/crossings.toml function
+   --corner ss_bcs_hot``, and signoff/discriminator.toml, on the sources of
+   the fix). The supply current rises by 15 uA.
+
 Model
 -----
 
