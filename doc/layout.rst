@@ -397,11 +397,18 @@ for the bare schematic). Its bounds are 18 to 38 ns.
 ================================  ======  ======  =======  =======
 Trip delay at 5 mV (ns)           tt      ss_hot  ss_cold  ff_cold
 ================================  ======  ======  =======  =======
-drawn, lean extraction            27.0    32.2    27.5     23.0
+drawn, 75 uA tail (present)       23.2    27.3    23.8     19.9
+drawn, 60 uA tail                 27.0    32.2    27.5     23.0
 schematic with estimated wires    24.7    29.4    25.4     21.1
 bare schematic                    21.9    25.6    22.3     19.1
 first drawing, lean extraction    48.4    59.6    49.4     39.5
 ================================  ======  ======  =======  =======
+
+The tail source MP1 was raised from 60 to 75 uA after ``make crossings``
+found the drawn channel losing the near-threshold pulse at ss_bcs_hot
+(failure note 5 of the discriminator layout); the present row is from
+``signoff sim signoff/discriminator.toml trip_delay`` on the sources of
+commit 7839b4d, the other lines from the 60 uA tail.
 
 The schematic with estimated wires is the netlist that the channel's
 sign-off used before the discriminator was drawn; its row was run by hand
@@ -410,9 +417,8 @@ discriminator and the lean drawn core (``signoff sim signoff/channel.toml
 function --corner tt --samples 0``, and the same at ff_cold, commit
 800f79a) gives no wrong decision and one dout pulse for the near-threshold
 charge at both corners, in all three settings, with overload recovery at
-0.13 % (tt) and 0.13 % (ff_cold). The function bench was not run at ss_hot
-and ss_cold, and no other bench of the channel has run on the drawn
-discriminator.
+0.13 % (tt) and 0.13 % (ff_cold), with the 60 uA tail. The channel's whole
+sign-off on the present block is in the README.
 
 Channel macro
 =============
