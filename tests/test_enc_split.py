@@ -40,3 +40,11 @@ def test_drawn_devices_are_grouped_by_their_nets():
     assert math.sqrt(power["folding sink and its degeneration"]) == pytest.approx(40.0)
     assert math.sqrt(power["Rp of the pz network"]) == pytest.approx(5.0)
     assert math.sqrt(power["not grouped"]) == pytest.approx(1.0)
+
+
+def test_drawn_shaper_devices_are_grouped_by_their_nets():
+    power = enc_split.split(CASES / "enc_shaper.csv", CASES / "enc_drawn.spice", CASES / "enc_shaper.spice")
+    assert math.sqrt(power["op-amp"]) == pytest.approx(math.sqrt(12.0**2 + 2.0**2))
+    assert math.sqrt(power["Sallen-Key and gain resistors"]) == pytest.approx(math.sqrt(5.0**2 + 3.0**2))
+    assert math.sqrt(power["aout low-pass"]) == pytest.approx(4.0)
+    assert "not grouped" not in power

@@ -5,11 +5,12 @@
 # each device's own output spectrum, and prints one line per group of devices
 # (root sum of squares of its devices' ENC) as a Markdown table for the README.
 # A device that no group names is printed under "not grouped", never dropped.
-# On the drawn core the devices carry the extraction's names; given the lean
-# netlist, each is placed in its group by the nets it touches, a resistor
-# segment by the named nets at the ends of its chain.
+# On the drawn blocks the devices carry the extraction's names; given the
+# lean netlists of the core and the shaper, each is placed in its group by
+# the nets it touches, a resistor segment by the named nets at the ends of
+# its chain. The discriminator's devices are one line whatever their names.
 #   python3 tools/enc_split.py build/signoff/channel/spec/noise/tt/noise_contributions.csv \
-#       build/lean/core.spice
+#       build/lean/core.spice build/lean/shaper.spice
 
 import csv
 import math
@@ -53,6 +54,15 @@ DRAWN = [
     ("Rp of the pz network", lambda model, nets: set(nets) == {"pz", "vref"}),
 ]
 
+# The drawn shaper: the op-amp's devices, its compensation and bias filter,
+# the low-pass from fb to aout, and the Sallen-Key and gain network
+SHAPER = [
+    ("aout low-pass", lambda model, nets: set(nets) in ({"fb", "aout"}, {"aout", "vss"})),
+    ("op-amp", lambda model, nets: "mos" in model or model == "rhigh" or "out" in nets
+     or any(net.startswith("xopamp_") for net in nets)),
+    ("Sallen-Key and gain resistors", lambda model, nets: True),
+]
+
 
 def drawn_devices(path):
     """Model and nets of each device of a flat netlist, a resistor segment with its chain's named ends."""
@@ -89,20 +99,24 @@ def drawn_devices(path):
     return devices
 
 
-def drawn_group(name, devices):
+def drawn_group(name, devices, shaper=None):
     instance = name.rsplit(".", 1)[-1]
+    if ".xshaper." in name and shaper and instance in shaper:
+        model, nets = shaper[instance]
+        return next(label for label, test in SHAPER if test(model, nets))
     if ".xcore." not in name or instance not in devices:
         return None
     model, nets = devices[instance]
     return next((label for label, test in DRAWN if test(model, nets)), None)
 
 
-def split(path, netlist=None):
+def split(path, netlist=None, shaper_netlist=None):
     with open(path, newline="") as stream:
         rows = list(csv.DictReader(stream))
     if not rows or "device" not in rows[0] or "enc_e" not in rows[0]:
         raise SystemExit(f"enc_split: {path} has no device and enc_e columns")
     devices = drawn_devices(netlist) if netlist else {}
+    shaper = drawn_devices(shaper_netlist) if shaper_netlist else None
     power = {}
     for row in rows:
         name = row["device"]
@@ -112,15 +126,15 @@ def split(path, netlist=None):
             raise SystemExit(f"enc_split: unreadable ENC {row['enc_e']!r} of {name} in {path}")
         line = next((label for label, pattern in GROUPS if re.search(pattern, name)), None)
         if line is None and netlist:
-            line = drawn_group(name, devices)
+            line = drawn_group(name, devices, shaper)
         line = line or "not grouped"
         power[line] = power.get(line, 0.0) + enc * enc
     return power
 
 
 def main(argv):
-    if len(argv) not in (1, 2):
-        raise SystemExit("usage: enc_split.py noise_contributions.csv [lean netlist of the core]")
+    if len(argv) not in (1, 2, 3):
+        raise SystemExit("usage: enc_split.py noise_contributions.csv [lean netlists of the core and the shaper]")
     power = split(*argv)
     print("| Source | Simulated (e- rms) |")
     print("|---|---|")
