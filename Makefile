@@ -144,7 +144,7 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# One pulse at tt on the lean drawn core, without mismatch samples.
+# One pulse at tt on the lean drawn blocks, without mismatch samples.
 pulse: netlists bare lean
 	@echo "pulse: drawn blocks from $(LEAN), the lean extractions of their GDS"
 	signoff sim signoff/channel.toml pulse --corner tt --samples 0
