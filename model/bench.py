@@ -124,7 +124,9 @@ def fit_parameters(folder, corner, netlist, notes):
         "aout_offset": transient["aout_offset"], "shaper_noise": 0.0,
     }
     values["restore_delay"] = 0.0
-    large["tot"] = {**fit.small_tot(folder, notes), **large["tot"]}
+    small = fit.small_tot(folder, notes)
+    large["tot"] = {**small, **large["tot"]}
+    say("tot_small_missing", len(fit.TOT_SMALL) - len(small))
     values.update(fit.restore_timing(
         lambda current, delay: Channel(parameters.Parameters(**{**values, "restore_current": current,
                                                                  "restore_delay": delay})),

@@ -246,9 +246,11 @@ def record(results, path, ran_on):
         rows.append([f"{charge:g}"] + [f"{results[corner][2]['tot'][index] * 1e9:.0f}" for corner in corners])
     lines += list_table(["fC"] + [f"model {corner}" for corner in corners], rows)
     rows = []
-    for index, point in enumerate(first[1]["tot"]):
-        rows.append([f"{point['charge_fc']:g}"]
-                    + [f"{results[corner][1]['tot'][index]['tot_ns']:.0f}" for corner in corners])
+    measured = {corner: {point["charge_fc"]: point["tot_ns"] for point in results[corner][1]["tot"]}
+                for corner in corners}
+    for charge in sorted({charge for values in measured.values() for charge in values}):
+        rows.append([f"{charge:g}"] + [f"{measured[corner][charge]:.0f}" if charge in measured[corner]
+                                       else "no dout pulse" for corner in corners])
     lines += ["The transistors' times in ns, from the same runs, are these.", ""]
     lines += list_table(["fC"] + [f"transistors {corner}" for corner in corners], rows)
     Path(path).write_text("\n".join(lines))

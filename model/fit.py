@@ -328,6 +328,11 @@ def small_tot(folder, notes):
     for charge, at in sorted(TOT_SMALL.items()):
         chosen = measure.window(time, at, at + TOT_SPAN)
         rising, falling = measure.edges(time[chosen], dout[chosen], supply / 2)
+        if not rising and not falling:
+            # A channel whose small pulse stays under vth has no time over
+            # threshold to compare; the bench says so and counts it.
+            notes.append(f"transistors' time over threshold: no dout pulse after {charge} fC")
+            continue
         if len(rising) != 1 or len(falling) != 1:
             raise ModelError(f"dout rose {len(rising)} and fell {len(falling)} times after {charge} fC, not once each")
         tot[charge] = falling[0] - rising[0]

@@ -306,3 +306,11 @@ def test_late_share_from_the_20_fc_fall(ideal, tmp_path):
     found = fit.late_share(tmp_path, channel, [0.2, 600e-9], [])
     assert found["settle_share"] == pytest.approx(0.15, rel=0.02)
     assert found["settle_time"] == pytest.approx(300e-9, rel=0.02)
+
+
+def test_small_charge_without_dout_pulse_is_left_out(tmp_path):
+    pulse_file(tmp_path, {5: 0.0, 20: 300e-9, 50: 450e-9})
+    notes = []
+    tot = fit.small_tot(tmp_path, notes)
+    assert list(tot) == [20, 50]
+    assert any("no dout pulse after 5 fC" in line for line in notes)
