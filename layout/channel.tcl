@@ -54,7 +54,10 @@ set origin [dict create]
 set y 0
 foreach block {core shaper discriminator} {
     lassign [dict get $outline $block] x0 y0 x1 y1
-    dict set origin $block [list [expr {-$x0}] [expr {$y - $y0}]]
+    # A block drawn from x = 0 stays there: Magic's outline leaves out the
+    # layers that it reads but does not know (thick gate oxide reaches 0.15
+    # um further left in the discriminator).
+    dict set origin $block [list [expr {-min($x0, 0)}] [expr {$y - $y0}]]
     dict set top $block [expr {$y + $y1 - $y0}]
     set y [expr {$y + $y1 - $y0 + [iu [dict get $gap $block]]}]
 }
