@@ -55,19 +55,21 @@ PMOS gate capacitor from vdd to pb.
 ----------
 
 The figures below come from the CI run named in section 4, on the
-transistors with the core from its lean extraction.
+transistors with every block from its lean extraction.
 
-- ENC of 524 e- rms at 20 pF at tt and at most 558 e- over the corners
-  (.noise estimate on the lean extraction of the drawn core).
-- Linear range 1 to 80 fC with INL at most 0.46 % of full scale.
-- Peaking time 84 to 120 ns for an instantaneous charge, no undershoot
+- ENC of 522 e- rms at 20 pF at tt and at most 557 e- over the corners
+  (.noise estimate on the lean extractions of the drawn blocks).
+- Linear range 1 to 80 fC with INL at most 0.49 % of full scale.
+- Peaking time 85 to 122 ns for an instantaneous charge, no undershoot
   above 0.03 % of the peak.
 - Pole-zero cancellation by a capacitor ratio and a mirror ratio, held
   through overloads: a 1 pC charge gives one dout pulse and a normal
   response 10 us later.
 - Threshold and hysteresis set at pins; the rising trip does not depend
   on the hysteresis.
-- 10.4 mW at 3.3 V, 3.0 to 3.6 V and -20 to 85 C.
+- 10.5 mW at 3.3 V, 3.0 to 3.6 V and -20 to 85 C.
+- One hard macro of 247.0 by 976.8 um with pins on its edges and a LEF
+  abstract; copies abut at a 247.0 um pitch.
 
 3 Pins
 ------
@@ -117,7 +119,7 @@ the bench into a diode-connected device.
      - threshold; at least vref + 5 mV per uA of ihyst + 12 mV
    * - aout
      - analog output
-     - vref + 10.9 mV/fC at tt
+     - vref + 11.2 mV/fC at tt
      - behind the on-chip low-pass (2.01 kohm, 4.99 pF); at most 2 pF of
        load; the benches load it with 0.5 pF
    * - dout
@@ -135,8 +137,10 @@ at 3.3 V and 27 C; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C;
 ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner).
 It is written by ``tools/characteristics.py`` from the values that
 ``signoff run`` left in the CI run named in its head. Every figure comes from
-the transistors with the core from its lean extraction (capacitance only),
-except the model rows, which come from the Python model whose parameters
+the transistors with every block from its lean extraction (capacitance
+only) and the straps between them as the loads of the macro's extraction,
+except function_threshold_min, which comes from the whole macro's lean
+extraction, and the model rows, which come from the Python model whose parameters
 are fitted to block runs at the same corner. ENC is a .noise estimate.
 Mismatch rows are taken over 30 fixed-seed samples at tt.
 
@@ -324,7 +328,7 @@ The table gives each pin's place, in um from the macro's lower left corner.
      - 956.3 to 961.3, 963.3 to 968.3
 
 The blocks measure 247.0 by 669.6 um (core), 233.1 by 164.7 um (shaper) and
-97.5 by 76.5 um (discriminator). ``doc/layout.rst`` describes each block's
+101.6 by 76.5 um (discriminator). ``doc/layout.rst`` describes each block's
 floorplan, its matched groups and the macro's straps.
 
 8 Verification

@@ -311,7 +311,8 @@ over the whole block for the macro's straps.
 1 Floorplan
 -----------
 
-The block measures 97.45 um by 76.54 um, its lower left corner at 0 0. Three
+The block measures 101.6 um by 76.54 um (97.45 um before the tail source grew
+to 150 um), its lower left corner at 0 0. Three
 rows of devices stand from aout's edge (the bottom, towards the shaper) to
 dout's (the top). Each row has a channel of metal3 tracks on either side,
 one for its gates and one for its drains, sources and guard rings; every

@@ -35,50 +35,58 @@ The macro (left): the core at the bottom, the shaper and the discriminator above
 
 ## 2 Results
 
-The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure comes from the transistors, with the core from the lean extraction of its drawn layout and the shaper and discriminator as schematics with estimated wire loads, except the model rows, which come from the Python model fitted to block runs at the same corner. The run is `signoff run signoff/channel.toml` within the `.ci/run` of a fresh clone of commit 342173e with an empty HOME on 2026-12-24 (last line `SIGNOFF PASS`). Mismatch rows use 30 fixed-seed samples at tt. signoff's row lines say "met on the schematic" for every row of this configuration of kind models, although its own line "Schematic of shaper, discriminator" shows that the core was simulated from its extraction (listed in `signoff/pending` as a tool item). The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value.
+The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure comes from the transistors, with the core, the shaper and the discriminator each from the lean extraction of its drawn layout and the straps between them as the loads that the macro's extraction gives (`cells/channel.spice`), except the model rows, which come from the Python model fitted to block runs at the same corner, and function_threshold_min, which comes from the lean extraction of the whole macro. The run is `signoff run` on each configuration within the `.ci/run` of a fresh clone of commit @COMMIT@ with an empty HOME on 2026-12-24 (every configuration's last line `SIGNOFF PASS`). Mismatch rows use 30 fixed-seed samples at tt. The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, and `doc/extracted.rst` (section 5) gives every row at each corner before and after the shaper and the discriminator were drawn.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
-| enc (.noise estimate) | at most 900 e- | 557.5 e- | ss_hot | 452.2 to 557.5 |
-| inl, 1 to 60 fC | at most 1 % | 0.354 % | ff_cold | 0.180 to 0.354 |
-| peaking_time | 70 to 140 ns | 120.2 ns (83.7 ns) | ss_hot (ff_cold) | 83.7 to 120.2 |
-| undershoot, 20 fC | at most 2 % | 0.025 % | ss_cold | 0.011 to 0.025 |
+| enc (.noise estimate) | at most 900 e- | 556.8 e- | ss_hot | 451.1 to 556.8 |
+| inl, 1 to 60 fC | at most 1 % | 0.368 % | ff_cold | 0.187 to 0.368 |
+| peaking_time | 70 to 140 ns | 121.5 ns (84.7 ns) | ss_hot (ff_cold) | 84.7 to 121.5 |
+| undershoot, 20 fC | at most 2 % | 0.024 % | ss_cold | 0.010 to 0.024 |
 | baseline_shift, 16 fC at 100 kHz | at most 3 % | 0.009 % | ff_cold | 0.006 to 0.009 |
-| threshold_offset | sigma at most 0.35 fC | 0.179 fC | tt, 30 samples | |
-| power | at most 13 mW | 10.41 mW | tt | |
+| threshold_offset | sigma at most 0.35 fC | 0.208 fC | tt, 30 samples | |
+| power | at most 13 mW | 10.46 mW | tt | |
 | function_typical, function | 0 errors | 0 | every corner | |
 | csa_stability | at least 45 deg | 79.3 deg | ss_cold | 79.3 to 84.3 |
-| shaper_stability | at least 45 deg | 73.3 deg | ff_cold | 73.3 to 86.3 |
-| startup | at most 100 us | 76.6 us | ff_cold | 74.4 to 76.6 |
-| model_agreement | at most 3 % | 1.21 % | ff_cold | 0.09 to 1.21 |
-| model_enc (own), the model's ENC against the .noise estimate | at most 10 % | 3.66 % | ss_hot | 2.25 to 3.66 |
-| model_peaking_time (own) | 70 to 140 ns | 118.6 ns (81.3 ns) | ss_hot (ff_cold) | 81.3 to 118.6 |
-| overload_recovery (own) | at most 10 % | 0.241 % | ss_hot | 0.094 to 0.241 |
-| function_hysteresis_max, function_threshold_min (own) | 0 errors | 0 | every corner | |
+| shaper_stability (the drawn shaper's loop, broken between its out and fb pins) | at least 45 deg | 69.6 deg | ff_cold | 69.6 to 84.2 |
+| startup | at most 100 us | 76.7 us | ff_cold | 74.5 to 76.7 |
+| model_agreement | at most 3 % | 2.18 % | ff_cold | 1.01 to 2.18 |
+| model_enc (own), the model's ENC against the .noise estimate | at most 10 % | 2.70 % | ss_hot | 1.60 to 2.70 |
+| model_peaking_time (own) | 70 to 140 ns | 121.0 ns (82.8 ns) | ss_hot (ff_cold) | 82.8 to 121.0 |
+| overload_recovery (own) | at most 10 % | 0.243 % | ss_hot | 0.081 to 0.243 |
+| function_hysteresis_max (own) | 0 errors | 0 | every corner | |
+| function_threshold_min (own, signoff/macro.toml, whole macro's extraction) | 0 errors | 0 | every corner | |
 | function_near_threshold (own) | exactly 1 dout pulse | 1 | every corner | |
-| undershoot_mismatch (own) | at most 2 % in every sample | 0.095 % | tt, 30 samples | |
+| undershoot_mismatch (own) | at most 2 % in every sample | 0.091 % | tt, 30 samples | |
 | startup_ringing (own) | at most 1 swing | 1 | every corner | |
-| enc_stretch (stretch) | at most 650 e- | 557.5 e-, met | ss_hot | 452.2 to 557.5 |
-| inl_80fc (stretch) | at most 1 % | 0.456 %, met | ff_cold | 0.232 to 0.456 |
+| enc_stretch (stretch) | at most 650 e- | 556.8 e-, met | ss_hot | 451.1 to 556.8 |
+| inl_80fc (stretch) | at most 1 % | 0.481 %, met | ff_cold | 0.241 to 0.481 |
 
-The INL at each corner, from 1 to 60 fC and from 1 to 80 fC, is 0.263 and 0.341 % at tt, 0.248 and 0.270 % at ss_hot, 0.180 and 0.232 % at ss_cold, and 0.354 and 0.456 % at ff_cold (same run). Before the conveyor's level shift s1, its comparator output do and the recovery gate were drawn as quiet nets, the drawn core gave 0.50 to 0.73 % and 0.63 to 0.75 % (`make extracted`, sources of commit c22f1b8; failure note 27 of the core layout). The charge gain at aout is 10.94 mV/fC at tt, 10.32 to 11.48 over the corners (pulse bench, same run).
+The INL at each corner, from 1 to 60 fC and from 1 to 80 fC, is 0.274 and 0.358 % at tt, 0.253 and 0.278 % at ss_hot, 0.187 and 0.241 % at ss_cold, and 0.368 and 0.481 % at ff_cold (same run). The charge gain at aout is 11.18 mV/fC at tt, 10.50 to 11.82 over the corners (pulse bench, same run), 2 to 3 % above the figure with the shaper's schematic (10.94 mV/fC at tt); the cause of the drawn shaper's higher gain is open (failure note 5 of the shaper layout).
 
-signoff/core.toml holds the drawn core's DRC, its LVS against the core's schematic, the ENC row and the switch gates, in the same `.ci/run` (last line `SIGNOFF PASS`): DRC clean, LVS matched, the planted layout fault refused where the lean netlist is made, ENC 452.2 to 557.5 e-, the restore gate at 1.000 of vdd and the recovery gate at 3.3 to 3.5 mV at every corner. Its area is 247.2 by 669.6 um.
+Each block has a configuration of its own in the same `.ci/run`, every one ending `SIGNOFF PASS`:
+
+| Configuration | Checks | Own row | Figures |
+|---|---|---|---|
+| signoff/core.toml | DRC, LVS, pex, the layout fault (a Cz unit drawn as a dummy, refused where the lean netlist is made) | enc, restore_off, recovery_off | ENC 453.7 to 559.2 e-, restore gate at 1.000 of vdd, recovery gate 3.3 to 3.5 mV; 247.0 by 669.6 um |
+| signoff/shaper.toml | DRC, LVS, pex, both resistor faults rebuilt and caught | shaper_gain, 12.3 to 16.4 mV/fC | 12.96 to 15.58 mV/fC; 233.1 by 164.7 um |
+| signoff/discriminator.toml | DRC, LVS, pex | trip_delay, 18 to 38 ns | 19.9 to 27.3 ns; 101.6 by 76.5 um |
+| signoff/macro.toml | DRC, LVS, pex, LEF | function_threshold_min on the whole macro's extraction | 0 wrong decisions at every corner; 247.0 by 976.8 um |
 
 The startup bench prints the moment from which dout stays low (its last power-up edge) and the moment from which the channel is settled, counted from the start of the supply ramp (same run):
 
 | Corner | dout valid from | restore released | settled |
 |---|---|---|---|
-| tt | 59.2 us | 59.2 us | 75.3 us |
-| ss_hot | 55.4 us | 55.3 us | 74.4 us |
-| ss_cold | 56.0 us | 55.9 us | 74.4 us |
-| ff_cold | 62.0 us | 62.0 us | 76.6 us |
+| tt | 59.3 us | 59.2 us | 75.4 us |
+| ss_hot | 55.5 us | 55.5 us | 74.5 us |
+| ss_cold | 56.2 us | 56.1 us | 74.6 us |
+| ff_cold | 62.1 us | 62.0 us | 76.7 us |
 
-That `.ci/run` took 932 s (15.5 minutes) of wall time and 6155 CPU-seconds (102.6 CPU-minutes, user plus sys, as `time` reported them) on this machine's 8 cores, with no other simulation running: building 9 s, tests 4 s wall (16 CPU-s), signoff/channel.toml 859 s wall and 5994 CPU-s, signoff/core.toml 42 s wall and 117 CPU-s (GNU time, children included), the rest apt and pip. On two cores the same CPU time takes about 51 minutes or more, inside CI's 120. The run of commit 922eebd, before the model bench, took 1799 s wall and 6616 CPU-s while about eight other simulations shared the cores.
+@TIMING@
 
-`make compare` (`doc/extracted.rst`; its parts started on commits 479bfba to 5b41fef, which hold the same circuits and decks but for a 0 V source on the return of vss) compares the lean netlist with the finger-by-finger extraction at the four corners (peaking time within 0.03 ns, gain within 0.1 %, ENC within 0.1 %, every function row identical) and each deck that steps finely only around its charges with a copy limited to 1 ns over the whole run (every figure within its stated tolerance, for a fifth to a tenth of the CPU time). The pulse deck at tt took 6.5 CPU-seconds on the lean netlist against 36.4 on the finger-by-finger one and 3.7 on the schematic.
+The records outside CI are `doc/extracted.rst` (the lean netlist against the finger-by-finger extraction, the step limits, and section 5, the rows before and after the shaper and the discriminator were drawn), `doc/mismatch.rst` (`make mismatch`, 200 offset samples at tt), `doc/crossings.rst` (`make crossings`), `doc/model_curves.rst` (`make model-curves`) and `doc/error_budget.rst` (`make budget`). @RECORDS@ `doc/model_curves.rst`, `doc/error_budget.rst` and the ENC split below ran with the core alone drawn and the shaper and the discriminator as schematics with estimated wire loads, and were not run again on the drawn blocks; each names its commit.
 
-The ENC at tt splits as follows, from each device's own output spectrum in the noise bench of that run (`tools/enc_split.py` with the lean netlist, each line the root sum of squares of its devices), beside the plan's budget. `doc/error_budget.rst` gives the whole error budget.
+The ENC at tt splits as follows, from each device's own output spectrum in the noise bench of the CI run of commit 342173e (core drawn; shaper and discriminator schematics; `tools/enc_split.py` with the lean netlist, each line the root sum of squares of its devices), beside the plan's budget. `doc/error_budget.rst` gives the whole error budget.
 
 | Source | Simulated (e- rms) | Budget (e- rms) |
 |---|---|---|
@@ -96,8 +104,6 @@ The ENC at tt splits as follows, from each device's own output spectrum in the n
 | aout low-pass | 14 | |
 | discriminator | 3 | |
 | total (root sum of squares; the bench's enc_e is 523.7) | 524 | 475 |
-
-The records outside CI are `doc/extracted.rst`, `doc/mismatch.rst` (`make mismatch`, 200 offset samples at tt on the lean drawn core, commit 479bfba: sigma 0.223 fC, against 0.202 fC on the core's schematic), `doc/model_curves.rst` (`make model-curves`), `doc/error_budget.rst` (`make budget`) and `doc/crossings.rst`. `make crossings` last ran on the drawn core of commit c7947a5, before the quiet nets of failure note 27, and on the core's schematic of commit 7094ed2; it was not run again on the present layout. There every run met its rows: peaking time 92.4 to 110.0 ns at the crossings and 124.0 ns at ss_hot with 2 pF on aout, both loops at least 64.9 deg, one pulse after 1 pC, every function row at all seven corners with 1 nA of leakage either way and at ihyst 5 uA, start-up in 68.5 to 75.9 us with one swing, and the restore trip 1.027 to 1.863 V above the csa_out baseline and 0.234 to 0.285 V under the ceiling.
 
 Every unmet figure and every part not built yet is listed in `signoff/pending`.
 
@@ -119,7 +125,7 @@ The macro's pins are on its edges: `in` on the left edge beside the input device
 | ihyst | bias | 1 to 5 uA | release-side hysteresis, 3.6 to 4.9 mV per uA at aout over the corners and crossings (hysteresis bench of `make crossings`, schematic); below 1 uA a slow ramp chatters at ff_cold |
 | vref | reference | 0.8 V | DC level of pz and aout; carries the shaper's feedback current, so it must be low impedance (bench: 100 ohm with 100 pF) |
 | vth | reference | vref + 30 mV, 2.7 fC at the typical gain | threshold; at least vref + 5 mV per uA of ihyst + 12 mV, so that dout always releases |
-| aout | analog output | vref + 10.9 mV/fC at tt (lean drawn core) | behind the on-chip low-pass (2.01 kohm, 4.99 pF); at most 2 pF of load, which moves the pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time at ss_hot; benches load it with 0.5 pF |
+| aout | analog output | vref + 11.2 mV/fC at tt (drawn blocks) | behind the on-chip low-pass (2.01 kohm, 4.99 pF); at most 2 pF of load, which moves the pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time at ss_hot; benches load it with 0.5 pF |
 | dout | digital output | 0 or vddd | high from aout rising through vth until aout falls below vth minus the hysteresis; drives 1 pF |
 
 The rising trip point is vth for every ihyst setting, so the threshold in charge does not depend on the hysteresis. The least threshold keeps the release level above the baseline with three sigma of threshold offset and 1 nA of detector leakage. No hysteresis is built in, so at the least ihyst the release lies 3.6 mV or more under vth.
