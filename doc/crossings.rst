@@ -8,8 +8,11 @@ Crossings
 
 The crossings are ff transistors at 3.0 V and 85 C (ff_hot, typical passives), ss transistors with bcs
 passives at 3.0 V and 85 C (ss_bcs_hot), and ff transistors with wcs passives at 3.6 V and -20 C
-(ff_wcs_cold). The shaper and the discriminator are schematics with their estimated wire loads in
-every run. A figure shown as 'no figure' was not printed by its run, which then failed.
+(ff_wcs_cold). In the part Drawn channel the core, the shaper and the discriminator are each the lean
+extraction of its layout, with the straps between them as the channel's estimated loads. The part
+Schematic core is kept from an earlier run on the sources that it names, with the core's schematic
+and its estimated wire loads and the shaper and the discriminator as they stood then. A figure shown
+as 'no figure' was not printed by its run, which then failed.
 
 Schematic core
 **************
@@ -425,15 +428,15 @@ Pulse at ss_hot with the largest aout load of the pin table
      - 10.4148
 
 Every row that this run judged was met.
-Extracted core
-**************
+Drawn channel
+*************
 
-These runs were made on 2026-12-23 by ``make crossings``, with the extracted core, on the sources of commit c7947a5.
+These runs were made on 2026-12-24 by ``make crossings``, with every block extracted, on the sources of commit 7839b4d.
 
 Pulse
 -----
 
-``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/00_pulse -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/00_pulse`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -444,27 +447,27 @@ Pulse
      - gain_mv_per_fc
      - power_mw
    * - ff_hot
-     - 104.075
+     - 106.028
      - 0
-     - 10.4187
-     - 9.4661266457e+00
+     - 11.033
+     - 9.5127699124e+00
    * - ss_bcs_hot
-     - 92.3788
-     - 0
-     - 11.2133
-     - 9.4137349037e+00
+     - 94.5094
+     - 0.0133078
+     - 11.8168
+     - 9.4594779766e+00
    * - ff_wcs_cold
-     - 109.997
-     - 0
-     - 9.88534
-     - 1.1429606751e+01
+     - 111.68
+     - 0.0173478
+     - 10.398
+     - 1.1486766282e+01
 
 Every row that this run judged was met.
 
 Stability
 ---------
 
-``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/01_stability -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml stability --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/01_stability`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -475,27 +478,27 @@ Stability
      - shaper_pm_deg
      - shaper_crossover_mhz
    * - ff_hot
-     - 83.195
-     - 13.6956
-     - 72.2844
-     - 9.07708
+     - 84.0209
+     - 14.0559
+     - 68.2745
+     - 8.68755
    * - ss_bcs_hot
-     - 85.0615
-     - 11.9753
-     - 64.8746
-     - 9.31176
+     - 85.8383
+     - 12.5434
+     - 60.1135
+     - 8.89467
    * - ff_wcs_cold
-     - 78.6022
-     - 18.8738
-     - 87.0255
-     - 12.5453
+     - 80.0844
+     - 18.8759
+     - 85.3417
+     - 12.2195
 
 Every row that this run judged was met.
 
 Start-up
 --------
 
-``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/02_startup -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml startup --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/02_startup`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -505,16 +508,16 @@ Start-up
      - probe_mv
      - ringing_swings
    * - ff_hot
-     - 68.5103
-     - 51.3182
+     - 72.3038
+     - 54.5063
      - 1
    * - ss_bcs_hot
-     - 73.8772
-     - 55.2078
+     - 72.1869
+     - 58.4797
      - 1
    * - ff_wcs_cold
-     - 75.9236
-     - 49.1126
+     - 75.324
+     - 51.7678
      - 1
 
 Every row that this run judged was met.
@@ -522,7 +525,7 @@ Every row that this run judged was met.
 Function, ihyst 1 uA, vth = vref + 30 mV
 ----------------------------------------
 
-``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/03_function -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/03_function`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -534,26 +537,26 @@ Function, ihyst 1 uA, vth = vref + 30 mV
      - near_margin_mv
    * - ff_hot
      - 0
-     - 0.413417
+     - 0.459304
      - 1
-     - 3.10937
+     - 2.95449
    * - ss_bcs_hot
      - 0
-     - 0.647016
+     - 0.969752
      - 1
-     - 2.96865
+     - 2.88406
    * - ff_wcs_cold
      - 0
-     - 0.0371463
+     - 0.0283099
      - 1
-     - 3.59937
+     - 3.26096
 
 Every row that this run judged was met.
 
 Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref + 37 mV
 --------------------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/04_function --at ihyst_a=5e-6 --at thr=0.037`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -565,46 +568,46 @@ Function at the largest ihyst, 5 uA, and the least threshold there, vth = vref +
      - near_margin_mv
    * - tt
      - 0
-     - 0.0681578
+     - 0.127689
      - 1
-     - 3.03566
+     - 2.95539
    * - ss_hot
      - 0
-     - 0.107862
+     - 0.232465
      - 1
-     - 2.98307
+     - 2.93474
    * - ss_cold
      - 0
-     - 0.0391128
+     - 0.0876615
      - 1
-     - 3.12782
+     - 3.00013
    * - ff_cold
      - 0
-     - 0.103677
+     - 0.159061
      - 1
-     - 3.07947
+     - 2.9505
    * - ff_hot
      - 0
-     - 0.377996
+     - 0.443695
      - 1
-     - 2.97441
+     - 2.91888
    * - ss_bcs_hot
      - 0
-     - 0.64679
+     - 0.945846
      - 1
-     - 2.94821
+     - 2.84856
    * - ff_wcs_cold
      - 0
-     - 0.0435586
+     - 0.0263574
      - 1
-     - 3.59296
+     - 3.2187
 
 Every row that this run judged was met.
 
 Function with 1 nA of leakage out of in
 ---------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/05_function --at ileak=1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/05_function --at ileak=1e-9`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -616,46 +619,46 @@ Function with 1 nA of leakage out of in
      - near_margin_mv
    * - tt
      - 0
-     - 0.0627045
+     - 0.0996231
      - 1
-     - 3.50461
+     - 2.96199
    * - ss_hot
      - 0
-     - 0.105559
+     - 0.180656
      - 1
-     - 3.34052
+     - 2.96968
    * - ss_cold
      - 0
-     - 0.0393292
+     - 0.0730715
      - 1
-     - 3.39821
+     - 3.03945
    * - ff_cold
      - 0
-     - 0.0906429
+     - 0.133839
      - 1
-     - 3.71307
+     - 2.99488
    * - ff_hot
      - 0
-     - 0.305713
+     - 0.347738
      - 1
-     - 3.41682
+     - 2.93809
    * - ss_bcs_hot
      - 0
-     - 0.180403
+     - 1.0449
      - 1
-     - 3.24603
+     - 2.84582
    * - ff_wcs_cold
      - 0
-     - 0.0328275
+     - 0.0126269
      - 1
-     - 3.35244
+     - 3.25739
 
 Every row that this run judged was met.
 
 Function with 1 nA of leakage into in
 -------------------------------------
 
-``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/06_function --at ileak=-1e-9 -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml function --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/06_function --at ileak=-1e-9`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -667,46 +670,46 @@ Function with 1 nA of leakage into in
      - near_margin_mv
    * - tt
      - 0
-     - 0.112782
+     - 0.164673
      - 1
-     - 3.46593
+     - 2.94734
    * - ss_hot
      - 0
-     - 0.176686
+     - 0.413703
      - 1
-     - 3.3192
+     - 2.92585
    * - ss_cold
      - 0
-     - 0.0696685
+     - 0.104489
      - 1
-     - 3.42801
+     - 2.99927
    * - ff_cold
      - 0
-     - 0.144912
+     - 0.198837
      - 1
-     - 3.63442
+     - 2.93473
    * - ff_hot
      - 0
-     - 0.543705
+     - 0.567311
      - 1
-     - 3.33906
+     - 2.88146
    * - ss_bcs_hot
      - 0
-     - 1.0232
+     - 1.41209
      - 1
-     - 2.98442
+     - 2.84496
    * - ff_wcs_cold
      - 0
-     - 0.0518133
+     - 0.0458824
      - 1
-     - 3.4506
+     - 3.2196
 
 Every row that this run judged was met.
 
 Discriminator trip on a slow ramp (2 edges is a clean trip and release)
 -----------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/07_hysteresis -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/07_hysteresis`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -719,61 +722,61 @@ Discriminator trip on a slow ramp (2 edges is a clean trip and release)
      - edges_5ua
      - edges_half_least
    * - tt
-     - -2.445000000e-01
-     - 4.1838000000e+00
+     - -4.343000000e-01
+     - 3.6642000000e+00
      - 2.0000000000e+00
-     - 2.0400000000e+01
+     - 1.7832200000e+01
      - 2.0000000000e+00
      - 2.0000000000e+00
    * - ss_hot
-     - 4.2000000001e-03
-     - 4.9142000000e+00
+     - -2.322000000e-01
+     - 4.2835000000e+00
      - 2.0000000000e+00
-     - 2.3694900000e+01
+     - 2.0677200000e+01
      - 2.0000000000e+00
      - 2.0000000000e+00
    * - ss_cold
-     - -2.285000000e-01
-     - 3.9621000000e+00
+     - -3.953000000e-01
+     - 3.4795000000e+00
      - 2.0000000000e+00
-     - 1.9012100000e+01
+     - 1.6724700000e+01
      - 2.0000000000e+00
      - 2.0000000000e+00
    * - ff_cold
-     - -4.822000000e-01
-     - 3.5919000000e+00
+     - -6.408000000e-01
+     - 3.1591000000e+00
      - 2.0000000000e+00
-     - 1.7722100000e+01
+     - 1.5599300000e+01
      - 2.0000000000e+00
-     - 4.0000000000e+00
+     - 2.0000000000e+00
    * - ff_hot
-     - -1.920000000e-01
-     - 4.6179000000e+00
+     - -4.250000000e-01
+     - 4.0299000000e+00
      - 2.0000000000e+00
-     - 2.2513000000e+01
+     - 1.9630500000e+01
      - 2.0000000000e+00
      - 2.0000000000e+00
    * - ss_bcs_hot
-     - -7.000000000e-03
-     - 4.8908000000e+00
+     - -2.322000000e-01
+     - 4.2835000000e+00
      - 2.0000000000e+00
-     - 2.3669200000e+01
+     - 2.0677200000e+01
      - 2.0000000000e+00
      - 2.0000000000e+00
    * - ff_wcs_cold
-     - -4.719000000e-01
-     - 3.6117000000e+00
+     - -6.408000000e-01
+     - 3.1591000000e+00
      - 2.0000000000e+00
-     - 1.7753100000e+01
+     - 1.5599300000e+01
      - 2.0000000000e+00
-     - 4.0000000000e+00
+     - 2.0000000000e+00
 
 This run judged no row.
 
 Restore trip against the csa_out baseline and ceiling
 -----------------------------------------------------
 
-``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 5 --out build/crossings/08_trip -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml trip --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs_hot,ff_wcs_cold --samples 0 -j 6 --out build/crossings/08_trip`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -784,47 +787,47 @@ Restore trip against the csa_out baseline and ceiling
      - ceiling_v
      - trip_below_ceiling_v
    * - tt
-     - 0.592726
-     - 1.46077
-     - 2.31123
-     - 0.257727
+     - 0.592522
+     - 1.46165
+     - 2.31122
+     - 0.257051
    * - ss_hot
-     - 0.695954
-     - 1.02722
-     - 2.0084
-     - 0.285226
+     - 0.676201
+     - 1.04743
+     - 2.00841
+     - 0.284777
    * - ss_cold
-     - 0.623242
-     - 1.07619
-     - 1.96131
-     - 0.261881
+     - 0.623059
+     - 1.0772
+     - 1.9613
+     - 0.261039
    * - ff_cold
-     - 0.520332
-     - 1.86265
-     - 2.62719
-     - 0.244211
+     - 0.520133
+     - 1.86497
+     - 2.62723
+     - 0.242131
    * - ff_hot
-     - 0.621145
-     - 1.2487
-     - 2.13742
-     - 0.267577
+     - 0.620949
+     - 1.2491
+     - 2.13739
+     - 0.267335
    * - ss_bcs_hot
-     - 0.560882
-     - 1.21356
-     - 2.00811
-     - 0.233665
+     - 0.543942
+     - 1.23104
+     - 2.0081
+     - 0.233116
    * - ff_wcs_cold
-     - 0.652243
-     - 1.69074
-     - 2.62724
-     - 0.284255
+     - 0.652002
+     - 1.69147
+     - 2.62723
+     - 0.283757
 
 This run judged no row.
 
 Pulse at ss_hot with the largest aout load of the pin table
 -----------------------------------------------------------
 
-``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 5 --out build/crossings/09_pulse --at caout=2p -D core_layout=build/layout/core.gds -D core_schematic=build/cells/bare/core.spice`` exited with 0.
+``signoff sim benches/crossings.toml pulse --corner ss_hot --samples 0 -j 6 --out build/crossings/09_pulse --at caout=2p`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -834,8 +837,8 @@ Pulse at ss_hot with the largest aout load of the pin table
      - undershoot_pct
      - gain_mv_per_fc
    * - ss_hot
-     - 124.001
-     - 0
-     - 9.88268
+     - 126.107
+     - 0.0101879
+     - 10.3468
 
 Every row that this run judged was met.

@@ -107,7 +107,7 @@ the bench into a diode-connected device.
    * - ihyst
      - bias
      - 1 to 5 uA
-     - release-side hysteresis, 3.6 to 4.9 mV per uA at aout
+     - release-side hysteresis, 3.1 to 4.3 mV per uA at aout
    * - vref
      - reference
      - 0.8 V
@@ -192,8 +192,8 @@ The threshold offset over 200 fixed-seed mismatch samples at tt comes from
 
 dout rises when aout passes vth, whatever ihyst is, so the threshold in
 charge is (vth - vref) divided by the gain. It falls when aout drops under
-vth minus the hysteresis, 3.6 to 4.9 mV per uA of ihyst (hysteresis bench
-of ``make crossings`` on the core's schematic). ihyst must be at
+vth minus the hysteresis, 3.1 to 4.3 mV per uA of ihyst (hysteresis bench
+of ``make crossings`` on the drawn blocks, commit 7839b4d). ihyst must be at
 least 1 uA: below it a slow ramp chatters at ff_cold. vth - vref must be at
 least 5 mV per uA of ihyst plus 12 mV, so that the release level stays
 above the baseline with three sigma of threshold offset and 1 nA of
@@ -205,17 +205,16 @@ leakage; at ihyst 1 uA that is 17 mV, 1.6 fC at the typical gain.
 Leakage at in is carried by the conveyor's out1 and copied ten times into
 Rp, so it shifts the baseline at aout by about 0.17 fC per nA and csa_out by
 about 20 mV per nA (the plan's hand estimates, not a run). Every function row was met with 1 nA either way at all
-seven corners and crossings on the drawn core of commit c7947a5
-(``doc/crossings.rst``); the crossings were not run again on the present
-layout, whose quiet nets (failure note 27 of the core layout) moved its
-wiring.
+seven corners and crossings on the drawn blocks of commit 7839b4d
+(``doc/crossings.rst``).
 
 6.3 aout loading
 ~~~~~~~~~~~~~~~~
 
 aout sits behind the on-chip low-pass of 2.01 kohm and 4.99 pF. A load of 2
 pF moves its pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time
-at ss_hot (``make crossings`` on the drawn core of commit c7947a5). A resistive load draws from the low-pass and shifts the baseline;
+at ss_hot: 126.1 ns against 121.5 ns with the benches' 0.5 pF (``make
+crossings`` and CI on the drawn blocks, commits 7839b4d and 222f3c6). A resistive load draws from the low-pass and shifts the baseline;
 a 1 Mohm probe to ground moves it by about 1.6 mV (0.8 uA through 2.01 kohm,
 worked by hand).
 

@@ -504,7 +504,7 @@ blocks, to vss, which every channel bench simulates with the blocks' own
 extractions. ``tools/straps.py build/lean cells/channel.spice`` sets each
 against the macro's extraction: the capacitance from the net to every other
 net in the macro's lean netlist, less the same in the blocks' own lean
-netlists (``make lean``, @LEAN@).
+netlists (``make lean``, sources of commit 1d93044).
 
 ==========  =========  ==========  =========  ============  ============
 Net         Macro fF   Blocks fF   Straps fF  First guess   Now in the
@@ -530,9 +530,15 @@ them that the estimates to vss leave out.
 signoff/macro.toml lists the channel alone, with the macro's layout, the
 bare channel schematic with its leaves (the estimated strap loads left
 out), the lean extraction of the whole macro and the LEF abstract. In
-@CI@ it ended ``SIGNOFF PASS``: DRC clean, LVS matched, pex, the LEF true
+the ``.ci/run`` of a fresh clone of commit 222f3c6 it ended ``SIGNOFF PASS``: DRC clean, LVS matched, pex, the LEF true
 of its layout, and function_threshold_min (the function sequence at ihyst
 1 uA and vth = vref + 15 mV, 2 mV under the least threshold allowed there)
 with no wrong decision at the four corners on the whole extraction. The
 macro's lean netlist holds 94 MOS instances merged from 876 drawn fingers
 and 10.16 pF of wiring in 897 capacitors.
+
+That run placed the discriminator 0.18 um left of the macro's edge, which put
+its thick gate oxide 0.15 um outside the outline; the script now keeps a
+block drawn from x = 0 at 0 (commit 1d93044), and ``signoff run
+signoff/macro.toml`` on that commit ended ``SIGNOFF PASS`` again with the
+same checks and no wrong decision at the four corners.

@@ -1,7 +1,7 @@
 .. ---------------------------------------------------------------------------
 .. powerup.rst    startup bench figures at the four corners
 .. ---------------------------------------------------------------------------
-.. Written by tools/characteristics.py from the .ci/run of a fresh clone of commit 342173e (2026-12-24), the ripple bench by signoff sim in the same clone; do not edit by hand.
+.. Written by tools/characteristics.py from the .ci/run of a fresh clone of commit 222f3c6 (2026-12-24), the ripple bench by signoff sim on the sources of commit 461e852; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -11,18 +11,18 @@
      - settled from (us)
      - restore released at (us)
    * - tt
-     - 59.22
-     - 75.26
-     - 59.15
+     - 59.29
+     - 75.36
+     - 59.23
    * - ss_hot
-     - 55.41
-     - 74.38
-     - 55.33
+     - 55.54
+     - 74.51
+     - 55.46
    * - ss_cold
-     - 55.99
-     - 74.42
-     - 55.89
+     - 56.16
+     - 74.61
+     - 56.06
    * - ff_cold
-     - 62.01
-     - 76.61
-     - 61.96
+     - 62.05
+     - 76.71
+     - 62

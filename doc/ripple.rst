@@ -1,7 +1,7 @@
 .. ---------------------------------------------------------------------------
 .. ripple.rst    ripple bench figures at the four corners
 .. ---------------------------------------------------------------------------
-.. Written by tools/characteristics.py from the .ci/run of a fresh clone of commit 342173e (2026-12-24), the ripple bench by signoff sim in the same clone; do not edit by hand.
+.. Written by tools/characteristics.py from the .ci/run of a fresh clone of commit 222f3c6 (2026-12-24), the ripple bench by signoff sim on the sources of commit 461e852; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -12,22 +12,22 @@
      - aout mV per mV on vdd
      - aout mV per mV on vss
    * - tt
-     - 16.77
-     - 16.58
-     - 183.4
-     - 181.3
+     - 16.28
+     - 16.09
+     - 182
+     - 179.9
    * - ss_hot
-     - 18.88
-     - 18.66
-     - 194.9
-     - 192.5
+     - 18.41
+     - 18.19
+     - 193.4
+     - 191.1
    * - ss_cold
-     - 18.69
-     - 18.47
-     - 194.1
-     - 191.8
+     - 18.29
+     - 18.07
+     - 192.3
+     - 190
    * - ff_cold
-     - 14.64
-     - 14.48
-     - 168.1
-     - 166.3
+     - 14.12
+     - 13.97
+     - 166.9
+     - 165.1

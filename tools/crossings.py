@@ -134,7 +134,7 @@ def main(argv=None):
     for index, (title, bench, corners, parameters, names) in enumerate(RUNS):
         command, code, rows, results = run(index, title, bench, corners, parameters, args.jobs, args.netlist,
                                            "resume" if args.resume else args.collect)
-        missed = [row for row in rows if ", met " not in row]
+        missed = [row for row in rows if not re.match(r"row \S+, met\b", row)]
         failed += int(code != 0 or not results)
         if code == "not finished":
             state = "was stopped before it ended; the figures are those of its runs that finished"

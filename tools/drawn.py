@@ -27,7 +27,10 @@ class RecordError(Exception):
 
 
 def values(folder):
-    """Row -> corner -> (value, unit) from a run's spec/values.csv; sampled rows under 'samples'."""
+    """Row -> (setting, corner) -> (value, unit) from a run's spec/values.csv.
+
+    A row sampled over mismatch keeps its largest sample, since every sample must hold.
+    """
     path = Path(folder) / "values.csv"
     if not path.is_file():
         path = Path(folder) / "spec" / "values.csv"
@@ -42,39 +45,34 @@ def values(folder):
             words = line["where"].split()
             if not words:
                 raise RecordError(f"{path}: a row without a corner: {line}")
-            corner = words[0] if len(words) == 1 else " ".join(words)
             try:
                 value = float(line["value"])
             except ValueError as error:
                 raise RecordError(f"{path}: {line['row']} at {line['where']}: {line['value']!r}") from error
-            rows.setdefault(line["row"], {})[corner] = (value, line["unit"])
+            corner, setting = words[0].rstrip(","), " ".join(words[1:])
+            if len(words) == 3 and words[1] == "sample":
+                setting = "largest of the samples"
+                value = max(value, rows.get(line["row"], {}).get((setting, corner), (value, ""))[0])
+            rows.setdefault(line["row"], {})[(setting, corner)] = (value, line["unit"])
     if not rows:
         raise RecordError(f"{path}: no rows")
     return rows
 
 
-def cell(before, after, corner):
-    old = before.get(corner)
-    new = after.get(corner)
-    text_old = f"{old[0]:.4g}" if old else "not run"
-    text_new = f"{new[0]:.4g}" if new else "not run"
-    return f"{text_old} / {text_new}"
+def cell(before, after, key):
+    old, new = before.get(key), after.get(key)
+    return f"{old[0]:.4g}" if old else "not run", f"{new[0]:.4g}" if new else "not run"
 
 
 def record(before, after, before_run, after_run, mismatch_after):
-    names = [name for name in after if name in before or name in ("threshold_offset", "undershoot_mismatch")]
-    names += [name for name in before if name not in names]
     rows = []
-    for name in names:
+    for name in list(after) + [name for name in before if name not in after]:
         old, new = before.get(name, {}), after.get(name, {})
         unit = next(iter((new or old).values()))[1]
-        corners = [c for c in CORNERS if c in old or c in new]
-        extra = sorted(c for c in set(old) | set(new) if c not in CORNERS)
-        if corners:
-            rows.append([name, unit] + [cell(old, new, c) for c in CORNERS])
-        for where in extra:
-            rows.append([f"{name} ({where.split(' ', 1)[1]})" if " " in where else name, unit,
-                         cell(old, new, where), "", "", ""])
+        for setting in dict.fromkeys(setting for setting, _ in list(new) + list(old)):
+            label = f"{name} ({setting})" if setting else name
+            cells = [" / ".join(cell(old, new, (setting, corner))) for corner in CORNERS]
+            rows.append([label, unit] + ["" if text == "not run / not run" else text for text in cells])
     lines = [
         ".. ---------------------------------------------------------------------------",
         ".. extracted_drawn.rst    rows before and after the shaper and discriminator were drawn",
@@ -87,8 +85,9 @@ def record(before, after, before_run, after_run, mismatch_after):
         "The table gives every row of the channel's configuration at the four corners, first with",
         "the shaper and the discriminator as schematics with estimated wire loads and the core from",
         "its lean extraction, then with all three blocks from their lean extractions and the straps",
-        "between them as the estimated loads of the channel's schematic. Each cell reads before /",
-        "after; a row sampled over mismatch gives its figure at tt.",
+        "between them as the loads that the macro's extraction gives. Each cell reads before /",
+        "after; a row sampled over mismatch gives its figure at tt. function_threshold_min is judged",
+        "on the whole macro's extraction after the change.",
         "",
         f"Before: {before_run}",
         "",
@@ -110,13 +109,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="channel rows before and after the blocks were drawn")
     parser.add_argument("--before", required=True, help="a signoff run folder or its spec folder")
     parser.add_argument("--before-run", required=True, help="the run that made it, in words")
-    parser.add_argument("--after", required=True)
+    parser.add_argument("--after", required=True, nargs="+", help="one or more run folders")
     parser.add_argument("--after-run", required=True)
     parser.add_argument("--mismatch", help="the 200-sample sigma on the drawn blocks, in words")
     parser.add_argument("--output", default="doc/extracted_drawn.rst")
     args = parser.parse_args(argv)
     try:
-        lines = record(values(args.before), values(args.after), args.before_run, args.after_run, args.mismatch)
+        after = {}
+        for folder in args.after:
+            after.update(values(folder))
+        lines = record(values(args.before), after, args.before_run, args.after_run, args.mismatch)
     except RecordError as error:
         print(f"drawn: {error}", file=sys.stderr)
         return 2

@@ -35,7 +35,7 @@ The macro (left): the core at the bottom, the shaper and the discriminator above
 
 ## 2 Results
 
-The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure comes from the transistors, with the core, the shaper and the discriminator each from the lean extraction of its drawn layout and the straps between them as the loads that the macro's extraction gives (`cells/channel.spice`), except the model rows, which come from the Python model fitted to block runs at the same corner, and function_threshold_min, which comes from the lean extraction of the whole macro. The run is `signoff run` on each configuration within the `.ci/run` of a fresh clone of commit @COMMIT@ with an empty HOME on 2026-12-24 (every configuration's last line `SIGNOFF PASS`). Mismatch rows use 30 fixed-seed samples at tt. The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, and `doc/extracted.rst` (section 5) gives every row at each corner before and after the shaper and the discriminator were drawn.
+The table gives each row of the specification and the project's own rows, with the worst value over the four corners (tt; ss_hot at 3.0 V and 85 C; ss_cold at 3.0 V and -20 C; ff_cold at 3.6 V and -20 C, each with its resistor and capacitor corner). Every figure comes from the transistors, with the core, the shaper and the discriminator each from the lean extraction of its drawn layout and the straps between them as the loads that the macro's extraction gives (`cells/channel.spice`), except the model rows, which come from the Python model fitted to block runs at the same corner, and function_threshold_min, which comes from the lean extraction of the whole macro. The run is `signoff run` on each configuration within the `.ci/run` of a fresh clone of commit 222f3c6 with an empty HOME on 2026-12-24 (every configuration's last line `SIGNOFF PASS`). Mismatch rows use 30 fixed-seed samples at tt. The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, and `doc/extracted.rst` (section 5) gives every row at each corner before and after the shaper and the discriminator were drawn.
 
 | Row | Limit | Worst | At | Range over corners |
 |---|---|---|---|---|
@@ -82,9 +82,9 @@ The startup bench prints the moment from which dout stays low (its last power-up
 | ss_cold | 56.2 us | 56.1 us | 74.6 us |
 | ff_cold | 62.1 us | 62.0 us | 76.7 us |
 
-@TIMING@
+That `.ci/run` took 1674 s (27.9 minutes) of wall time and 8786 CPU-seconds (146.4 CPU-minutes, user plus sys, as `time` reported them) on this machine's 8 cores: building 24 s (the three blocks, the macro and five extractions), tests 9 s, and the two lanes of `signoff run` side by side: signoff/channel.toml 1621 s wall and 7971 CPU-s on six cores, and on two cores signoff/core.toml 70 s, discriminator.toml 30 s, macro.toml 314 s and shaper.toml 23 s one after another (GNU time, children included). `make crossings` and `make mismatch` ran at nice 19 on the same machine meanwhile, so the wall time is an upper bound. Before the shaper was listed, the `.ci/run` of a fresh clone of commit 8912573 took 1797 s wall and 8174 CPU-s (136.2 CPU-minutes), while two drawing workers and a model run shared the cores; the CI run of commit 358b923 on a quiet machine took 967 s and 105 CPU-minutes. On two cores the CPU time of the present run takes about 75 minutes, inside CI's 120.
 
-The records outside CI are `doc/extracted.rst` (the lean netlist against the finger-by-finger extraction, the step limits, and section 5, the rows before and after the shaper and the discriminator were drawn), `doc/mismatch.rst` (`make mismatch`, 200 offset samples at tt), `doc/crossings.rst` (`make crossings`), `doc/model_curves.rst` (`make model-curves`) and `doc/error_budget.rst` (`make budget`). @RECORDS@ `doc/model_curves.rst`, `doc/error_budget.rst` and the ENC split below ran with the core alone drawn and the shaper and the discriminator as schematics with estimated wire loads, and were not run again on the drawn blocks; each names its commit.
+The records outside CI are `doc/extracted.rst` (the lean netlist against the finger-by-finger extraction, the step limits, and section 5, the rows before and after the shaper and the discriminator were drawn), `doc/mismatch.rst` (`make mismatch`, 200 offset samples at tt), `doc/crossings.rst` (`make crossings`), `doc/model_curves.rst` (`make model-curves`) and `doc/error_budget.rst` (`make budget`). `make crossings` ran on the drawn blocks of commit 7839b4d and met every row at the seven corners: peaking time 94.5 to 111.7 ns at the crossings and 126.1 ns at ss_hot with 2 pF on aout, both loops at least 60.1 deg, start-up in 72.2 to 75.3 us with one swing, no wrong decision and one near-threshold pulse in every function run (ihyst 5 uA, 1 nA of leakage either way), and the restore trip 1.047 to 1.865 V above the csa_out baseline and 0.233 to 0.285 V under its ceiling (0.261 V at ss_cold). Its first run, on commit 461e852, lost the near-threshold pulse at ss_bcs_hot; the discriminator's tail was raised to 75 uA (failure note 5 of the discriminator layout). `make mismatch` on the three drawn blocks (sources of commit 222f3c6) gave a sigma of 0.214 fC over 200 samples, against 0.223 fC with the core alone drawn. `doc/model_curves.rst`, `doc/error_budget.rst` and the ENC split below ran with the core alone drawn and the shaper and the discriminator as schematics with estimated wire loads, and were not run again on the drawn blocks; each names its commit.
 
 The ENC at tt splits as follows, from each device's own output spectrum in the noise bench of the CI run of commit 342173e (core drawn; shaper and discriminator schematics; `tools/enc_split.py` with the lean netlist, each line the root sum of squares of its devices), beside the plan's budget. `doc/error_budget.rst` gives the whole error budget.
 
@@ -122,13 +122,13 @@ The macro's pins are on its edges: `in` on the left edge beside the input device
 | ib_conv | bias | 10 uA | conveyor |
 | ib_shp | bias | 10 uA | op-amp |
 | ib_disc | bias | 10 uA | discriminator |
-| ihyst | bias | 1 to 5 uA | release-side hysteresis, 3.6 to 4.9 mV per uA at aout over the corners and crossings (hysteresis bench of `make crossings`, schematic); below 1 uA a slow ramp chatters at ff_cold |
+| ihyst | bias | 1 to 5 uA | release-side hysteresis, 3.1 to 4.3 mV per uA at aout over the corners and crossings (hysteresis bench of `make crossings`, drawn blocks, commit 7839b4d); below 1 uA a slow ramp chatters at ff_cold |
 | vref | reference | 0.8 V | DC level of pz and aout; carries the shaper's feedback current, so it must be low impedance (bench: 100 ohm with 100 pF) |
 | vth | reference | vref + 30 mV, 2.7 fC at the typical gain | threshold; at least vref + 5 mV per uA of ihyst + 12 mV, so that dout always releases |
 | aout | analog output | vref + 11.2 mV/fC at tt (drawn blocks) | behind the on-chip low-pass (2.01 kohm, 4.99 pF); at most 2 pF of load, which moves the pole from 15.9 to 11.3 MHz and adds about 5 ns of peaking time at ss_hot; benches load it with 0.5 pF |
 | dout | digital output | 0 or vddd | high from aout rising through vth until aout falls below vth minus the hysteresis; drives 1 pF |
 
-The rising trip point is vth for every ihyst setting, so the threshold in charge does not depend on the hysteresis. The least threshold keeps the release level above the baseline with three sigma of threshold offset and 1 nA of detector leakage. No hysteresis is built in, so at the least ihyst the release lies 3.6 mV or more under vth.
+The rising trip point is vth for every ihyst setting, so the threshold in charge does not depend on the hysteresis. The least threshold keeps the release level above the baseline with three sigma of threshold offset and 1 nA of detector leakage. No hysteresis is built in, so at the least ihyst the release lies 3.1 mV or more under vth.
 
 ## 4 Use
 
